@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. This landing contains the repository frame, the layout procedures, ``scarp__carry_1``, ``scarp__propagate_1``, the characteriser and the first four rows of the macro, so only R7 and R8 have their checks running so far.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - With C1 to C8 as the only inputs of the completion tree, A = B = 0 and a carry-in of 1 arriving 1 ns after REQ, every bit kills its carry and DONE rises near 0.5 ns at tt. S0 follows CI1 and rises only near 1.1 ns, so S is read as 0x00.
+     - A last ``scarp__done2_1`` takes the carry-in pair nearest ground and the ``scarp__done4_1`` output on top, so DONE also waits for the carry-in.
+     - late carry-in pairs of the add bench (add_wrong, add_sum_margin), completion_cut fault
+     - waits for the sum cell, the completion tree and the add bench
+   * - R2
+     - high
+     - Operands were free to change at REQ's fall, but CLK follows REQ by 0.1 to 0.3 ns. A5 rising while bit 5 still evaluates pulls CO1 down through the footed A B path within about 50 ps, and both rails of C6 end up high (add.overlap near 1.0).
+     - Operands and carry-in are held until DONE falls. The tree's CLK is taken from the far end of the main CLK net, so DONE falls only after CLK is low in every row.
+     - add bench, whose operands change when DONE falls (add_overlap, add_wrong)
+     - waits for the full macro and the add bench
+   * - R3
+     - high
+     - A limit of 1.25 on add_growth could not be met, because C5 to C7 ripple from C4 in every run-8 pair (about 1.33 to 1.35 on a healthy macro). The bypass_swap fault could not move it either, since P CI1 is symmetric and only the rail-0 bypass is lost.
+     - add_growth is only recorded. The specification's add_bypass_lead row times each group's carry-out against its bit-3 ripple carry for both carry values, about two stages ahead when healthy and one ripple and one bypass stage behind with the pins swapped. bypass_swap is aimed at that row.
+     - add_bypass_lead, bypass_swap fault
+     - waits for the bypass cell, the full macro and the add bench
+   * - R4
+     - high
+     - The peer's SDC placed hold on the setup edge (multicycle -1). The shortest path to S0 arrives about 0.3 ns after REQ and STROBE at least 1.2 ns after it, which gives about -1 ns of hold slack at every code and corner.
+     - Multicycle 0 applies to setup only. Hold stays on its default edge, which times the next REQ's launch against the present STROBE, and REQ's period is the shortest handshake cycle.
+     - peer timing in signoff at every corner, code_down fault
+     - waits for the peer
+   * - R5
+     - high
+     - Without a foot, the carry, bypass and sum stages reset one after another once CLK falls (about 2 ns at ss 125 C over eight carry and two bypass stages) against a 1.0 ns precharge. A single ``scarp__precharge_8`` into 120 to 160 fF of CLK wiring takes about 0.5 ns at ss. Signoff's logic check also holds CLK low with inputs high and expects 0.
+     - Every domino cell has a foot. CLK is split among ``scarp__precharge_8`` drivers, one for each half of the rows.
+     - add_reset and add_done_fall at every corner, signoff logic
+     - waits for the drivers, the full macro and the add bench
+   * - R6
+     - medium
+     - The keeper row drove every input to 0.3 VDD. The carry cell's own inverters then raise !A and !B and turn CO0's network fully on, so a sound cell reads near 0. The ``pfet_01v8_hvt`` models start at W = 0.42 um, so a 0.42 or 0.45 um keeper made one step narrower has no model, and the resulting crash does not count as a catch.
+     - Each input is held 0.3 VDD away from the rail that keeps that node's network off. Keeper widths lie on a grid of 0.42 um plus steps of 0.05 um, and the keeper length is chosen so that the chosen width is at least 0.47 um.
+     - keeper rows, keeper_narrow fault
+     - waits for the keeper bench
+   * - R7
+     - medium
+     - The kit's combined models bin ``nfet_01v8`` only from W = 0.42 um, and ngspice stops at 0.36 um with "could not find a valid modelname". The generator's plain nfet at 0.36 um fails Magic's diff/tap.2. The kit's own 0.36 um devices are ``sky130_fd_pr__special_nfet_01v8``.
+     - Narrow nfets are drawn with Magic's ``scnfet`` gate type and named ``sky130_fd_pr__special_nfet_01v8`` in the schematic.
+     - signoff's lvs, drc and logic checks on ``scarp__carry_1`` and ``scarp__propagate_1`` in the domino configuration
+     - runs in this landing
+   * - R8
+     - medium
+     - A single Liberty per corner holding every cell breaks signoff's rule that every cell in a configuration's libraries belongs to that configuration.
+     - One library is written for each configuration and corner.
+     - signoff's liberty check on the domino configuration, and later on the delay-line configuration
+     - runs in this landing for the domino configuration
+   * - R9
+     - medium
+     - The CI budget did not fit. The hs subset on the kit's grids at three corners needs about 85,000 transients, the project's cells about 15,000 and the charge-sharing search about 4,800. At 0.1 s each this is about 22 minutes on 8 cores before any flow or signoff run, and 88 minutes on 2.
+     - Each arc and corner is one ngspice process with every grid point in one control loop. Grid points follow the curvature and are held by signoff's check between points. The hs Liberty is rebuilt by its own target and held in CI by the hs configuration. The sharing search is pruned, and CI is timed step by step at every landing.
+     - CI time of each step, printed by ``.ci/run``
+     - waits for the full CI flow
+   * - R10
+     - low
+     - The energy cross-check added up Liberty internal energies alone and missed the C V^2 of the nets (about 0.1 pF on the CLK net alone, near 0.3 pJ per addition).
+     - The cross-check adds C V^2 of every switching net, taken from the extracted capacitances.
+     - energy cross-check of the comparison report
+     - waits for the comparison report
+   * - R11
+     - low
+     - The delay cell's switched loads may lose part of their step at ss -40 C. Another corner could then set the code, and the code below it would pass at ss 125 C.
+     - The delay line is designed so that ss 125 C sets the code, and the sweep reports the lowest covering code at each corner.
+     - sweep, code_down fault
+     - waits for the delay line, the peer and the sweep
+
+Further cases on the plan
+-------------------------
+
+A second pass over the changed plan raised three more cases. None of their fixes is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Failing case
+     - Suggested fix
+     - Status
+   * - S1
+     - A carry-in can arrive long after the ``scarp__done4_1`` output of the tree is high (for example 5 ns after REQ at ss_125C_1v60 with A = B = 0). DONE then follows CI1 through one ``scarp__done2_1`` while S0 follows it through a sum cell, so DONE can rise before S0.
+     - Add such late carry-in pairs to the add bench at every corner, judged by add_sum_margin and add_wrong.
+     - not built yet, waits for the sum cell, the full macro and the add bench
+   * - S2
+     - The keeper rows test an easy hold state. With ``scarp__done4_1`` waiting on its last input and the other three at VDD, or with CO0 in the propagate state (A = 1, B = 0, CI1 = 1) and CI0 at 0.3 VDD, the narrowest keeper that passes the present row is too weak.
+     - Measure the lowest level over every legal hold state, with on inputs at full rail and off inputs 0.3 VDD towards on.
+     - not built yet, waits for the keeper bench. The keepers of ``scarp__carry_1`` and ``scarp__propagate_1`` are sized for this stricter set of states.
+   * - S3
+     - DONE is held behind the sums, but no output load is stated, so the order of S and DONE at the macro's pins depends on loads that nothing fixes.
+     - State a maximum load for S and CO and a minimum load for DONE in the macro's port table (scarp-adder architecture, section Ports and handshake), and run the add bench with exactly those loads.
+     - not built yet, waits for the full macro's port table and the add bench

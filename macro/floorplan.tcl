@@ -1,0 +1,192 @@
+namespace eval floorplan {
+    variable site_width 0.48
+    variable row_height 3.33
+    variable tap_limit 14.0
+    variable tap_master sky130_fd_sc_hs__tapvpwrvgnd_1
+    variable met3_pitch 0.74
+    variable met3_offset 0.37
+
+    # The die reaches one met1 pitch past the outer rails, because pdngen drops
+    # the via stack on a rail that straddles the die edge. One pitch keeps the
+    # platform's met1 and li1 tracks aligned with the rows.
+    variable margin 0.37
+
+    # cells of every row from left to right, a tap site before each and at the end
+    variable columns {
+        propagate scarp__propagate_1
+        carry     scarp__carry_1
+    }
+
+    # met4 supply stripes over the middles of these cells, clear of the carry columns
+    variable stripe_width 1.6
+    variable stripes {VGND propagate VPWR carry}
+}
+
+proc floorplan::sites {width} {
+    variable site_width
+    if {![string is double -strict $width] || $width <= 0} {
+        error "row width '$width' is not a positive number"
+    }
+    set count [expr {round($width / $site_width)}]
+    if {abs($count * $site_width - $width) > 1e-6} {
+        error "row width $width um is not a whole number of $site_width um sites"
+    }
+    return $count
+}
+
+proc floorplan::orient {row} {
+    expr {$row % 2 ? "R180" : "R0"}
+}
+
+# Taps are placed from the left, each on the free site farthest from the
+# previous one within the limit, and the row ends count as half a limit.
+proc floorplan::taps {row_sites occupied} {
+    variable site_width
+    variable tap_limit
+    set busy [lrepeat $row_sites 0]
+    foreach {start width} $occupied {
+        if {$start < 0 || $start + $width > $row_sites} {
+            error "cell at site $start, $width sites wide, does not fit a row of $row_sites sites"
+        }
+        for {set site $start} {$site < $start + $width} {incr site} {
+            if {[lindex $busy $site]} {
+                error "cells overlap at site $site"
+            }
+            lset busy $site 1
+        }
+    }
+
+    set taps {}
+    set reach [expr {$tap_limit / 2.0}]
+    set last_centre 0.0
+    while {1} {
+        set best -1
+        for {set site 0} {$site < $row_sites} {incr site} {
+            if {[lindex $busy $site]} continue
+            set centre [expr {($site + 0.5) * $site_width}]
+            if {$centre <= $last_centre} continue
+            if {$centre - $last_centre > $reach + 1e-6} break
+            if {[llength $taps] == 0} {
+                set best $site
+                break
+            }
+            set best $site
+        }
+        if {$best < 0} {
+            error [format "no free site for a tap within %.2f um of x = %.2f um" $reach $last_centre]
+        }
+        lappend taps $best
+        lset busy $best 1
+        set last_centre [expr {($best + 0.5) * $site_width}]
+        set reach $tap_limit
+        if {$row_sites * $site_width - $last_centre <= $tap_limit / 2.0 + 1e-6} {
+            return $taps
+        }
+    }
+}
+
+# site of each cell and the row's width in sites
+proc floorplan::columns {widths {row_width ""}} {
+    variable columns
+    set sites {}
+    set next 1
+    foreach {role master} $columns {
+        if {![dict exists $widths $master]} {
+            error "no width known for $master"
+        }
+        dict set sites $role $next
+        incr next [expr {[dict get $widths $master] + 1}]
+    }
+    if {$row_width ne ""} {
+        set count [sites $row_width]
+        if {$count < $next} {
+            error "row of $count sites is narrower than its $next sites of cells and taps"
+        }
+        set next $count
+    }
+    list $sites $next
+}
+
+# instance master x y orient, in um, for every cell and tap of the block
+proc floorplan::plan {bits widths {row_width ""}} {
+    variable site_width
+    variable row_height
+    variable columns
+    variable tap_master
+    variable margin
+    lassign [floorplan::columns $widths $row_width] sites count
+
+    set placements {}
+    for {set row 0} {$row < $bits} {incr row} {
+        set occupied {}
+        set y [expr {$margin + $row * $row_height}]
+        foreach {role master} $columns {
+            set site [dict get $sites $role]
+            lappend occupied $site [dict get $widths $master]
+            lappend placements [list $role$row $master \
+                [expr {$site * $site_width}] $y [orient $row]]
+        }
+        set index 0
+        foreach site [taps $count $occupied] {
+            lappend placements [list tap${row}_$index $tap_master \
+                [expr {$site * $site_width}] $y [orient $row]]
+            incr index
+        }
+    }
+    return $placements
+}
+
+proc floorplan::size {bits widths {row_width ""}} {
+    variable site_width
+    variable row_height
+    variable margin
+    lassign [floorplan::columns $widths $row_width] sites count
+    list [expr {$count * $site_width}] [expr {$bits * $row_height + 2 * $margin}]
+}
+
+# net and centre x of each met4 stripe
+proc floorplan::stripe_centres {widths} {
+    variable site_width
+    variable columns
+    variable stripes
+    lassign [floorplan::columns $widths] sites
+    set masters [dict create {*}$columns]
+    set centres {}
+    foreach {net role} $stripes {
+        set middle [expr {[dict get $sites $role] + [dict get $widths [dict get $masters $role]] / 2.0}]
+        lappend centres $net [expr {floor($middle) * $site_width}]
+    }
+    return $centres
+}
+
+proc floorplan::met3_track {y} {
+    variable met3_pitch
+    variable met3_offset
+    expr {$met3_offset + $met3_pitch * round(($y - $met3_offset) / $met3_pitch)}
+}
+
+# operand pins at their bit's row, CLK on a free track near mid height
+proc floorplan::edge_pins {bits} {
+    variable row_height
+    variable met3_pitch
+    variable margin
+    set pins {}
+    set used {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set a [met3_track [expr {$margin + $bit * $row_height + 1.2}]]
+        set b [expr {$a + $met3_pitch}]
+        lappend pins "A\[$bit\]" left $a "B\[$bit\]" left $b "P\[$bit\]" right $a
+        lappend used [format %.3f $a] [format %.3f $b]
+    }
+    set middle [met3_track [expr {$margin + $bits * $row_height / 2.0}]]
+    for {set step 0} {$step < 2 * $bits} {incr step} {
+        foreach sign {-1 1} {
+            set y [expr {$middle + $sign * $step * $met3_pitch}]
+            if {[format %.3f $y] ni $used && $y > 0} {
+                lappend pins CLK left $y
+                return $pins
+            }
+        }
+    }
+    error "no free met3 track for CLK"
+}

@@ -1,0 +1,249 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root macro netlist.tcl]
+source [file join $root macro floorplan.tcl]
+
+set scratch [file join [temporaryDirectory] macro_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc lef_text {cell pins} {
+    set text "VERSION 5.7 ;\nMACRO $cell\n  CLASS CORE ;\n  SIZE 5.76 BY 3.33 ;\n"
+    foreach pin [concat $pins VGND VPWR VNB VPB] {
+        append text "  PIN $pin\n    PORT\n      LAYER met1 ;\n        RECT 0 0 1 1 ;\n    END\n  END $pin\n"
+    }
+    append text "END $cell\nEND LIBRARY\n"
+}
+
+# fixture views: the carry port order differs from the LEF pin order on purpose
+proc make_views {dir {carry_pins {A B CI0 CI1 CLK CO0 CO1}}} {
+    file mkdir $dir/lef $dir/cells
+    set file [open $dir/lef/scarp__propagate_1.lef w]
+    puts $file [lef_text scarp__propagate_1 {A B CLK P}]
+    close $file
+    set file [open $dir/lef/scarp__carry_1.lef w]
+    puts $file [lef_text scarp__carry_1 $carry_pins]
+    close $file
+    set file [open $dir/cells/scarp__propagate_1.cdl w]
+    puts $file ".SUBCKT scarp__propagate_1 A B CLK VGND VNB VPB VPWR P\n.ENDS"
+    close $file
+    set file [open $dir/cells/scarp__carry_1.cdl w]
+    puts $file ".SUBCKT scarp__carry_1 CO1 CO0 A B\n+ CI1 CI0 CLK VPWR VGND VPB VNB\n.ENDS"
+    close $file
+}
+
+proc generate {dir bits} {
+    netlist::main [list -bits $bits -lef $dir/lef -cells $dir/cells -out $dir/out]
+}
+
+proc read_file {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# carry nets of one instance, from the Verilog
+proc carry_pins {text instance} {
+    if {![regexp "scarp__carry_1 $instance \\((\[^;\]*)\\);" $text -> body]} {
+        error "no $instance"
+    }
+    set pins {}
+    foreach {-> pin net} [regexp -all -inline {\.(\w+)\(([^)]*)\)} $body] {
+        dict set pins $pin $net
+    }
+    return $pins
+}
+
+make_views $scratch/good
+
+# bit count
+test bits-1 {one bit is accepted} -body {
+    netlist::check_bits 1
+} -result 1
+test bits-8 {eight bits are accepted} -body {
+    netlist::check_bits 8
+} -result 8
+test bits-0 {zero bits are refused} -body {
+    netlist::check_bits 0
+} -returnCodes error -match glob -result {*from 1 to 8}
+test bits-9 {nine bits are refused} -body {
+    netlist::check_bits 9
+} -returnCodes error -match glob -result {*from 1 to 8}
+test bits-fraction {a fractional count is refused} -body {
+    netlist::check_bits 2.5
+} -returnCodes error -match glob -result {*from 1 to 8}
+test bits-garbled {a word is refused} -body {
+    netlist::check_bits four
+} -returnCodes error -match glob -result {*from 1 to 8}
+test bits-main {the generator refuses a bad count before reading anything} -body {
+    generate $scratch/good 9
+} -returnCodes error -match glob -result {*from 1 to 8}
+
+# views
+test lef-missing {a missing LEF is refused} -setup {
+    make_views $scratch/nolef
+    file delete $scratch/nolef/lef/scarp__carry_1.lef
+} -body {
+    generate $scratch/nolef 4
+} -returnCodes error -match glob -result {LEF */scarp__carry_1.lef not found}
+test lef-garbled {a LEF with no MACRO is refused} -setup {
+    make_views $scratch/garbled
+    set file [open $scratch/garbled/lef/scarp__carry_1.lef w]
+    puts $file "this is not a LEF"
+    close $file
+} -body {
+    generate $scratch/garbled 4
+} -returnCodes error -match glob -result {*holds no MACRO}
+test lef-pin-missing {a cell without a connected pin is refused} -setup {
+    make_views $scratch/nopin {A B CI1 CLK CO0 CO1}
+} -body {
+    generate $scratch/nopin 4
+} -returnCodes error -result {scarp__carry_1 has no pin CI0}
+test lef-pin-extra {a signal pin left open is refused} -setup {
+    make_views $scratch/extra {A B CI0 CI1 CLK CO0 CO1 S}
+} -body {
+    generate $scratch/extra 4
+} -returnCodes error -result {pin S of carry0 (scarp__carry_1) is not connected}
+test cdl-missing {a schematic without the subcircuit is refused} -setup {
+    make_views $scratch/nocdl
+    set file [open $scratch/nocdl/cells/scarp__carry_1.cdl w]
+    puts $file ".SUBCKT other A B\n.ENDS"
+    close $file
+} -body {
+    generate $scratch/nocdl 4
+} -returnCodes error -match glob -result {*has no .SUBCKT scarp__carry_1}
+
+# connectivity
+foreach bits {4 8} {
+    test chain-$bits "each CO meets the next CI over $bits bits" -body {
+        set name [generate $scratch/good $bits]
+        set text [read_file $scratch/good/out/$name.netlist.v]
+        set faults {}
+        for {set bit 0} {$bit < $bits - 1} {incr bit} {
+            set below [carry_pins $text carry$bit]
+            set above [carry_pins $text carry[expr {$bit + 1}]]
+            foreach rail {1 0} {
+                if {[dict get $below CO$rail] ne [dict get $above CI$rail]} {
+                    lappend faults "carry$bit CO$rail"
+                }
+            }
+        }
+        lappend faults [dict filter [carry_pins $text carry0] key CI*]
+        lappend faults [dict filter [carry_pins $text carry[expr {$bits - 1}]] key CO*]
+    } -result [list {CI1 CI1 CI0 CI0} {CO1 CO1 CO0 CO0}]
+}
+test chain-distinct {the two rails of a carry are different nets} -body {
+    set pins [carry_pins [read_file $scratch/good/out/scarp_rows8.netlist.v] carry3]
+    expr {[dict get $pins CO1] ne [dict get $pins CO0] && [dict get $pins CI1] ne [dict get $pins CI0]}
+} -result 1
+test cdl-order {the CDL follows the schematic's port order} -body {
+    generate $scratch/good 4
+    regexp -line {^Xcarry1 .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
+    set line
+} -result {Xcarry1 C2_1 C2_0 A[1] B[1] C1_1 C1_0 CLK VPWR VGND VPWR VGND scarp__carry_1}
+test cdl-ports {the block's ports are its bits, carries, clock and supplies} -body {
+    regexp -line {^\.SUBCKT .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
+    set line
+} -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 P[0] P[1] P[2] P[3] VGND VPWR}
+
+# row width
+test sites-whole {a whole number of sites is accepted} -body {
+    floorplan::sites 18.72
+} -result 39
+test sites-over {a width one grid step past a site boundary is refused} -body {
+    floorplan::sites 18.725
+} -returnCodes error -match glob -result {*not a whole number of*}
+test sites-under {a width one grid step short of a site boundary is refused} -body {
+    floorplan::sites 18.715
+} -returnCodes error -match glob -result {*not a whole number of*}
+test sites-garbled {a width that is no number is refused} -body {
+    floorplan::sites wide
+} -returnCodes error -match glob -result {*not a positive number}
+test sites-plan {the plan refuses a row width off the site grid} -body {
+    floorplan::plan 4 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 18.73
+} -returnCodes error -match glob -result {*not a whole number of*}
+
+# taps
+proc tap_gaps {row_sites taps} {
+    set centres [lmap site $taps {expr {($site + 0.5) * 0.48}}]
+    set gaps [list [lindex $centres 0] [expr {$row_sites * 0.48 - [lindex $centres end]}]]
+    foreach left [lrange $centres 0 end-1] right [lrange $centres 1 end] {
+        lappend gaps [expr {$right - $left}]
+    }
+    return $gaps
+}
+test taps-limit {a 28-site cell between taps leaves them 13.92 um apart} -body {
+    set taps [floorplan::taps 30 {1 28}]
+    list $taps [format %.2f [tcl::mathfunc::max {*}[lrange [tap_gaps 30 $taps] 2 end]]]
+} -result {{0 29} 13.92}
+test taps-past-limit {a 29-site cell between taps is refused} -body {
+    floorplan::taps 31 {1 29}
+} -returnCodes error -match glob -result {no free site for a tap within 14.00 um*}
+test taps-left-end {the first tap lies within half the limit of the row end} -body {
+    floorplan::taps 40 {0 15}
+} -returnCodes error -match glob -result {no free site for a tap within 7.00 um of x = 0.00 um}
+test taps-order {the cells' order does not change the taps} -body {
+    list [floorplan::taps 39 {1 12 14 24}] [floorplan::taps 39 {14 24 1 12}]
+} -result {{0 13 38} {0 13 38}}
+test taps-farthest {the farthest free site in reach is taken} -body {
+    floorplan::taps 61 {1 9 11 9 21 9 31 9 41 19}
+} -result {0 20 40 60}
+test taps-overlap {overlapping cells are refused} -body {
+    floorplan::taps 39 {1 12 12 24}
+} -returnCodes error -result {cells overlap at site 12}
+test taps-plan {every row of the plan has taps at most 14 um apart} -body {
+    set placements [floorplan::plan 8 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    set worst 0
+    for {set row 0} {$row < 8} {incr row} {
+        set taps {}
+        foreach placement $placements {
+            lassign $placement name master x
+            if {[string match tap${row}_* $name]} {
+                lappend taps [expr {round($x / 0.48)}]
+            }
+        }
+        set gaps [tap_gaps 39 [lsort -integer $taps]]
+        set worst [tcl::mathfunc::max $worst {*}[lrange $gaps 2 end] {*}[lmap gap [lrange $gaps 0 1] {expr {2 * $gap}}]]
+    }
+    expr {$worst <= 14.0}
+} -result 1
+
+# placement
+test plan-columns {carry cells stand at one x and rows alternate} -body {
+    set placements [floorplan::plan 4 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    lmap placement [lsearch -all -inline -index 0 $placements carry*] {lreplace $placement 0 1}
+} -result {{6.72 0.37 R0} {6.72 3.7 R180} {6.72 7.03 R0} {6.72 10.36 R180}}
+test plan-narrow {a row narrower than its cells and taps is refused} -body {
+    floorplan::plan 4 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 18.24
+} -returnCodes error -result {row of 38 sites is narrower than its 39 sites of cells and taps}
+test plan-wide {a wider row keeps the cells in place} -body {
+    floorplan::size 8 {scarp__propagate_1 12 scarp__carry_1 24} 19.2
+} -result {19.2 27.38}
+test stripes {supply stripes stand over the cell middles} -body {
+    floorplan::stripe_centres {scarp__propagate_1 12 scarp__carry_1 24}
+} -result {VGND 3.36 VPWR 12.48}
+test plan-width-unknown {a master with no width is refused} -body {
+    floorplan::plan 4 {scarp__propagate_1 12 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
+} -returnCodes error -result {no width known for scarp__carry_1}
+test pins-rows {operand pins lie inside their own rows} -body {
+    set faults {}
+    foreach {pin edge y} [floorplan::edge_pins 8] {
+        if {[regexp {^[ABP]\[(\d)\]$} $pin -> bit]} {
+            set bottom [expr {0.37 + $bit * 3.33}]
+            if {$y - 0.15 < $bottom || $y + 0.15 > $bottom + 3.33} {
+                lappend faults $pin
+            }
+        }
+    }
+    set faults
+} -result {}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+file delete -force $scratch
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

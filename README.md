@@ -1,0 +1,72 @@
+# scarp-adder
+
+scarp-adder is a standard-cell library for SKY130 made of dual-rail domino cells and a 3-bit delay cell, together with the self-timed 8-bit adder `scarp_adder8` that is built from them. The adder follows the carry-bypass adder of "CMOS Circuit Design of Asynchronous Adders Based on Carry Selection and Carry Bypass" (section 4). Each bit is one 3.33 um row on the sky130hs site, and the macro raises DONE once every carry is valid, so its delay follows the longest carry run in the operands. It is compared for area, delay and energy with a static adder of sky130hs cells whose result register is strobed by the request delayed through the library's own delay line.
+
+## Cells
+
+Every domino cell is footed, precharges while CLK is low and evaluates while CLK is high. Its outputs are low during precharge and rise at most once during evaluation.
+
+| Cell | Function | Nearest sky130_fd_sc_hd cell | Built |
+|---|---|---|---|
+| `scarp__carry_1` | dual-rail carry, CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B) | `maj3_1` | yes |
+| `scarp__sum_1` | sum, S = CI0 (A ^ B) + CI1 !(A ^ B) | `xor3_1` | no |
+| `scarp__propagate_1` | propagate, P = A ^ B | `xor2_1` | yes |
+| `scarp__bypass4_1` | 4-bit bypass switch, CO1 = CR1 + P CI1, CO0 = CR0 + P CI0 | `a21o_1` (twice) | no |
+| `scarp__done2_1` | 2-input completion node, X = (A1 + A0)(B1 + B0) | `o22a_1` | no |
+| `scarp__done4_1` | 4-input completion node and group propagate, X = A B C D | `and4_1` | no |
+| `scarp__precharge_4` | CLK driver, X = A, drive 4 | `buf_4` | no |
+| `scarp__precharge_8` | CLK driver, X = A, drive 8 | `buf_8` | no |
+| `scarp__delay3_1` | delay cell, X = A after a delay set by S2 S1 S0 | `dlygate4sd3_1` | no |
+| `scarp__delaybuf_4` | delay-line output buffer, X = A, drive 4 | `buf_4` | no |
+
+Of the macro, only the first four rows (bits 0 to 3) are built so far. The delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`.
+
+## Tools
+
+The following must be installed on the machine.
+
+| Tool | Used for |
+|---|---|
+| Magic | cell layout from Tcl, DRC, extraction and LEF |
+| Netgen | LVS |
+| KLayout | merging the macro's GDS |
+| ngspice | benches and characterisation |
+| Yosys | synthesis of the static peer |
+| OpenROAD | placing and routing the macro and the delay line |
+| OpenSTA (`sta`) | timing of the peer and of the delay line |
+| OpenROAD-flow-scripts | the sky130hs platform and the peer's flow, found through `$FLOW_HOME` |
+| sky130A PDK | models, rules and Magic technology, found through `$PDK_ROOT` |
+| tclsh with tcllib | layout procedures, generators, characteriser and tests |
+| `signoff` | the project's sign-off command |
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges one configuration. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`, and CI prints that list at the end of its run.
+
+## Building
+
+On a fresh machine, two commands are needed.
+
+| Command | Result |
+|---|---|
+| `make` | builds every view and block |
+| `make check` | rebuilds everything from source, runs the project's tests and runs `signoff run` on each configuration |
+
+`.ci/run` installs the Debian packages that the build needs, checks that every tool above, `$PDK_ROOT/sky130A` and `$FLOW_HOME/platforms/sky130hs` are present, and then runs `make check` and exits with its status. It must run as root for `apt-get`. The EDA tools and the PDK are not installed by it.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `layout/` | Magic Tcl procedures for the template, devices, wiring and pins |
+| `cells/` | per cell, the Tcl layout source, CDL, characterisation description and Verilog |
+| `lef/`, `lib/` | committed LEF and Liberty |
+| `char/` | characteriser |
+| `macro/` | netlist generator and OpenROAD script of the 8-bit macro |
+| `delayline/` | netlist and OpenROAD script of the delay line |
+| `peer/` | RTL, SDC, flow configuration and bench of the static peer |
+| `benches/` | ngspice benches of the specification's rows |
+| `signoff/` | configurations, locked limits and the pending list |
+| `study/` | sweep and comparison scripts |
+| `doc/` | datasheets, design review, and reports with the run that made each figure |
+| `tests/` | the project's own tests, with `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere and `tests/faults/` for fault patches |
