@@ -107,6 +107,8 @@ proc scarp::begin_cell {name sites} {
     if {![string is integer -strict $sites] || $sites < 1} {
         fail "cell width must be a whole number of sites, not '$sites'"
     }
+    variable lanes
+    check_lanes $lanes
     set cell $name
     set width [snap [expr {$sites * $site_width}]]
     set devices {}
@@ -286,6 +288,35 @@ proc scarp::li {x1 y1 x2 y2} { paint_rect locali $x1 $y1 $x2 $y2 }
 proc scarp::m1 {x1 y1 x2 y2} { paint_rect metal1 $x1 $y1 $x2 $y2 }
 proc scarp::m2 {x1 y1 x2 y2} { paint_rect metal2 $x1 $y1 $x2 $y2 }
 proc scarp::poly {x1 y1 x2 y2} { paint_rect poly $x1 $y1 $x2 $y2 }
+
+# lanes must clear the rails and each other by met1 spacing with via1 landings on both
+proc scarp::check_lanes {lane_table} {
+    variable site_height
+    variable rail_width
+    set spacing 0.14
+    set landing 0.13
+    set half_rail [expr {$rail_width / 2.0}]
+    set names [lsort -real -stride 2 -index 1 $lane_table]
+    set previous ""
+    foreach {name y} $names {
+        if {![string is double -strict $y]} {
+            fail "lane $name at '$y' is not a number"
+        }
+        check_grid $y
+        if {$y - $landing - $half_rail < $spacing - 1e-9} {
+            fail "lane $name at $y is too close to the ground rail"
+        }
+        if {$site_height - $half_rail - ($y + $landing) < $spacing - 1e-9} {
+            fail "lane $name at $y is too close to the power rail"
+        }
+        if {$previous ne "" && ($y - $landing) - ($previous_y + $landing) < $spacing - 1e-9} {
+            fail "lanes $previous and $name are closer than met1 spacing"
+        }
+        set previous $name
+        set previous_y $y
+    }
+    return 1
+}
 
 proc scarp::lane {name} {
     variable lanes

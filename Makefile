@@ -1,0 +1,74 @@
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+# cells that the domino library signs off; a cell joins once its layout is clean
+DOMINO_CELLS := scarp__carry_1 scarp__propagate_1
+CONFIGS := domino
+
+TECH_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS ?= $(shell nproc)
+
+CHAR_CELLS := $(DOMINO_CELLS)
+MACRO_CELLS := $(DOMINO_CELLS)
+include char/rules.mk
+include macro/rules.mk
+
+.PHONY: all layout extract views check tests test-layout test-sizing signoff pending clean
+
+all: layout lib macro build/verilog
+
+# layout: magic draws each cell from its Tcl source into build/gds and build/lef
+layout: $(DOMINO_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds build/lef/%.lef &: cells/%.tcl cells/%.cdl layout/template.tcl layout/run.tcl
+	@mkdir -p build/gds build/lef build/layout
+	SCARP_TECH_LEF=$(TECH_LEF) magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl $< \
+		</dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# extraction: the netlist that signoff simulates, and that the characteriser uses
+extract: $(DOMINO_CELLS:%=build/extracted/%.spice)
+
+# one signoff call for all cells, since parallel calls share signoff's work folder
+$(DOMINO_CELLS:%=build/extracted/%.spice) &: $(DOMINO_CELLS:%=build/gds/%.gds) $(DOMINO_CELLS:%=cells/%.cdl) signoff/domino.toml
+	signoff extract signoff/domino.toml $(DOMINO_CELLS)
+
+# generated verilog, built from the committed typical library for the rebuilt check
+build/verilog: $(DOMINO_CELLS:%=build/verilog/%.v)
+
+build/verilog/%.v: cells/%.char.tcl lib/domino_$(CHAR_TYPICAL).lib char/verilog.tcl char/libparse.tcl
+	@mkdir -p build/verilog
+	tclsh char/verilog.tcl $< lib/domino_$(CHAR_TYPICAL).lib $@
+
+# copy freshly built views over the committed ones, after a change to a cell
+views: layout lib
+	cp $(DOMINO_CELLS:%=build/lef/%.lef) lef/
+	cp $(CHAR_LIBRARIES) lib/
+	$(MAKE) verilog
+
+tests: test-layout test-char test-macro test-sizing
+
+test-layout:
+	tclsh tests/layout/layout.test
+
+test-sizing:
+	tclsh tests/sizing/all.tcl
+
+signoff: $(CONFIGS:%=signoff-%)
+
+signoff-%: all
+	signoff run signoff/$*.toml
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^\s*$$'
+
+# everything from source, then the project's tests, then sign-off
+check:
+	rm -rf build
+	$(MAKE) tests
+	$(MAKE) -j$(JOBS) all
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,247 @@
+source [file join [file dirname [info script]] .. layout template.tcl]
+
+scarp::read_site $::env(SCARP_TECH_LEF)
+scarp::use_schematic [file join [file dirname [info script]] scarp__carry_1.cdl] scarp__carry_1
+
+# rail 1 runs from the left edge to the operand inverters in the middle, and rail 0 is its mirror image
+lassign [scarp::size_of XKEEP1] - keeper_l
+lassign [scarp::size_of XOUT1_P] output_w output_l
+set output_fingers [expr {int(ceil($output_w / $scarp::p_max_width - 1e-9))}]
+set output_finger_w [scarp::snap [expr {$output_w / $output_fingers}]]
+
+# gates that share a contact sit 0.44 apart, so the generator's contacts coincide
+set pitch 0.44
+
+proc rail_layout {edge} {
+    global keeper_l output_fingers pitch
+    set keeper_x [scarp::snap [expr {$edge + $keeper_l / 2.0 + 0.29}]]
+    set output_p_x [scarp::snap [expr {$keeper_x + $keeper_l / 2.0 + 0.29 + 0.27 + 0.365}]]
+    set last_p_x [expr {$output_p_x + $pitch * ($output_fingers - 1)}]
+
+    # the output nfet sits below the gap between keeper and output pfets, one diffusion space from the stack,
+    # and the last output gate pad is held a poly space from the first operand pad
+    set stack_x [scarp::snap [expr {max($last_p_x + 0.48 - $pitch, $keeper_x + 0.52 + 1.00)}]]
+    set foot_x [scarp::snap [expr {$stack_x + 5 * $pitch}]]
+    return [dict create keeper $keeper_x output_p $output_p_x last_p $last_p_x \
+        output_n [scarp::snap [expr {$stack_x - 1.00}]] stack $stack_x foot $foot_x]
+}
+
+# operand inverters, measured from the rail 1 foot
+# B leaves ngate one met1 space clear of the CLK via, and the NA jump is one met2 space further on
+set b_jump_offset 0.46
+set na_offset [expr {$b_jump_offset + 0.40}]
+set a_offset [expr {$na_offset + 0.22}]
+set b_offset [expr {$a_offset + $pitch}]
+set middle_span [expr {$b_offset + 1.00}]
+
+# width from the tightest packing, then the spare shared out to both edges
+set tight [rail_layout 0.135]
+set tight_width [expr {2 * [dict get $tight foot] + $middle_span}]
+set sites [expr {int(ceil($tight_width / $scarp::site_width - 1e-9))}]
+set spare [expr {$sites * $scarp::site_width - $tight_width}]
+set edge [expr {0.135 + floor($spare / 2.0 / 0.005 + 1e-6) * 0.005}]
+set geometry [rail_layout $edge]
+set width [scarp::begin_cell scarp__carry_1 $sites]
+
+dict with geometry {}
+set foot_0 [scarp::snap [expr {$width - $foot}]]
+set b_jump [scarp::snap [expr {$foot + $b_jump_offset}]]
+set na_x [scarp::snap [expr {$foot + $na_offset}]]
+set a_x [scarp::snap [expr {$foot + $a_offset}]]
+set b_x [scarp::snap [expr {$foot + $b_offset}]]
+set nb_x [scarp::snap [expr {$b_x + 0.22}]]
+set supply_x [scarp::snap [expr {$a_x + $pitch / 2.0}]]
+set na_jump [scarp::snap [expr {$foot_0 - 0.23}]]
+
+proc at {side x} {
+    global width
+    if {$side == 1} {
+        return [scarp::snap $x]
+    }
+    return [scarp::snap [expr {$width - $x}]]
+}
+
+# stack gates from the carry-in to the foot, contacts between and at both ends
+proc gate {side index} {
+    global stack pitch
+    return [at $side [expr {$stack + $pitch * (6 - $index)}]]
+}
+
+proc contact {side index} {
+    global stack pitch
+    if {$index == 6} {
+        return [at $side [expr {$stack - 0.22}]]
+    }
+    if {$index == 0} {
+        return [at $side [expr {$stack + 5 * $pitch + 0.22}]]
+    }
+    return [at $side [expr {$stack + $pitch * (6 - $index) - $pitch / 2.0}]]
+}
+
+proc domino_rail {side} {
+    global keeper keeper_l output_p last_p output_n stack output_fingers output_finger_w output_l pitch
+
+    # evaluate stack: X CI D A Y B F B X A F CLK GND
+    scarp::place XCI$side nfet [gate $side 6]
+    scarp::place XAS$side nfet [gate $side 5]
+    scarp::place XBS$side nfet [gate $side 4]
+    scarp::place XBP$side nfet [gate $side 3]
+    scarp::place XAP$side nfet [gate $side 2]
+    scarp::place XFOOT$side nfet [gate $side 1]
+    scarp::place XPRE$side pfet [gate $side 1]
+    scarp::gate_join [gate $side 1]
+
+    # output inverter and keeper
+    set n_x [at $side $output_n]
+    scarp::place XOUT${side}_N nfet $n_x
+    set p_gates {}
+    for {set finger 0} {$finger < $output_fingers} {incr finger} {
+        set x [at $side [expr {$output_p + $pitch * $finger}]]
+        if {$output_fingers == 1} {
+            scarp::place XOUT${side}_P pfet $x
+        } else {
+            scarp::device XOUT${side}_P_$finger pfet $output_finger_w $output_l $x
+        }
+        lappend p_gates $x
+    }
+    set keeper_x [at $side $keeper]
+    scarp::place XKEEP$side pfet_hvt $keeper_x
+
+    # rails
+    scarp::rail_tie [contact $side 0] n
+    scarp::rail_tie [contact $side 0] p
+    scarp::rail_tie [at $side [expr {$output_n - 0.22}]] n
+    scarp::rail_tie [at $side [expr {$output_p - 0.22}]] p
+    if {$output_fingers > 1} {
+        scarp::rail_tie [at $side [expr {$last_p + 0.22}]] p
+    }
+    scarp::rail_tie [at $side [expr {$keeper - $keeper_l / 2.0 - 0.145}]] p
+
+    # X
+    scarp::tie [contact $side 6] n n1
+    scarp::tie [contact $side 2] n n1
+    scarp::run n1 [contact $side 6] [contact $side 2]
+
+    # F
+    scarp::tie [contact $side 3] n n2
+    scarp::tie [contact $side 1] n n2
+    scarp::run n2 [contact $side 3] [contact $side 1]
+
+    # D to the precharge, keeper and output gates
+    set carry_x [gate $side 6]
+    set d_jump [at $side [expr {max($last_p, $output_n + 0.22 + 0.46)}]]
+    scarp::tie [contact $side 5] n n2
+    scarp::run n2 $d_jump [contact $side 5]
+    scarp::jump $d_jump n2 p1
+    scarp::via1 $d_jump [scarp::lane pgate]
+    scarp::tie [contact $side 1] p p1
+    set keeper_drain [at $side [expr {$keeper + $keeper_l / 2.0 + 0.145}]]
+    scarp::tie $keeper_drain p p1
+    scarp::run p1 $keeper_drain [contact $side 1]
+    scarp::gate_pad $n_x p n
+    scarp::mcon $n_x [scarp::lane pgate]
+    foreach x $p_gates {
+        scarp::gate_pad $x p
+        scarp::mcon $x [scarp::lane pgate]
+    }
+    if {$output_fingers > 1} {
+        set pad_bottom [scarp::snap [expr {[scarp::lane pgate] - 0.165}]]
+        scarp::poly [tcl::mathfunc::min {*}$p_gates] $pad_bottom [tcl::mathfunc::max {*}$p_gates] \
+            [scarp::snap [expr {$pad_bottom + 0.33}]]
+    }
+    scarp::run pgate $n_x $d_jump
+
+    # CO to the keeper gate
+    set co_n [at $side [expr {$output_n + 0.22}]]
+    set co_p [at $side [expr {$output_p + 0.22}]]
+    scarp::tie $co_n n n2
+    scarp::jump $co_n n2 p2
+    scarp::tie $co_p p p2
+    scarp::gate_pad $keeper_x p p $keeper_l
+    scarp::mcon $keeper_x [scarp::lane pgate]
+    scarp::jump $keeper_x p2 pgate
+    scarp::run p2 $keeper_x $co_p
+    scarp::lane_pin CO$side p2 $keeper_x $co_p output
+
+    # CI
+    scarp::gate_pad $carry_x n
+    scarp::mcon $carry_x [scarp::lane ngate]
+    set carry_end [at $side [expr {$stack - 0.50}]]
+    scarp::run ngate $carry_end $carry_x
+    scarp::lane_pin CI$side ngate $carry_end $carry_x
+
+    # CLK drops to n1 to pass under the operand inverters
+    set foot_x [gate $side 1]
+    scarp::gate_pad $foot_x n
+    scarp::mcon $foot_x [scarp::lane ngate]
+    scarp::jump $foot_x ngate n1
+
+    # second operand arrives on p2
+    foreach index {3 4} {
+        scarp::gate_pad [gate $side $index] n
+        scarp::mcon [gate $side $index] [scarp::lane ngate]
+    }
+    scarp::run ngate [gate $side 4] [gate $side 3]
+
+    # pads one pitch apart are closer than poly spacing, so they are drawn as one
+    set pad_bottom [scarp::snap [expr {[scarp::lane ngate] - 0.165}]]
+    scarp::poly [expr {min([gate $side 4], [gate $side 3])}] $pad_bottom \
+        [expr {max([gate $side 4], [gate $side 3])}] [scarp::snap [expr {$pad_bottom + 0.33}]]
+    scarp::jump [gate $side 3] ngate p2
+
+    # first operand on pgate
+    foreach index {2 5} {
+        scarp::gate_pad [gate $side $index] p n
+        scarp::mcon [gate $side $index] [scarp::lane pgate]
+    }
+    scarp::run pgate [gate $side 5] [gate $side 2]
+}
+
+domino_rail 1
+domino_rail 0
+
+# operand inverters between the rails
+scarp::place XNA_N nfet $a_x
+scarp::place XNA_P pfet $a_x
+scarp::place XNB_N nfet $b_x
+scarp::place XNB_P pfet $b_x
+scarp::gate_join $a_x
+scarp::gate_join $b_x
+scarp::rail_tie $supply_x n
+scarp::rail_tie $supply_x p
+
+# CLK
+scarp::run n1 [gate 1 1] [gate 0 1]
+scarp::lane_pin CLK n1 [gate 1 1] [gate 0 1]
+
+# A
+scarp::gate_pad $a_x p
+scarp::mcon $a_x [scarp::lane pgate]
+scarp::run pgate [gate 1 5] $a_x
+scarp::lane_pin A pgate [gate 1 2] $a_x
+
+# B
+scarp::gate_pad $b_x n
+scarp::mcon $b_x [scarp::lane ngate]
+scarp::run ngate $b_jump $b_x
+scarp::jump $b_jump ngate p2
+scarp::run p2 [gate 1 3] $b_jump
+scarp::lane_pin B ngate $b_jump $b_x
+
+# NA crosses on p1 and climbs to pgate beside rail 0's foot
+scarp::tie $na_x n n2
+scarp::tie $na_x p p1
+scarp::jump $na_x n2 p1
+scarp::run p1 $na_x $na_jump
+scarp::jump $na_jump p1 pgate
+scarp::run pgate $na_jump [gate 0 5]
+
+# NB
+scarp::tie $nb_x n n2
+scarp::tie $nb_x p p2
+scarp::jump $nb_x n2 p2
+scarp::run p2 $nb_x [gate 0 3]
+
+scarp::power_pins
+
+scarp::finish_cell build/gds build/lef
