@@ -52,7 +52,7 @@ test-layout:
 	tclsh tests/layout/layout.test
 
 test-sizing:
-	tclsh tests/sizing/all.tcl
+	tclsh tests/sizing/sizing.test
 
 signoff: $(CONFIGS:%=signoff-%)
 

@@ -14,10 +14,10 @@ XAS1 Y1 A D1 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XCI1 D1 CI1 X1 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XAP1 X1 A F1 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XBP1 F1 B X1 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
-XPRE1 D1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XKEEP1 D1 CO1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.35
-XOUT1_N CO1 D1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XOUT1_P CO1 D1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XPRE1 D1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
+XKEEP1 D1 CO1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.10
+XOUT1_N CO1 D1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.70 L=0.15
+XOUT1_P CO1 D1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
 * rail 0
 XFOOT0 F0 CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XBS0 F0 NB Y0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
@@ -25,8 +25,8 @@ XAS0 Y0 NA D0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XCI0 D0 CI0 X0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XAP0 X0 NA F0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XBP0 F0 NB X0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
-XPRE0 D0 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XKEEP0 D0 CO0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.35
-XOUT0_N CO0 D0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XOUT0_P CO0 D0 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XPRE0 D0 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
+XKEEP0 D0 CO0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.10
+XOUT0_N CO0 D0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.70 L=0.15
+XOUT0_P CO0 D0 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
 .ENDS scarp__carry_1

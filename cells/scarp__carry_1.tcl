@@ -5,25 +5,26 @@ scarp::use_schematic [file join [file dirname [info script]] scarp__carry_1.cdl]
 
 # rail 1 runs from the left edge to the operand inverters in the middle, and rail 0 is its mirror image
 lassign [scarp::size_of XKEEP1] - keeper_l
-lassign [scarp::size_of XOUT1_P] output_w output_l
-set output_fingers [expr {int(ceil($output_w / $scarp::p_max_width - 1e-9))}]
-set output_finger_w [scarp::snap [expr {$output_w / $output_fingers}]]
 
 # gates that share a contact sit 0.44 apart, so the generator's contacts coincide
 set pitch 0.44
 
+# the output inverter takes the edge and the keeper lies over its own stack, one diffusion space from
+# the output pfet and from the precharge pfet over the foot
 proc rail_layout {edge} {
-    global keeper_l output_fingers pitch
-    set keeper_x [scarp::snap [expr {$edge + $keeper_l / 2.0 + 0.29}]]
-    set output_p_x [scarp::snap [expr {$keeper_x + $keeper_l / 2.0 + 0.29 + 0.27 + 0.365}]]
-    set last_p_x [expr {$output_p_x + $pitch * ($output_fingers - 1)}]
+    global keeper_l pitch
+    set output [scarp::snap [expr {$edge + 0.365}]]
+    set keeper [scarp::snap [expr {$output + 0.365 + 0.27 + 0.29 + $keeper_l / 2.0}]]
+    set foot [scarp::snap [expr {$keeper + $keeper_l / 2.0 + 0.29 + 0.27 + 0.365}]]
+    set stack [scarp::snap [expr {$foot - 5 * $pitch}]]
 
-    # the output nfet sits below the gap between keeper and output pfets, one diffusion space from the stack,
-    # and the last output gate pad is held a poly space from the first operand pad
-    set stack_x [scarp::snap [expr {max($last_p_x + 0.48 - $pitch, $keeper_x + 0.52 + 1.00)}]]
-    set foot_x [scarp::snap [expr {$stack_x + 5 * $pitch}]]
-    return [dict create keeper $keeper_x output_p $output_p_x last_p $last_p_x \
-        output_n [scarp::snap [expr {$stack_x - 1.00}]] stack $stack_x foot $foot_x]
+    # the keeper pad sits under the keeper gate between the D jump and the first operand's strip
+    set keeper_pad [scarp::snap [expr {$stack - 0.25}]]
+    if {$keeper_pad - 0.135 < $keeper - $keeper_l / 2.0} {
+        scarp::fail "keeper of length $keeper_l is too short to take its pad over the stack"
+    }
+    return [dict create output $output keeper $keeper stack $stack foot $foot \
+        keeper_pad $keeper_pad d_jump [scarp::snap [expr {$keeper_pad - 0.50}]]]
 }
 
 # operand inverters, measured from the rail 1 foot
@@ -79,7 +80,7 @@ proc contact {side index} {
 }
 
 proc domino_rail {side} {
-    global keeper keeper_l output_p last_p output_n stack output_fingers output_finger_w output_l pitch
+    global output keeper keeper_l keeper_pad d_jump stack
 
     # evaluate stack: X CI D A Y B F B X A F CLK GND
     scarp::place XCI$side nfet [gate $side 6]
@@ -92,29 +93,18 @@ proc domino_rail {side} {
     scarp::gate_join [gate $side 1]
 
     # output inverter and keeper
-    set n_x [at $side $output_n]
-    scarp::place XOUT${side}_N nfet $n_x
-    set p_gates {}
-    for {set finger 0} {$finger < $output_fingers} {incr finger} {
-        set x [at $side [expr {$output_p + $pitch * $finger}]]
-        if {$output_fingers == 1} {
-            scarp::place XOUT${side}_P pfet $x
-        } else {
-            scarp::device XOUT${side}_P_$finger pfet $output_finger_w $output_l $x
-        }
-        lappend p_gates $x
-    }
-    set keeper_x [at $side $keeper]
-    scarp::place XKEEP$side pfet_hvt $keeper_x
+    set output_x [at $side $output]
+    scarp::place XOUT${side}_N nfet $output_x
+    scarp::place XOUT${side}_P pfet $output_x
+    scarp::gate_join $output_x
+    scarp::place XKEEP$side pfet_hvt [at $side $keeper]
 
     # rails
+    set source_x [at $side [expr {$output - 0.22}]]
     scarp::rail_tie [contact $side 0] n
     scarp::rail_tie [contact $side 0] p
-    scarp::rail_tie [at $side [expr {$output_n - 0.22}]] n
-    scarp::rail_tie [at $side [expr {$output_p - 0.22}]] p
-    if {$output_fingers > 1} {
-        scarp::rail_tie [at $side [expr {$last_p + 0.22}]] p
-    }
+    scarp::rail_tie $source_x n
+    scarp::rail_tie $source_x p
     scarp::rail_tie [at $side [expr {$keeper - $keeper_l / 2.0 - 0.145}]] p
 
     # X
@@ -128,42 +118,38 @@ proc domino_rail {side} {
     scarp::run n2 [contact $side 3] [contact $side 1]
 
     # D to the precharge, keeper and output gates
-    set carry_x [gate $side 6]
-    set d_jump [at $side [expr {max($last_p, $output_n + 0.22 + 0.46)}]]
+    set jump_x [at $side $d_jump]
     scarp::tie [contact $side 5] n n2
-    scarp::run n2 $d_jump [contact $side 5]
-    scarp::jump $d_jump n2 p1
-    scarp::via1 $d_jump [scarp::lane pgate]
+    scarp::run n2 $jump_x [contact $side 5]
+    scarp::jump $jump_x n2 p1
+    scarp::via1 $jump_x [scarp::lane pgate]
     scarp::tie [contact $side 1] p p1
     set keeper_drain [at $side [expr {$keeper + $keeper_l / 2.0 + 0.145}]]
     scarp::tie $keeper_drain p p1
-    scarp::run p1 $keeper_drain [contact $side 1]
-    scarp::gate_pad $n_x p n
-    scarp::mcon $n_x [scarp::lane pgate]
-    foreach x $p_gates {
-        scarp::gate_pad $x p
-        scarp::mcon $x [scarp::lane pgate]
-    }
-    if {$output_fingers > 1} {
-        set pad_bottom [scarp::snap [expr {[scarp::lane pgate] - 0.165}]]
-        scarp::poly [tcl::mathfunc::min {*}$p_gates] $pad_bottom [tcl::mathfunc::max {*}$p_gates] \
-            [scarp::snap [expr {$pad_bottom + 0.33}]]
-    }
-    scarp::run pgate $n_x $d_jump
+    scarp::run p1 $jump_x [contact $side 1]
+
+    # the output pad abuts its gate on the source side, because the drains are joined by an li1 column
+    set output_pad [at $side [expr {$output - 0.21}]]
+    scarp::gate_jog $output_x $output_pad p p
+    scarp::pad $output_pad p
+    scarp::mcon $output_pad [scarp::lane pgate]
+    scarp::run pgate $output_pad $jump_x
 
     # CO to the keeper gate
-    set co_n [at $side [expr {$output_n + 0.22}]]
-    set co_p [at $side [expr {$output_p + 0.22}]]
-    scarp::tie $co_n n n2
-    scarp::jump $co_n n2 p2
-    scarp::tie $co_p p p2
-    scarp::gate_pad $keeper_x p p $keeper_l
-    scarp::mcon $keeper_x [scarp::lane pgate]
-    scarp::jump $keeper_x p2 pgate
-    scarp::run p2 $keeper_x $co_p
-    scarp::lane_pin CO$side p2 $keeper_x $co_p output
+    set drain_x [at $side [expr {$output + 0.22}]]
+    scarp::li [scarp::snap [expr {$drain_x - 0.085}]] [scarp::snap [expr {$scarp::n_top - 0.3}]] \
+        [scarp::snap [expr {$drain_x + 0.085}]] [scarp::snap [expr {$scarp::p_bottom + 0.3}]]
+    scarp::tie $drain_x p p2
+    set pad_x [at $side $keeper_pad]
+    # the column is drawn as wide as the pad, so that no notch is left under the keeper's endcap
+    scarp::gate_pad $pad_x p p 0.27
+    scarp::mcon $pad_x [scarp::lane pgate]
+    scarp::jump $pad_x p2 pgate
+    scarp::run p2 $drain_x $pad_x
+    scarp::lane_pin CO$side p2 $drain_x $pad_x output
 
     # CI
+    set carry_x [gate $side 6]
     scarp::gate_pad $carry_x n
     scarp::mcon $carry_x [scarp::lane ngate]
     set carry_end [at $side [expr {$stack - 0.50}]]
@@ -190,11 +176,10 @@ proc domino_rail {side} {
     scarp::jump [gate $side 3] ngate p2
 
     # first operand on pgate
-    foreach index {2 5} {
-        scarp::gate_pad [gate $side $index] p n
-        scarp::mcon [gate $side $index] [scarp::lane pgate]
-    }
-    scarp::run pgate [gate $side 5] [gate $side 2]
+    # a pad under the keeper would be within poly spacing of its endcap, so that gate is carried to the other pad
+    scarp::gate_pad [gate $side 2] p n
+    scarp::mcon [gate $side 2] [scarp::lane pgate]
+    scarp::gate_jog [gate $side 5] [gate $side 2] p n
 }
 
 domino_rail 1
@@ -217,7 +202,7 @@ scarp::lane_pin CLK n1 [gate 1 1] [gate 0 1]
 # A
 scarp::gate_pad $a_x p
 scarp::mcon $a_x [scarp::lane pgate]
-scarp::run pgate [gate 1 5] $a_x
+scarp::run pgate [gate 1 2] $a_x
 scarp::lane_pin A pgate [gate 1 2] $a_x
 
 # B
@@ -234,7 +219,7 @@ scarp::tie $na_x p p1
 scarp::jump $na_x n2 p1
 scarp::run p1 $na_x $na_jump
 scarp::jump $na_jump p1 pgate
-scarp::run pgate $na_jump [gate 0 5]
+scarp::run pgate $na_jump [gate 0 2]
 
 # NB
 scarp::tie $nb_x n n2

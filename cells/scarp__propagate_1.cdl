@@ -13,9 +13,9 @@ XA X A D VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XNA D NA Y VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XB Y B F VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 * precharge and keeper
-XPRE D CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XKEEP D P VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.35
+XPRE D CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
+XKEEP D P VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.28
 * output inverter, skewed for a fast rise
-XOUT_N P D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XOUT_N P D VGND VNB sky130_fd_pr__nfet_01v8 W=0.70 L=0.15
 XOUT_P P D VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
 .ENDS scarp__propagate_1

@@ -35,6 +35,9 @@ scarp::gate_join 5.56
 
 lassign [scarp::place XKEEP pfet_hvt $keeper_x] keeper_left - keeper_right
 set keeper_drain [scarp::snap [expr {$keeper_left + 0.145}]]
+
+# the long keeper gate takes its pad near its drain end, clear of the P jump
+set keeper_pad_x [scarp::snap [expr {max($keeper_x - $keeper_l / 2.0 + 0.135, 6.66)}]]
 set keeper_source [scarp::snap [expr {$keeper_right - 0.145}]]
 
 # rails
@@ -104,16 +107,16 @@ scarp::tie 5.78 n n2
 scarp::run n2 5.78 6.26
 scarp::jump 6.26 n2 p2
 scarp::tie 5.78 p p2
-scarp::run p2 5.78 $keeper_x
-scarp::gate_pad $keeper_x p p $keeper_l
-scarp::mcon $keeper_x [scarp::lane pgate]
-scarp::jump $keeper_x p2 pgate
+scarp::run p2 5.78 $keeper_pad_x
+scarp::keeper_pad $keeper_pad_x
+scarp::mcon $keeper_pad_x [scarp::lane pgate]
+scarp::jump $keeper_pad_x p2 pgate
 
 # pins
 scarp::lane_pin A pgate 0.72 3.60
 scarp::lane_pin B ngate 1.20 2.64
 scarp::lane_pin CLK ngate 4.08 5.04
-scarp::lane_pin P p2 5.78 $keeper_x output
+scarp::lane_pin P p2 5.78 $keeper_pad_x output
 scarp::power_pins
 
 scarp::finish_cell build/gds build/lef

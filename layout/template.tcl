@@ -145,18 +145,24 @@ proc scarp::begin_cell {name sites} {
     return $width
 }
 
-# generated device geometry, read back from the saved subcell
+# generated device geometry, read back from the saved subcell in um
+# magic saves a cell on the coarsest grid that holds it: 10 nm units, or 5 nm with "magscale 1 2"
 proc scarp::read_mag_layers {path} {
     set handle [open $path]
     set layers [dict create]
     set current ""
+    set unit 0.01
     while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             set current $layer
             continue
         }
         if {$current ne "" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $current [list $x1 $y1 $x2 $y2]
+            dict lappend layers $current [lmap value [list $x1 $y1 $x2 $y2] {snap [expr {$value * $unit}]}]
         }
     }
     close $handle
@@ -183,8 +189,7 @@ proc scarp::extent {layers names} {
     if {!$found} {
         return {}
     }
-    # .mag coordinates are in half lambda (5 nm)
-    return [list [expr {$left * 0.005}] [expr {$bottom * 0.005}] [expr {$right * 0.005}] [expr {$top * 0.005}]]
+    return [list $left $bottom $right $top]
 }
 
 # place one generated transistor; x is the gate centre, the row sets the diffusion edge
@@ -390,11 +395,60 @@ proc scarp::gate_pad {x row {device_row ""} {length 0.15}} {
     li [snap [expr {$x - 0.085}]] $pad_bottom [snap [expr {$x + 0.085}]] $pad_top
 }
 
+# pad for a long keeper gate: a pad-wide strip meets the gate's endcap, leaving no notch
+proc scarp::keeper_pad {x} {
+    variable p_bottom
+    set centre [lane pgate]
+    set pad_bottom [snap [expr {$centre - 0.165}]]
+    set pad_top [snap [expr {$centre + 0.165}]]
+    poly [snap [expr {$x - 0.135}]] $pad_bottom [snap [expr {$x + 0.135}]] $p_bottom
+    paint_rect pc [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.085}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.085}]]
+    li [snap [expr {$x - 0.085}]] $pad_bottom [snap [expr {$x + 0.085}]] $pad_top
+}
+
 # n gate joined to the p gate above it by poly
 proc scarp::gate_join {x} {
     variable n_top
     variable p_bottom
     poly [snap [expr {$x - 0.075}]] $n_top [snap [expr {$x + 0.075}]] $p_bottom
+}
+
+# poly pad with contact on the n or p pad lane, for a gate brought to it by other poly
+proc scarp::pad {x row} {
+    if {$row eq "n"} {
+        set centre [lane ngate]
+    } elseif {$row eq "p"} {
+        set centre [lane pgate]
+    } else {
+        fail "pad row must be n or p, not '$row'"
+    }
+    poly [snap [expr {$x - 0.135}]] [snap [expr {$centre - 0.165}]] [snap [expr {$x + 0.135}]] [snap [expr {$centre + 0.165}]]
+    paint_rect pc [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.085}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.085}]]
+    li [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.165}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.165}]]
+}
+
+# gate at x carried to a pad at pad_x by a minimum poly strip along the lower edge of the pad lane
+# the strip stays a poly space below a keeper's endcap over pgate, where a full pad would not
+proc scarp::gate_jog {x pad_x row device_row} {
+    variable n_top
+    variable p_bottom
+    if {$row eq "n"} {
+        set centre [lane ngate]
+    } elseif {$row eq "p"} {
+        set centre [lane pgate]
+    } else {
+        fail "gate jog row must be n or p, not '$row'"
+    }
+    set strip_bottom [snap [expr {$centre - 0.165}]]
+    set strip_top [snap [expr {$strip_bottom + 0.15}]]
+    if {$device_row eq "n"} {
+        poly [snap [expr {$x - 0.075}]] $n_top [snap [expr {$x + 0.075}]] $strip_top
+    } elseif {$device_row eq "p"} {
+        poly [snap [expr {$x - 0.075}]] $strip_bottom [snap [expr {$x + 0.075}]] $p_bottom
+    } else {
+        fail "device row must be n or p, not '$device_row'"
+    }
+    poly [snap [expr {min($x - 0.075, $pad_x)}]] $strip_bottom [snap [expr {max($x + 0.075, $pad_x)}]] $strip_top
 }
 
 # diffusion contact column: li1 strip from the device's contacts to the lane it meets

@@ -96,21 +96,42 @@ test device-fingers {a width that does not split into equal fingers on the grid 
 } refused
 
 # schematic sizes
-test sizes-read {sizes come from the schematic by instance} {
-    dict get [scarp::read_sizes [file join $root cells scarp__propagate_1.cdl] scarp__propagate_1] XKEEP
-} {0.47 0.35}
+test sizes-read {sizes come from the schematic by instance, across a continued line} {
+    dict get [scarp::read_sizes [file join $cases sizes.cdl] sizes] XK
+} {0.47 2.10}
 
 test sizes-missing-width {a device without W is refused} {
     fails {scarp::read_sizes [file join $cases broken.cdl] broken} "*has no W or L*"
 } refused
 
 test sizes-missing-subckt {a subcircuit that is not in the file is refused} {
-    fails {scarp::read_sizes [file join $root cells scarp__propagate_1.cdl] scarp__nothing_1} "*no devices*"
+    fails {scarp::read_sizes [file join $cases sizes.cdl] scarp__nothing_1} "*no devices*"
 } refused
 
 test sizes-missing-file {a missing schematic is refused} {
     fails {scarp::read_sizes [file join $cases absent.cdl] x} "*cannot read*"
 } refused
+
+# saved subcells
+proc microns {values} {
+    lmap value $values {format %.3f $value}
+}
+
+test mag-fine {a subcell saved at magscale 1 2 is read in 5 nm units} {
+    microns [scarp::extent [scarp::read_mag_layers [file join $cases fine.mag]] pdiff]
+} {-0.465 -0.235 0.465 0.235}
+
+test mag-coarse {a subcell saved without magscale is read in 10 nm units} {
+    microns [scarp::extent [scarp::read_mag_layers [file join $cases coarse.mag]] pdiff]
+} {-1.340 -0.210 1.340 0.210}
+
+test extent-either-order {the extent is the same whichever rectangle comes first} {
+    list [scarp::extent {d {{0 0 1 1} {-2 0.5 0.5 3}}} d] [scarp::extent {d {{-2 0.5 0.5 3} {0 0 1 1}}} d]
+} {{-2 0 1 3} {-2 0 1 3}}
+
+test extent-missing {a layer that is not in the subcell gives no extent} {
+    scarp::extent [scarp::read_mag_layers [file join $cases fine.mag]] ndiff
+} {}
 
 test pad-row {a gate pad on an unknown row is refused} {
     fails {scarp::gate_pad 0.72 m} "*must be n or p*"

@@ -1,0 +1,36 @@
+namespace eval ::char {
+    # table indices: input transition (ns, 20 to 80%) and output load (pF)
+    variable slews {0.01 0.04 0.1 0.25 0.6}
+    variable loads {0.0005 0.002 0.005 0.012 0.03}
+
+    # thresholds, as shares of VDD
+    variable delay_level 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+    variable settled 0.1
+
+    # CLK edge under data arcs, pin capacitance and leakage (ns, 20 to 80%)
+    variable clock_slew 0.1
+
+    # grid point at which pulse widths are found, as indices into the tables
+    variable pulse_point {0 2}
+
+    # candidate pulse widths (ns), each 1.2 times the last, so that 0.7 of the
+    # chosen one is always short of the true least width
+    variable pulse_widths {}
+    for {set step 0} {$step < 26} {incr step} {
+        lappend pulse_widths [format %.4g [expr {0.012 * 1.2 ** $step}]]
+    }
+
+    # times in the stimulus (ns)
+    variable precharge_time 0.4
+    variable evaluate_time 3.0
+    variable reset_time 2.0
+    variable data_delay 1.0
+    variable leakage_window 0.3
+
+    # a long keeper returns the clock's kick on the dynamic node to the supply
+    # over some nanoseconds, so leakage is averaged well after the edge
+    variable leakage_settle 20.0
+    variable time_step 5e-12
+}

@@ -1,0 +1,180 @@
+#!/usr/bin/env tclsh
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root study sizing sizing.tcl]
+
+proc option {arguments name default} {
+    set index [lsearch -exact $arguments $name]
+    if {$index < 0} {
+        return $default
+    }
+    if {$index + 1 >= [llength $arguments]} {
+        error "$name needs a value"
+    }
+    return [lindex $arguments [expr {$index + 1}]]
+}
+
+proc keeper_sizes {cell width length} {
+    set size {}
+    foreach keeper [dict get $sizing::cells $cell keepers] {
+        dict set size $keeper [dict create w $width l $length]
+    }
+    return $size
+}
+
+proc share {value corner} {
+    return [expr {$value / [dict get $sizing::corners $corner vdd]}]
+}
+
+# keeper sweep at one length per run and every width of the grid
+proc sweep_keeper {cell lengths widths corners work} {
+    set sizes {}
+    set points {}
+    foreach length $lengths {
+        foreach width $widths {
+            lappend sizes [keeper_sizes $cell $width $length]
+            lappend points [list $width $length]
+        }
+    }
+    set jobs {}
+    foreach corner $corners {
+        lassign [sizing::keeper_bench $cell $corner $sizes] deck keys
+        lappend jobs keeper_${cell}_$corner $deck $keys
+        set info($corner) $keys
+    }
+    set results [sizing::run_all $work $jobs]
+
+    foreach corner $corners {
+        dict for {key value} [dict get $results keeper_${cell}_$corner] {
+            set index [dict get $info($corner) $key size]
+            lappend level($index) $corner:$key [share $value $corner]
+            lappend least($index,$corner) $key [share $value $corner]
+        }
+    }
+    puts [format "%-6s %-6s %s  %s" length width [join [lmap c $corners {format %-12s $c}] " "] lowest]
+    foreach length $lengths {
+        set levels {}
+        foreach width $widths {
+            set index [lsearch -exact $points [list $width $length]]
+            set row {}
+            foreach corner $corners {
+                lappend row [format %-12.3f [lindex [sizing::lowest $least($index,$corner)] 1]]
+            }
+            set worst [sizing::lowest $level($index)]
+            lappend levels $width [lindex $worst 1]
+            puts [format "%-6s %-6s %s  %.3f %s" $length $width [join $row " "] [lindex $worst 1] [lindex $worst 0]]
+        }
+        if {[catch {sizing::narrowest $levels $sizing::limit} pick]} {
+            puts "length $length: $pick"
+        } else {
+            lassign $pick chosen chosen_level narrower narrower_level
+            puts [format "length %s: narrowest passing %s (%.3f), next narrower %s (%.3f)" \
+                $length $chosen $chosen_level $narrower $narrower_level]
+        }
+    }
+}
+
+proc report_rows {title results infos corners} {
+    puts "\n$title"
+    foreach corner $corners {
+        set groups {}
+        dict for {key value} [dict get $results $corner] {
+            set info [dict get $infos $corner $key]
+            dict lappend groups [dict get $info node] $key [share $value $corner]
+        }
+        dict for {node values} $groups {
+            lassign [sizing::lowest $values] key level
+            set info [dict get $infos $corner $key]
+            set where [sizing::state_name [dict get $info [expr {[dict exists $info second] ? "second" : "state"}]]]
+            if {[dict exists $info first]} {
+                set where "[sizing::state_name [dict get $info first]] then $where, [dict get $info change]"
+            }
+            puts [format "  %-13s %-3s %.3f  %s" $corner $node $level $where]
+        }
+    }
+}
+
+proc check {cells corners work} {
+    foreach cell $cells {
+        set jobs {}
+        set sizes [list {}]
+        foreach corner $corners {
+            lassign [sizing::keeper_bench $cell $corner $sizes] deck keys
+            lappend jobs keeper_${cell}_$corner $deck $keys
+            dict set infos keeper $corner $keys
+            lassign [sizing::keeper_bench $cell $corner [list [shrink $cell]]] deck keys
+            lappend jobs narrow_${cell}_$corner $deck $keys
+            dict set infos narrow $corner $keys
+            lassign [sizing::sharing_bench $cell $corner $sizes] deck keys
+            lappend jobs sharing_${cell}_$corner $deck $keys
+            dict set infos sharing $corner $keys
+        }
+        foreach corner {tt_027C_1v80 ss_125C_1v60} {
+            lassign [sizing::delay_bench $cell $corner $sizes] deck keys
+            lappend jobs delay_${cell}_$corner $deck $keys
+            dict set infos delay $corner $keys
+        }
+        set results [sizing::run_all $work $jobs]
+
+        set rows {}
+        dict for {name values} $results {
+            regexp {^([a-z]+)_[a-z0-9]+_(.*)$} $name -> row corner
+            dict set rows $row $corner $values
+        }
+        puts "\n$cell"
+        report_rows "keeper, lowest level (share of VDD) and hold state" [dict get $rows keeper] [dict get $infos keeper] $corners
+        report_rows "keeper one step narrower" [dict get $rows narrow] [dict get $infos narrow] $corners
+        report_rows "charge sharing, lowest level and sequence" [dict get $rows sharing] [dict get $infos sharing] $corners
+
+        puts "\nclock to output (ps), slowest state"
+        dict for {corner values} [dict get $rows delay] {
+            set groups {}
+            dict for {key value} $values {
+                set info [dict get $infos delay $corner $key]
+                dict lappend groups "[dict get $info node] [dict get $info row]" $key $value
+            }
+            dict for {group values} $groups {
+                lassign [sizing::greatest $values] key value
+                set info [dict get $infos delay $corner $key]
+                puts [format "  %-13s %-14s %6.1f  %s" $corner $group [expr {$value * 1e12}] \
+                    [sizing::state_name [dict get $info state]]]
+            }
+        }
+    }
+}
+
+# every keeper of the cell one grid step narrower
+proc shrink {cell} {
+    set size {}
+    foreach keeper [dict get $sizing::cells $cell keepers] {
+        set device [dict get $sizing::netlists $cell devices $keeper]
+        dict set size $keeper w [format %.2f [expr {[dict get $device w] - 0.05}]]
+    }
+    return $size
+}
+
+set arguments $argv
+set command [lindex $arguments 0]
+set corners [option $arguments -corners [dict keys $sizing::corners]]
+set work [file normalize [option $arguments -work [file join $root build sizing]]]
+set sizing::diffusion [option $arguments -diffusion $sizing::diffusion]
+sizing::load $root
+
+switch -- $command {
+    check {
+        check [option $arguments -cells [dict keys $sizing::cells]] $corners $work
+    }
+    keeper {
+        set cell [lindex $arguments 1]
+        if {![dict exists $sizing::cells $cell]} {
+            puts stderr "unknown cell: $cell"
+            exit 1
+        }
+        sweep_keeper $cell [option $arguments -lengths {}] [option $arguments -widths {}] $corners $work
+    }
+    default {
+        puts stderr "usage: study.tcl check ?-cells LIST? ?-corners LIST? ?-work DIR? ?-diffusion UM?"
+        puts stderr "       study.tcl keeper CELL -lengths LIST -widths LIST ?-corners LIST? ?-work DIR?"
+        exit 1
+    }
+}

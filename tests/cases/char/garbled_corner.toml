@@ -1,0 +1,5 @@
+[[corner]]
+name = "odd"
+process = "tt"
+vdd 1.80
+temp = 27

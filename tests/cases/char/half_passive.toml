@@ -1,0 +1,6 @@
+[[corner]]
+name = "odd"
+process = "ss"
+vdd = 1.60
+temp = 125
+res = "high"
