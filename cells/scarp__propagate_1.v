@@ -10,8 +10,8 @@ module scarp__propagate_1 (A, B, CLK, P);
   assign P = CLK & (A ^ B);
 
   specify
-    (CLK => P) = (0.139279, 0.171425);
-    (A => P) = (0.152606);
-    (B => P) = (0.160444);
+    (CLK => P) = (0.257323, 0.16728);
+    (A => P) = (0.303989);
+    (B => P) = (0.31598);
   endspecify
 endmodule
