@@ -14,7 +14,7 @@ MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
 
-.PHONY: all layout extract views check tests test-layout test-sizing signoff pending clean
+.PHONY: all layout extract views check tests test-layout test-sizing test-study signoff pending clean
 
 all: layout lib macro build/verilog
 
@@ -46,13 +46,16 @@ views: layout lib
 	cp $(CHAR_LIBRARIES) lib/
 	$(MAKE) verilog
 
-tests: test-layout test-char test-macro test-sizing
+tests: test-layout test-char test-macro test-sizing test-study
 
 test-layout:
 	tclsh tests/layout/layout.test
 
 test-sizing:
 	tclsh tests/sizing/sizing.test
+
+test-study:
+	tclsh tests/study/compare.test
 
 signoff: $(CONFIGS:%=signoff-%)
 
@@ -66,9 +69,9 @@ pending:
 # everything from source, then the project's tests, then sign-off
 check:
 	rm -rf build
-	$(MAKE) tests
-	$(MAKE) -j$(JOBS) all
-	$(MAKE) signoff
+	@start=$$(date +%s) && $(MAKE) tests && echo "== step tests: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(MAKE) -j$(JOBS) all && echo "== step build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(MAKE) signoff && echo "== step signoff: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

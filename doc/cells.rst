@@ -1,0 +1,112 @@
+Domino cells
+============
+
+Every cell is one row of the sky130hs ``unit`` site (0.48 x 3.33 um) with 0.49 um met1 rails on its top and bottom edges, li1 rails under them, and the n-well and select split at y = 1.66 um as the hs cells draw them. The cells hold no well ties and rely on the platform's ``sky130_fd_sc_hs__tapvpwrvgnd_1``. Devices are drawn by Magic's sky130 generators and placed by the procedures in ``layout/template.tcl``, and every size is read from the cell's CDL.
+
+Each domino cell is footed. It precharges while CLK is low, and its outputs are low then. While CLK is high it evaluates, and each output rises at most once. The keeper is a ``pfet_01v8_hvt`` gated by the output, and the output inverter is skewed for a fast rise.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Outputs
+     - Function while CLK is high
+   * - ``scarp__carry_1``
+     - A, B, CI1, CI0, CLK
+     - CO1, CO0
+     - CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B)
+   * - ``scarp__propagate_1``
+     - A, B, CLK
+     - P
+     - P = A ^ B
+
+A and B are static and must be stable 0.2 ns before CLK rises. CI1 and CI0 are never high together, and each rises at most once while CLK is high. Every cell also has VPWR, VGND, VPB and VNB. Signal pins are met1 segments on the cell's internal lanes, reached by via1 from met2.
+
+Area
+----
+
+Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 1c94e1a. The hd areas are the kit's Liberty values at tt 25 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Size (um)
+     - Area (um2)
+     - Nearest hd cell
+     - hd area (um2)
+   * - ``scarp__carry_1``
+     - 24
+     - 11.52 x 3.33
+     - 38.36
+     - ``sky130_fd_sc_hd__maj3_1``
+     - 10.01
+   * - ``scarp__propagate_1``
+     - 20
+     - 9.60 x 3.33
+     - 31.97
+     - ``sky130_fd_sc_hd__xor2_1``
+     - 8.76
+
+The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each keeper is 2.1 to 2.3 um long (see the design review, finding R12), which alone takes about 2.7 um of the p row.
+
+Delay
+-----
+
+Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from ``lib/domino_tt_027C_1v80.lib`` at commit 1c94e1a and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty by ``tclsh study/compare.tcl -own lib/domino_tt_027C_1v80.lib -kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Each figure is the slowest side state of the arc, interpolated in its table. Signoff re-simulates every table of the own library within 5% or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Delay (ps)
+     - hd cell and arc
+     - hd delay (ps)
+   * - ``scarp__carry_1``
+     - CLK rise to CO1 rise (evaluation)
+     - 268.1
+     - ``maj3_1`` A to X rise
+     - 178.6
+   * - ``scarp__carry_1``
+     - CLK fall to CO1 fall (precharge)
+     - 191.7
+     - ``maj3_1`` A to X fall
+     - 377.0
+   * - ``scarp__carry_1``
+     - CI1 rise to CO1 rise
+     - 245.5
+     - ``maj3_1`` C to X rise
+     - 187.3
+   * - ``scarp__carry_1``
+     - A fall to CO0 rise
+     - 337.0
+     - ``maj3_1`` A to X fall
+     - 377.0
+   * - ``scarp__propagate_1``
+     - CLK rise to P rise
+     - 257.3
+     - ``xor2_1`` A to X rise
+     - 194.2
+   * - ``scarp__propagate_1``
+     - CLK fall to P fall
+     - 167.3
+     - ``xor2_1`` A to X fall
+     - 186.1
+   * - ``scarp__propagate_1``
+     - A to P rise
+     - 304.0
+     - ``xor2_1`` A to X rise
+     - 194.2
+
+The carry-in to carry-out arc, the one that ripples, is slower than the static majority gate at this load. The keeper's 0.47 x 2.1 um gate adds about 9 fF to each output, more than the 5 fF load of the table, and the output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter.
+
+Characterisation
+----------------
+
+``char/`` writes one library for each corner of the domino configuration, from the netlist that ``signoff extract`` writes. The tables are 5 by 5, over input transitions of 0.01 to 0.6 ns and loads of 0.5 to 30 fF, with delays at 50% and transitions between 20% and 80% of VDD. Data arcs carry one table for each side state, selected by ``when``. Leakage is given for every legal state, the hot ff corner included. CLK has a ``min_pulse_width`` for its low phase (the precharge that the cell needs) and for its high phase, found by the characteriser's own pulse search. Signoff does not simulate pulse widths for this kind of library, so those two figures rest on that search alone.

@@ -1,0 +1,176 @@
+source [file join [file dirname [info script]] .. char libparse.tcl]
+
+namespace eval compare {}
+
+# one cell's group out of a library, without parsing the whole file
+proc compare::cell_group {path cell} {
+    if {![file readable $path]} {
+        error "Liberty $path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pattern "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\x7b"
+    if {![regexp -indices $pattern $text match]} {
+        error "Liberty $path: no cell $cell"
+    }
+    set start [lindex $match 0]
+    set depth 0
+    set end -1
+    for {set index [lindex $match 1]} {$index < [string length $text]} {incr index} {
+        set character [string index $text $index]
+        if {$character eq "\{"} {
+            incr depth
+        } elseif {$character eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {
+                set end $index
+                break
+            }
+        }
+    }
+    if {$end < 0} {
+        error "Liberty $path: cell $cell is never closed"
+    }
+    set fragment "library (fragment) \{ [string range $text $start $end] \}"
+    set scratch [file join [file dirname [info script]] .. build compare]
+    file mkdir $scratch
+    set temporary [file join $scratch fragment.lib]
+    set channel [open $temporary w]
+    puts $channel $fragment
+    close $channel
+    set library [::char::read_liberty $temporary]
+    return [lindex [::char::liberty_groups $library cell] 0]
+}
+
+proc compare::numbers {text} {
+    set values {}
+    foreach word [split [string map {"\"" " " , " "} $text]] {
+        if {$word eq ""} continue
+        if {![string is double -strict $word]} {
+            error "table value '$word' is not a number"
+        }
+        lappend values $word
+    }
+    return $values
+}
+
+# delay table of one timing group: index_1 input transition, index_2 load, rows by index_1
+proc compare::table_of {group label} {
+    set first [numbers [join [::char::liberty_attribute $group index_1]]]
+    set second [numbers [join [::char::liberty_attribute $group index_2]]]
+    set values [numbers [join [::char::liberty_attribute $group values]]]
+    if {[llength $values] != [llength $first] * [llength $second]} {
+        error "$label: [llength $values] values for a [llength $first] by [llength $second] table"
+    }
+    return [list $first $second $values]
+}
+
+proc compare::table {cell pin related kind {when ""}} {
+    foreach pin_group [::char::liberty_groups $cell pin] {
+        if {[lindex $pin_group 1] ne $pin} continue
+        foreach timing [::char::liberty_groups $pin_group timing] {
+            if {[::char::liberty_attribute $timing related_pin] ne $related} continue
+            if {$when ne "" && [::char::liberty_attribute $timing when] ne $when} continue
+            foreach group [::char::liberty_groups $timing $kind] {
+                return [table_of $group "$kind of $related to $pin"]
+            }
+        }
+    }
+    error "no $kind table from $related to $pin"
+}
+
+proc compare::bracket {axis value} {
+    set count [llength $axis]
+    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        error "$value lies outside the table's range [lindex $axis 0] to [lindex $axis end]"
+    }
+    for {set index 0} {$index < $count - 2} {incr index} {
+        if {$value <= [lindex $axis [expr {$index + 1}]]} break
+    }
+    set low [lindex $axis $index]
+    set high [lindex $axis [expr {$index + 1}]]
+    return [list $index [expr {($value - $low) / ($high - $low)}]]
+}
+
+proc compare::lookup {table slew load} {
+    lassign $table first second values
+    lassign [bracket $first $slew] row row_share
+    lassign [bracket $second $load] column column_share
+    set width [llength $second]
+    set corners {}
+    foreach r [list $row [expr {$row + 1}]] {
+        foreach c [list $column [expr {$column + 1}]] {
+            lappend corners [lindex $values [expr {$r * $width + $c}]]
+        }
+    }
+    lassign $corners v00 v01 v10 v11
+    set near [expr {$v00 + ($v01 - $v00) * $column_share}]
+    set far [expr {$v10 + ($v11 - $v10) * $column_share}]
+    return [expr {$near + ($far - $near) * $row_share}]
+}
+
+# the slowest table of an arc over its side states
+proc compare::slowest {cell pin related kind slew load} {
+    set worst ""
+    foreach pin_group [::char::liberty_groups $cell pin] {
+        if {[lindex $pin_group 1] ne $pin} continue
+        foreach timing [::char::liberty_groups $pin_group timing] {
+            if {[::char::liberty_attribute $timing related_pin] ne $related} continue
+            foreach group [::char::liberty_groups $timing $kind] {
+                set delay [lookup [table_of $group "$kind of $related to $pin"] $slew $load]
+                if {$worst eq "" || $delay > $worst} {
+                    set worst $delay
+                }
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "no $kind table from $related to $pin"
+    }
+    return $worst
+}
+
+proc compare::main {arguments} {
+    set options [dict create -slew 0.1 -load 0.005]
+    set rest {}
+    foreach {name value} $arguments {
+        if {[dict exists $options $name]} {
+            dict set options $name $value
+        } else {
+            lappend rest $name $value
+        }
+    }
+    if {[llength $rest] != 4} {
+        error "usage: compare.tcl -own LIB -kit LIB ?-slew NS? ?-load PF?"
+    }
+    set own [dict get $rest -own]
+    set kit [dict get $rest -kit]
+    set slew [dict get $options -slew]
+    set load [dict get $options -load]
+
+    # arcs: own cell, output, input, kind, kit cell, output, input, kind
+    set arcs {
+        scarp__carry_1 CO1 CLK cell_rise maj3_1 X A cell_rise
+        scarp__carry_1 CO1 CLK cell_fall maj3_1 X A cell_fall
+        scarp__carry_1 CO1 CI1 cell_rise maj3_1 X C cell_rise
+        scarp__carry_1 CO0 A cell_rise maj3_1 X A cell_fall
+        scarp__propagate_1 P CLK cell_rise xor2_1 X A cell_rise
+        scarp__propagate_1 P CLK cell_fall xor2_1 X A cell_fall
+        scarp__propagate_1 P A cell_rise xor2_1 X A cell_rise
+    }
+    puts [format "%-20s %-12s %-10s %9s   %-24s %-12s %9s" cell arc edge ps "kit cell" arc ps]
+    foreach {cell output input kind kit_cell kit_output kit_input kit_kind} $arcs {
+        set own_delay [slowest [cell_group $own $cell] $output $input $kind $slew $load]
+        set kit_delay [slowest [cell_group $kit sky130_fd_sc_hd__$kit_cell] $kit_output $kit_input $kit_kind $slew $load]
+        puts [format "%-20s %-12s %-10s %9.1f   %-24s %-12s %9.1f" $cell "$input-$output" [string range $kind 5 end] \
+            [expr {$own_delay * 1000}] sky130_fd_sc_hd__$kit_cell "$kit_input-$kit_output" [expr {$kit_delay * 1000}]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {compare::main $argv} message]} {
+        puts stderr "compare: $message"
+        exit 1
+    }
+}

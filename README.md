@@ -19,7 +19,7 @@ Every domino cell is footed, precharges while CLK is low and evaluates while CLK
 | `scarp__delay3_1` | delay cell, X = A after a delay set by S2 S1 S0 | `dlygate4sd3_1` | no |
 | `scarp__delaybuf_4` | delay-line output buffer, X = A, drive 4 | `buf_4` | no |
 
-Of the macro, only the first four rows (bits 0 to 3) are built so far. The delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`.
+Of the macro, only the first four rows (bits 0 to 3) are built so far, as the block `scarp_rows4` with a propagate and a carry cell in each row. It is the routed block of `signoff/domino.toml`. The delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, and `doc/design_review.rst` the review findings.
 
 ## Tools
 
@@ -29,7 +29,7 @@ The following must be installed on the machine.
 |---|---|
 | Magic | cell layout from Tcl, DRC, extraction and LEF |
 | Netgen | LVS |
-| KLayout | merging the macro's GDS |
+| KLayout | merging the macro's GDS, and the kit's DRC deck that signoff runs |
 | ngspice | benches and characterisation |
 | Yosys | synthesis of the static peer |
 | OpenROAD | placing and routing the macro and the delay line |
