@@ -365,20 +365,32 @@ proc scarp::jump {x lane_a lane_b} {
     m2 [snap [expr {$x - 0.13}]] [snap [expr {min($ya, $yb) - 0.16}]] [snap [expr {$x + 0.13}]] [snap [expr {max($ya, $yb) + 0.16}]]
 }
 
-# poly pad with contact for the gate at x on the n or p pad lane; an n gate may be lifted to the p lane
+# centre of the n or p pad lane
+proc scarp::pad_centre {row} {
+    if {$row eq "n"} {
+        return [lane ngate]
+    } elseif {$row eq "p"} {
+        return [lane pgate]
+    }
+    fail "pad row must be n or p, not '$row'"
+}
+
+# poly pad with contact on the n or p pad lane
+proc scarp::pad {x row} {
+    set centre [pad_centre $row]
+    poly [snap [expr {$x - 0.135}]] [snap [expr {$centre - 0.165}]] [snap [expr {$x + 0.135}]] [snap [expr {$centre + 0.165}]]
+    paint_rect pc [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.085}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.085}]]
+    li [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.165}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.165}]]
+}
+
+# pad for the gate at x, reached by a strip of the gate's own width; an n gate may be lifted to the p lane
 proc scarp::gate_pad {x row {device_row ""} {length 0.15}} {
     variable n_top
     variable p_bottom
     if {$device_row eq ""} {
         set device_row $row
     }
-    if {$row eq "n"} {
-        set centre [lane ngate]
-    } elseif {$row eq "p"} {
-        set centre [lane pgate]
-    } else {
-        fail "gate pad row must be n or p, not '$row'"
-    }
+    set centre [pad_centre $row]
     if {$device_row eq "n"} {
         set poly_from $n_top
     } elseif {$device_row eq "p"} {
@@ -388,22 +400,16 @@ proc scarp::gate_pad {x row {device_row ""} {length 0.15}} {
     }
     set pad_bottom [snap [expr {$centre - 0.165}]]
     set pad_top [snap [expr {$centre + 0.165}]]
-    poly [snap [expr {$x - 0.135}]] $pad_bottom [snap [expr {$x + 0.135}]] $pad_top
+    pad $x $row
     set half [expr {max(0.075, $length / 2.0)}]
     poly [snap [expr {$x - $half}]] [expr {min($poly_from, $pad_bottom)}] [snap [expr {$x + $half}]] [expr {max($poly_from, $pad_top)}]
-    paint_rect pc [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.085}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.085}]]
-    li [snap [expr {$x - 0.085}]] $pad_bottom [snap [expr {$x + 0.085}]] $pad_top
 }
 
 # pad for a long keeper gate: a pad-wide strip meets the gate's endcap, leaving no notch
 proc scarp::keeper_pad {x} {
     variable p_bottom
-    set centre [lane pgate]
-    set pad_bottom [snap [expr {$centre - 0.165}]]
-    set pad_top [snap [expr {$centre + 0.165}]]
-    poly [snap [expr {$x - 0.135}]] $pad_bottom [snap [expr {$x + 0.135}]] $p_bottom
-    paint_rect pc [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.085}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.085}]]
-    li [snap [expr {$x - 0.085}]] $pad_bottom [snap [expr {$x + 0.085}]] $pad_top
+    pad $x p
+    poly [snap [expr {$x - 0.135}]] [snap [expr {[lane pgate] - 0.165}]] [snap [expr {$x + 0.135}]] $p_bottom
 }
 
 # n gate joined to the p gate above it by poly
@@ -413,32 +419,12 @@ proc scarp::gate_join {x} {
     poly [snap [expr {$x - 0.075}]] $n_top [snap [expr {$x + 0.075}]] $p_bottom
 }
 
-# poly pad with contact on the n or p pad lane, for a gate brought to it by other poly
-proc scarp::pad {x row} {
-    if {$row eq "n"} {
-        set centre [lane ngate]
-    } elseif {$row eq "p"} {
-        set centre [lane pgate]
-    } else {
-        fail "pad row must be n or p, not '$row'"
-    }
-    poly [snap [expr {$x - 0.135}]] [snap [expr {$centre - 0.165}]] [snap [expr {$x + 0.135}]] [snap [expr {$centre + 0.165}]]
-    paint_rect pc [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.085}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.085}]]
-    li [snap [expr {$x - 0.085}]] [snap [expr {$centre - 0.165}]] [snap [expr {$x + 0.085}]] [snap [expr {$centre + 0.165}]]
-}
-
 # gate at x carried to a pad at pad_x by a minimum poly strip along the lower edge of the pad lane
 # the strip stays a poly space below a keeper's endcap over pgate, where a full pad would not
 proc scarp::gate_jog {x pad_x row device_row} {
     variable n_top
     variable p_bottom
-    if {$row eq "n"} {
-        set centre [lane ngate]
-    } elseif {$row eq "p"} {
-        set centre [lane pgate]
-    } else {
-        fail "gate jog row must be n or p, not '$row'"
-    }
+    set centre [pad_centre $row]
     set strip_bottom [snap [expr {$centre - 0.165}]]
     set strip_top [snap [expr {$strip_bottom + 0.15}]]
     if {$device_row eq "n"} {
