@@ -9,7 +9,11 @@ proc ::char::read_liberty {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
+    parse_liberty $text $path
+}
 
+# the same from text; path only names the source in errors
+proc ::char::parse_liberty {text path} {
     set text [regsub -all {/\*.*?\*/} $text " "]
     set text [regsub -all {\\\n} $text " "]
     set tokens [regexp -all -inline {"[^"]*"|[{}();:,]|[^\s{}();:,"]+} $text]

@@ -32,14 +32,7 @@ proc compare::cell_group {path cell} {
     if {$end < 0} {
         error "Liberty $path: cell $cell is never closed"
     }
-    set fragment "library (fragment) \{ [string range $text $start $end] \}"
-    set scratch [file join [file dirname [info script]] .. build compare]
-    file mkdir $scratch
-    set temporary [file join $scratch fragment.lib]
-    set channel [open $temporary w]
-    puts $channel $fragment
-    close $channel
-    set library [::char::read_liberty $temporary]
+    set library [::char::parse_liberty "library (fragment) \{ [string range $text $start $end] \}" $path]
     return [lindex [::char::liberty_groups $library cell] 0]
 }
 
