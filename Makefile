@@ -1,8 +1,9 @@
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
-# cells that the domino library signs off; a cell joins once its layout is clean
-DOMINO_CELLS := scarp__carry_1 scarp__propagate_1
+# the domino library is every cell whose description names it
+DOMINO_CELLS := $(shell tclsh char/char.tcl cells cells domino)
+$(if $(DOMINO_CELLS),,$(error no domino cells, from tclsh char/char.tcl cells cells domino))
 CONFIGS := domino
 
 TECH_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
@@ -14,14 +15,14 @@ MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
 
-.PHONY: all layout extract views check tests test-layout test-sizing test-study signoff pending clean
+.PHONY: all layout extract views check tests signoff pending clean
 
 all: layout lib macro build/verilog
 
 # layout: magic draws each cell from its Tcl source into build/gds and build/lef
 layout: $(DOMINO_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/lef/%.lef &: cells/%.tcl cells/%.cdl layout/template.tcl layout/run.tcl
+build/gds/%.gds build/lef/%.lef &: cells/%.tcl cells/%.cdl $(wildcard layout/*.tcl) formats/lef.tcl formats/cdl.tcl
 	@mkdir -p build/gds build/lef build/layout
 	SCARP_TECH_LEF=$(TECH_LEF) magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl $< \
 		</dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
@@ -36,7 +37,7 @@ $(DOMINO_CELLS:%=build/extracted/%.spice) &: $(DOMINO_CELLS:%=build/gds/%.gds) $
 # generated verilog, built from the committed typical library for the rebuilt check
 build/verilog: $(DOMINO_CELLS:%=build/verilog/%.v)
 
-build/verilog/%.v: cells/%.char.tcl lib/domino_$(CHAR_TYPICAL).lib char/verilog.tcl char/libparse.tcl
+build/verilog/%.v: cells/%.char.tcl lib/domino_$(CHAR_TYPICAL).lib $(CHAR_VERILOG_SOURCES)
 	@mkdir -p build/verilog
 	tclsh char/verilog.tcl $< lib/domino_$(CHAR_TYPICAL).lib $@
 
@@ -46,16 +47,8 @@ views: layout lib
 	cp $(CHAR_LIBRARIES) lib/
 	$(MAKE) verilog
 
-tests: test-layout test-char test-macro test-sizing test-study
-
-test-layout:
-	tclsh tests/layout/layout.test
-
-test-sizing:
-	tclsh tests/sizing/sizing.test
-
-test-study:
-	tclsh tests/study/compare.test
+tests:
+	tclsh tests/run.tcl
 
 signoff: $(CONFIGS:%=signoff-%)
 

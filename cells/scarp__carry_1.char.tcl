@@ -1,4 +1,6 @@
 cell scarp__carry_1
+library domino
+nearest sky130_fd_sc_hd__maj3_1
 ports A B CI0 CI1 CLK VGND VNB VPB VPWR CO0 CO1
 power VPWR VPB
 ground VGND VNB
@@ -11,6 +13,10 @@ legal {!(CI1 & CI0)}
 
 output CO1 {CLK & ((A & B) | (CI1 & (A | B)))}
 output CO0 {CLK & ((!A & !B) | (CI0 & (!A | !B)))}
+
+# dynamic nodes of the schematic and the outputs they drive
+dynamic D1 CO1
+dynamic D0 CO0
 
 # evaluation and precharge
 arc CLK CO1

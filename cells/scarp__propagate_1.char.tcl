@@ -1,4 +1,6 @@
 cell scarp__propagate_1
+library domino
+nearest sky130_fd_sc_hd__xor2_1
 ports A B CLK VGND VNB VPB VPWR P
 power VPWR VPB
 ground VGND VNB
@@ -7,6 +9,7 @@ inputs A B
 precharge {!CLK}
 
 output P {CLK & (A ^ B)}
+dynamic D P
 
 # evaluation and precharge
 arc CLK P

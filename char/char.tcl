@@ -1,10 +1,15 @@
 set here [file dirname [file normalize [info script]]]
+foreach format {cdl lef toml} {
+    source [file join $here .. formats $format.tcl]
+}
 foreach part {settings logic description corners models simulate check liberty} {
     source [file join $here $part.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh char/char.tcl groups DESCRIPTION
+    puts stderr "usage: tclsh char/char.tcl cells FOLDER LIBRARY
+       tclsh char/char.tcl corners LIMITS
+       tclsh char/char.tcl groups DESCRIPTION
        tclsh char/char.tcl run -description FILE -netlist FILE -limits FILE -corner NAME -group NAME -out FILE ?-clock FILE?
        tclsh char/char.tcl liberty -limits FILE -corner NAME -library NAME -results FOLDER -lef PATTERN -out FILE DESCRIPTION..."
     exit 2
@@ -33,7 +38,7 @@ proc command_run {arguments} {
     set cell [::char::read_description [dict get $options description]]
     set corner [::char::find_corner [::char::read_corners [dict get $options limits]] [dict get $options corner]]
     set netlist [file normalize [dict get $options netlist]]
-    set ports [::char::netlist_ports $netlist [dict get $cell name]]
+    set ports [::cdl::ports [::cdl::read $netlist] [dict get $cell name] $netlist]
     if {$ports ne [dict get $cell ports]} {
         error "[dict get $cell name]: netlist ports {$ports} differ from the description's {[dict get $cell ports]}"
     }
@@ -64,6 +69,16 @@ proc command_run {arguments} {
     puts "[dict get $cell name] $group [dict get $corner name]: [llength $points] transients, [format %.1f $seconds] s"
 }
 
+proc command_cells {arguments} {
+    if {[llength $arguments] != 2} usage
+    puts [::char::library_cells {*}$arguments]
+}
+
+proc command_corners {arguments} {
+    if {[llength $arguments] != 1} usage
+    puts [lmap corner [::char::read_corners [lindex $arguments 0]] {dict get $corner name}]
+}
+
 proc command_groups {arguments} {
     if {[llength $arguments] != 1} usage
     puts [::char::groups [::char::read_description [lindex $arguments 0]]]
@@ -80,7 +95,7 @@ proc command_liberty {arguments} {
         set cell [::char::read_description $path]
         set name [dict get $cell name]
         set lef [string map [list \{cell\} $name] [dict get $options lef]]
-        dict set cell area [::char::lef_area $lef $name]
+        dict set cell area [::lef::area [::lef::read $lef] $name $lef]
         set results {}
         foreach group [::char::groups $cell] {
             set file [file join [dict get $options results] [dict get $corner name] $name.$group.tcl]
@@ -100,7 +115,7 @@ proc command_liberty {arguments} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set arguments [lassign $argv command]
-    if {$command ni {groups run liberty}} usage
+    if {$command ni {cells corners groups run liberty}} usage
     if {[catch {command_$command $arguments} message]} {
         puts stderr "char: $message"
         exit 1

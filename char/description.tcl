@@ -10,10 +10,17 @@ proc ::char::read_description {path} {
     set text [read $channel]
     close $channel
 
-    set cell [dict create name "" ports {} power {} ground {} clock "" inputs {} \
-        outputs {} functions {} legal 1 precharge "" arcs {} file $path]
+    set cell [dict create name "" library "" nearest "" ports {} power {} ground {} clock "" \
+        inputs {} outputs {} functions {} legal 1 precharge "" dynamic {} arcs {} file $path]
     set interp [interp create -safe]
-    foreach command {cell ports power ground clock inputs legal precharge output arc} {
+    $interp alias cell ::char::Describe_value name
+    foreach command {library nearest clock legal precharge} {
+        $interp alias $command ::char::Describe_value $command
+    }
+    foreach command {ports power ground inputs} {
+        $interp alias $command ::char::Describe_list $command
+    }
+    foreach command {output dynamic arc} {
         $interp alias $command ::char::Describe_$command
     }
     set ::char::described $cell
@@ -28,41 +35,21 @@ proc ::char::read_description {path} {
     return $cell
 }
 
-proc ::char::Describe_cell {name} {
-    dict set ::char::described name $name
+proc ::char::Describe_value {key value} {
+    dict set ::char::described $key $value
 }
 
-proc ::char::Describe_ports {args} {
-    dict set ::char::described ports $args
-}
-
-proc ::char::Describe_power {args} {
-    dict set ::char::described power $args
-}
-
-proc ::char::Describe_ground {args} {
-    dict set ::char::described ground $args
-}
-
-proc ::char::Describe_clock {name} {
-    dict set ::char::described clock $name
-}
-
-proc ::char::Describe_inputs {args} {
-    dict set ::char::described inputs $args
-}
-
-proc ::char::Describe_legal {expression} {
-    dict set ::char::described legal $expression
-}
-
-proc ::char::Describe_precharge {expression} {
-    dict set ::char::described precharge $expression
+proc ::char::Describe_list {key args} {
+    dict set ::char::described $key $args
 }
 
 proc ::char::Describe_output {name function} {
     dict lappend ::char::described outputs $name
     dict set ::char::described functions $name $function
+}
+
+proc ::char::Describe_dynamic {node output} {
+    dict set ::char::described dynamic $node $output
 }
 
 proc ::char::Describe_arc {from to} {
@@ -73,6 +60,11 @@ proc ::char::check_description {cell} {
     set name [dict get $cell name]
     if {$name eq ""} {
         error "description [dict get $cell file]: no cell name"
+    }
+    foreach key {library nearest} {
+        if {[dict get $cell $key] eq ""} {
+            error "$name: no $key"
+        }
     }
     set signals [concat [dict get $cell inputs] [dict get $cell clock]]
     set known [concat $signals [dict get $cell outputs] [dict get $cell power] [dict get $cell ground]]
@@ -96,6 +88,11 @@ proc ::char::check_description {cell} {
         check_expression [dict get $cell functions $output] $signals "$name $output"
     }
     check_expression [dict get $cell legal] $signals "$name legal"
+    dict for {node output} [dict get $cell dynamic] {
+        if {$output ni [dict get $cell outputs]} {
+            error "$name: dynamic node $node drives $output, which is no output"
+        }
+    }
     foreach arc [dict get $cell arcs] {
         dict with arc {
             if {$from ni $signals || $to ni [dict get $cell outputs]} {
@@ -106,4 +103,21 @@ proc ::char::check_description {cell} {
             error "$name: arc [dict get $arc from] [dict get $arc to] has no side state that raises the output"
         }
     }
+}
+
+# described cells of one library, by name, from the descriptions in a folder
+proc ::char::library_cells {folder library} {
+    set cells {}
+    foreach path [lsort [glob -nocomplain -directory $folder *.char.tcl]] {
+        set cell [read_description $path]
+        if {[dict get $cell library] ne $library} continue
+        if {[file tail $path] ne "[dict get $cell name].char.tcl"} {
+            error "description $path: describes [dict get $cell name]"
+        }
+        lappend cells [dict get $cell name]
+    }
+    if {[llength $cells] == 0} {
+        error "no description in $folder names library $library"
+    }
+    return $cells
 }

@@ -1,23 +1,5 @@
 namespace eval ::char {}
 
-proc ::char::lef_area {path cell} {
-    if {![file readable $path]} {
-        error "LEF $path of $cell: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp "MACRO\\s+$cell\\s(.*?)\\sEND\\s+$cell\\y" $text -> body]} {
-        error "LEF $path: no MACRO $cell"
-    }
-    if {![regexp {\ySIZE\s+([0-9.eE+-]+)\s+BY\s+([0-9.eE+-]+)\s*;} $body -> width height]
-        || ![string is double -strict $width] || ![string is double -strict $height]
-        || $width <= 0 || $height <= 0} {
-        error "LEF $path: $cell has no SIZE w BY h"
-    }
-    expr {$width * $height}
-}
-
 # per grid point, the point of the slowest side state; on a tie the first
 proc ::char::slowest_by_point {points output field} {
     set chosen {}

@@ -1,12 +1,13 @@
 # characterisation of the domino library, included from the top Makefile
 
 CHAR_LIMITS ?= signoff/domino.limits.toml
-CHAR_CORNERS ?= tt_027C_1v80 ss_125C_1v60 ss_n40C_1v60 ff_125C_1v95 ff_n40C_1v95
-CHAR_CELLS ?= $(patsubst cells/%.char.tcl,%,$(wildcard cells/*.char.tcl))
+CHAR_CORNERS := $(shell tclsh char/char.tcl corners $(CHAR_LIMITS))
+$(if $(CHAR_CORNERS),,$(error no corners, from tclsh char/char.tcl corners $(CHAR_LIMITS)))
 CHAR_NETLIST ?= build/extracted/{cell}.spice
 CHAR_LEF ?= lef/{cell}.lef
 CHAR_TYPICAL ?= tt_027C_1v80
-CHAR_SOURCES := $(wildcard char/*.tcl)
+CHAR_SOURCES := $(wildcard char/*.tcl) $(wildcard formats/*.tcl)
+CHAR_VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/logic.tcl char/description.tcl formats/liberty.tcl
 
 char_netlist = $(subst {cell},$(1),$(CHAR_NETLIST))
 char_groups = $(shell tclsh char/char.tcl groups cells/$(1).char.tcl)
@@ -41,7 +42,7 @@ $(foreach corner,$(CHAR_CORNERS),$(eval $(call char_library_rule,$(corner))))
 
 CHAR_LIBRARIES := $(foreach corner,$(CHAR_CORNERS),build/lib/domino_$(corner).lib)
 
-.PHONY: lib lib-commit verilog test-char
+.PHONY: lib lib-commit verilog
 
 lib: $(CHAR_LIBRARIES)
 
@@ -51,10 +52,7 @@ lib-commit: $(CHAR_LIBRARIES)
 
 # Verilog delays come from the committed typical library, so that the models
 # and lib/ always agree
-cells/%.v: cells/%.char.tcl lib/domino_$(CHAR_TYPICAL).lib char/verilog.tcl char/libparse.tcl
+cells/%.v: cells/%.char.tcl lib/domino_$(CHAR_TYPICAL).lib $(CHAR_VERILOG_SOURCES)
 	tclsh char/verilog.tcl $< lib/domino_$(CHAR_TYPICAL).lib $@
 
 verilog: $(foreach cell,$(CHAR_CELLS),cells/$(cell).v)
-
-test-char:
-	tclsh tests/char/all.tcl

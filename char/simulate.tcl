@@ -1,28 +1,5 @@
 namespace eval ::char {}
 
-# ports of the cell's subckt in the netlist, continuation lines joined
-proc ::char::netlist_ports {path cell} {
-    if {![file readable $path]} {
-        error "netlist $path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set text [regsub -all {\n\+} $text " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] &&
-            [string equal -nocase [lindex $words 1] $cell]} {
-            return [lmap word [lrange $words 2 end] {
-                if {[string match *=* $word]} break
-                set word
-            }]
-        }
-    }
-    error "netlist $path: no subckt $cell"
-}
-
 proc ::char::ns {value} {
     format %.6ge-9 $value
 }

@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {settings logic description libparse} {
+source [file join $here .. formats liberty.tcl]
+foreach part {settings logic description} {
     source [file join $here $part.tcl]
 }
 
@@ -7,7 +8,7 @@ namespace eval ::char {}
 
 # the entry of a delay table at the middle of its grid, ns
 proc ::char::middle_entry {table} {
-    set rows [lmap row [liberty_attribute $table values] {
+    set rows [lmap row [::liberty::attribute $table values] {
         lmap value [split $row ,] {string trim $value}
     }]
     if {[llength $rows] == 0} {
@@ -24,7 +25,7 @@ proc ::char::middle_entry {table} {
 proc ::char::verilog_text {cell library source} {
     set name [dict get $cell name]
     set found ""
-    foreach group [liberty_groups $library cell] {
+    foreach group [::liberty::groups $library cell] {
         if {[lindex $group 1] eq $name} {set found $group}
     }
     if {$found eq ""} {
@@ -49,13 +50,13 @@ proc ::char::verilog_text {cell library source} {
     lappend lines "" "  specify"
     # one path for each pin pair; with a table per side state, the greatest
     # middle entry of each edge
-    foreach pin [liberty_groups $found pin] {
+    foreach pin [::liberty::groups $found pin] {
         set output [lindex $pin 1]
         set paths {}
-        foreach timing [liberty_groups $pin timing] {
-            set from [liberty_attribute $timing related_pin]
-            set rise [liberty_groups $timing cell_rise]
-            set fall [liberty_groups $timing cell_fall]
+        foreach timing [::liberty::groups $pin timing] {
+            set from [::liberty::attribute $timing related_pin]
+            set rise [::liberty::groups $timing cell_rise]
+            set fall [::liberty::groups $timing cell_fall]
             if {[llength $rise] != 1} {
                 error "$name $from to $output has no cell_rise"
             }
@@ -89,7 +90,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     lassign $argv description liberty out
     if {[catch {
         set cell [::char::read_description $description]
-        set text [::char::verilog_text $cell [::char::read_liberty $liberty] $liberty]
+        set text [::char::verilog_text $cell [::liberty::read $liberty] $liberty]
         set channel [open $out.tmp w]
         puts $channel $text
         close $channel

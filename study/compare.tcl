@@ -1,39 +1,9 @@
-source [file join [file dirname [info script]] .. char libparse.tcl]
-
-namespace eval compare {}
-
-# one cell's group out of a library, without parsing the whole file
-proc compare::cell_group {path cell} {
-    if {![file readable $path]} {
-        error "Liberty $path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pattern "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\x7b"
-    if {![regexp -indices $pattern $text match]} {
-        error "Liberty $path: no cell $cell"
-    }
-    set start [lindex $match 0]
-    set depth 0
-    set end -1
-    for {set index [lindex $match 1]} {$index < [string length $text]} {incr index} {
-        set character [string index $text $index]
-        if {$character eq "\{"} {
-            incr depth
-        } elseif {$character eq "\}"} {
-            incr depth -1
-            if {$depth == 0} {
-                set end $index
-                break
-            }
-        }
-    }
-    if {$end < 0} {
-        error "Liberty $path: cell $cell is never closed"
-    }
-    set library [::char::parse_liberty "library (fragment) \{ [string range $text $start $end] \}" $path]
-    return [lindex [::char::liberty_groups $library cell] 0]
+namespace eval compare {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+source [file join $compare::root formats liberty.tcl]
+foreach part {logic description} {
+    source [file join $compare::root char $part.tcl]
 }
 
 proc compare::numbers {text} {
@@ -50,9 +20,9 @@ proc compare::numbers {text} {
 
 # delay table of one timing group: index_1 input transition, index_2 load, rows by index_1
 proc compare::table_of {group label} {
-    set first [numbers [join [::char::liberty_attribute $group index_1]]]
-    set second [numbers [join [::char::liberty_attribute $group index_2]]]
-    set values [numbers [join [::char::liberty_attribute $group values]]]
+    set first [numbers [join [::liberty::attribute $group index_1]]]
+    set second [numbers [join [::liberty::attribute $group index_2]]]
+    set values [numbers [join [::liberty::attribute $group values]]]
     if {[llength $values] != [llength $first] * [llength $second]} {
         error "$label: [llength $values] values for a [llength $first] by [llength $second] table"
     }
@@ -60,12 +30,12 @@ proc compare::table_of {group label} {
 }
 
 proc compare::table {cell pin related kind {when ""}} {
-    foreach pin_group [::char::liberty_groups $cell pin] {
+    foreach pin_group [::liberty::groups $cell pin] {
         if {[lindex $pin_group 1] ne $pin} continue
-        foreach timing [::char::liberty_groups $pin_group timing] {
-            if {[::char::liberty_attribute $timing related_pin] ne $related} continue
-            if {$when ne "" && [::char::liberty_attribute $timing when] ne $when} continue
-            foreach group [::char::liberty_groups $timing $kind] {
+        foreach timing [::liberty::groups $pin_group timing] {
+            if {[::liberty::attribute $timing related_pin] ne $related} continue
+            if {$when ne "" && [::liberty::attribute $timing when] ne $when} continue
+            foreach group [::liberty::groups $timing $kind] {
                 return [table_of $group "$kind of $related to $pin"]
             }
         }
@@ -106,11 +76,11 @@ proc compare::lookup {table slew load} {
 # the slowest table of an arc over its side states
 proc compare::slowest {cell pin related kind slew load} {
     set worst ""
-    foreach pin_group [::char::liberty_groups $cell pin] {
+    foreach pin_group [::liberty::groups $cell pin] {
         if {[lindex $pin_group 1] ne $pin} continue
-        foreach timing [::char::liberty_groups $pin_group timing] {
-            if {[::char::liberty_attribute $timing related_pin] ne $related} continue
-            foreach group [::char::liberty_groups $timing $kind] {
+        foreach timing [::liberty::groups $pin_group timing] {
+            if {[::liberty::attribute $timing related_pin] ne $related} continue
+            foreach group [::liberty::groups $timing $kind] {
                 set delay [lookup [table_of $group "$kind of $related to $pin"] $slew $load]
                 if {$worst eq "" || $delay > $worst} {
                     set worst $delay
@@ -125,7 +95,7 @@ proc compare::slowest {cell pin related kind slew load} {
 }
 
 proc compare::main {arguments} {
-    set options [dict create -slew 0.1 -load 0.005]
+    set options [dict create -slew 0.1 -load 0.005 -cells [file join $compare::root cells]]
     set rest {}
     foreach {name value} $arguments {
         if {[dict exists $options $name]} {
@@ -135,29 +105,31 @@ proc compare::main {arguments} {
         }
     }
     if {[llength $rest] != 4} {
-        error "usage: compare.tcl -own LIB -kit LIB ?-slew NS? ?-load PF?"
+        error "usage: compare.tcl -own LIB -kit LIB ?-slew NS? ?-load PF? ?-cells FOLDER?"
     }
     set own [dict get $rest -own]
     set kit [dict get $rest -kit]
     set slew [dict get $options -slew]
     set load [dict get $options -load]
 
-    # arcs: own cell, output, input, kind, kit cell, output, input, kind
+    # arcs: own cell, output, input, kind, then the nearest kit cell's output, input, kind
     set arcs {
-        scarp__carry_1 CO1 CLK cell_rise maj3_1 X A cell_rise
-        scarp__carry_1 CO1 CLK cell_fall maj3_1 X A cell_fall
-        scarp__carry_1 CO1 CI1 cell_rise maj3_1 X C cell_rise
-        scarp__carry_1 CO0 A cell_rise maj3_1 X A cell_fall
-        scarp__propagate_1 P CLK cell_rise xor2_1 X A cell_rise
-        scarp__propagate_1 P CLK cell_fall xor2_1 X A cell_fall
-        scarp__propagate_1 P A cell_rise xor2_1 X A cell_rise
+        scarp__carry_1 CO1 CLK cell_rise X A cell_rise
+        scarp__carry_1 CO1 CLK cell_fall X A cell_fall
+        scarp__carry_1 CO1 CI1 cell_rise X C cell_rise
+        scarp__carry_1 CO0 A cell_rise X A cell_fall
+        scarp__propagate_1 P CLK cell_rise X A cell_rise
+        scarp__propagate_1 P CLK cell_fall X A cell_fall
+        scarp__propagate_1 P A cell_rise X A cell_rise
     }
     puts [format "%-20s %-12s %-10s %9s   %-24s %-12s %9s" cell arc edge ps "kit cell" arc ps]
-    foreach {cell output input kind kit_cell kit_output kit_input kit_kind} $arcs {
-        set own_delay [slowest [cell_group $own $cell] $output $input $kind $slew $load]
-        set kit_delay [slowest [cell_group $kit sky130_fd_sc_hd__$kit_cell] $kit_output $kit_input $kit_kind $slew $load]
+    foreach {cell output input kind kit_output kit_input kit_kind} $arcs {
+        set description [::char::read_description [file join [dict get $options -cells] $cell.char.tcl]]
+        set kit_cell [dict get $description nearest]
+        set own_delay [slowest [::liberty::read_cell $own $cell] $output $input $kind $slew $load]
+        set kit_delay [slowest [::liberty::read_cell $kit $kit_cell] $kit_output $kit_input $kit_kind $slew $load]
         puts [format "%-20s %-12s %-10s %9.1f   %-24s %-12s %9.1f" $cell "$input-$output" [string range $kind 5 end] \
-            [expr {$own_delay * 1000}] sky130_fd_sc_hd__$kit_cell "$kit_input-$kit_output" [expr {$kit_delay * 1000}]]
+            [expr {$own_delay * 1000}] $kit_cell "$kit_input-$kit_output" [expr {$kit_delay * 1000}]]
     }
 }
 

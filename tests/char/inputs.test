@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 test description-missing {a missing description fails} -body {
     ::char::read_description [case no_such.char.tcl]
 } -returnCodes error -match glob -result {*no such file}
@@ -67,30 +69,37 @@ test models-high {a high passive corner is swapped into the ss section} -body {
     list [llength [lsearch -all $lines *res_high__cap_high.spice]] [llength [lsearch -all $lines *res_typical*]]
 } -result {1 0}
 
-test netlist-ports {ports are read across continuation lines} -body {
-    ::char::netlist_ports [case buffer.spice] test_buffer
-} -result {A CLK VGND VNB VPB VPWR X}
+test description-library {a description without a library fails} -body {
+    ::char::read_description [case no_library.char.tcl]
+} -returnCodes error -match glob -result {*test_buffer: no library}
 
-test netlist-no-cell {a netlist without the cell fails} -body {
-    ::char::netlist_ports [case buffer.spice] test_other
-} -returnCodes error -match glob -result {*no subckt test_other}
+test description-nearest {a description without its nearest kit cell fails} -body {
+    ::char::read_description [case no_nearest.char.tcl]
+} -returnCodes error -match glob -result {*test_buffer: no nearest}
 
-test lef-area {area is width times height} -body {
-    format %.4f [::char::lef_area [case cells.lef] test_buffer]
-} -result 4.7952
+test description-dynamic {a dynamic node that drives no output fails} -body {
+    ::char::read_description [case stray_dynamic.char.tcl]
+} -returnCodes error -match glob -result {*dynamic node D drives Y, which is no output}
 
-test lef-missing {a missing LEF fails} -body {
-    ::char::lef_area [case no_such.lef] test_buffer
-} -returnCodes error -match glob -result {LEF*no such file}
+test description-unknown {a command the format does not know fails} -body {
+    ::char::read_description [case unknown_command.char.tcl]
+} -returnCodes error -match glob -result {*invalid command name "drive"}
 
-test lef-zero {a width of zero fails} -body {
-    ::char::lef_area [case cells.lef] test_flat
-} -returnCodes error -match glob -result {*has no SIZE*}
+test library-cells {the cells of a library are the descriptions that name it} -body {
+    ::char::library_cells [file join $root cells] domino
+} -result {scarp__carry_1 scarp__propagate_1}
 
-test lef-sizeless {a macro without SIZE fails} -body {
-    ::char::lef_area [case cells.lef] test_sizeless
-} -returnCodes error -match glob -result {*has no SIZE*}
+test library-none {a library that no description names fails} -body {
+    ::char::library_cells [file join $root cells] nokit
+} -returnCodes error -match glob -result {no description * names library nokit}
 
-test lef-no-macro {a LEF without the macro fails} -body {
-    ::char::lef_area [case cells.lef] test_other
-} -returnCodes error -match glob -result {*no MACRO test_other}
+test library-misnamed {a description whose file is named for another cell fails} -body {
+    ::char::library_cells [file join $case_folder misnamed] test
+} -returnCodes error -match glob -result {*describes test_buffer}
+
+test run-ports {a netlist whose ports differ from the description fails} -body {
+    command_run [list -description [case buffer.char.tcl] -netlist [case swapped_ports.spice] \
+        -limits [case corners.toml] -corner tt_027C_1v80 -group static -out [file join [temporaryDirectory] none.tcl]]
+} -returnCodes error -match glob -result {*netlist ports {CLK A VGND VNB VPB VPWR X} differ*}
+
+finish

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 set corner {name tt process tt vdd 1.8 temp 27 res typ cap typ}
 set cell {name test_buffer}
 
@@ -34,3 +36,5 @@ test limit-delay {a delay of zero fails} -body {
 test limit-leakage {a leakage of zero fails} -body {
     ::char::check_results $cell $corner [list [dict create kind leakage state {A 0} values {leakage 0}]]
 } -returnCodes error -match glob -result {*is not positive}
+
+finish

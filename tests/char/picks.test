@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 proc point {state delay} {
     dict create output X slew 0 load 0 state $state values [list rise_delay $delay]
 }
@@ -51,3 +53,5 @@ test least-width-low {a low pulse works at or under its limit} -body {
         [dict create output X phase low width 0.12 values {level 0.16}]]
     ::char::least_width $falling X low 0.16
 } -result 0.12
+
+finish

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 set points [list \
     [dict create kind data measures {rise_delay x rise_slew x}] \
     [dict create kind data measures {rise_delay x rise_slew x}]]
@@ -45,3 +47,5 @@ test ngspice-missing {ngspice absent from PATH fails} -setup {
     set ::env(PATH) $saved
     removeDirectory ngspice_missing
 } -returnCodes error -match glob -result {ngspice in *}
+
+finish

@@ -20,7 +20,7 @@ proc ps {value} {
     format %.1f [expr {$value * 1000}]
 }
 
-set own [compare::cell_group [file join $cases two_states.lib] own_1]
+set own [::liberty::read_cell [file join $cases two_states.lib] own_1]
 set table [compare::table $own Y A cell_rise B]
 
 test lookup-grid {a grid point reads its own entry} {
@@ -41,15 +41,15 @@ test lookup-slew-edge {a slew 0.01 ns below the table's start is refused} {
 
 test slowest-order {the slower side state is taken in either order} {
     list [ps [compare::slowest $own Y A cell_rise 0.2 0.002]] \
-        [ps [compare::slowest [compare::cell_group [file join $cases swapped.lib] own_1] Y A cell_rise 0.2 0.002]]
+        [ps [compare::slowest [::liberty::read_cell [file join $cases swapped.lib] own_1] Y A cell_rise 0.2 0.002]]
 } {300.0 300.0}
 
 test garbled-value {a table value that is not a number is refused} {
-    fails {compare::slowest [compare::cell_group [file join $cases two_states.lib] garbled_1] Y A cell_rise 0.2 0.002} "*not a number*"
+    fails {compare::slowest [::liberty::read_cell [file join $cases two_states.lib] garbled_1] Y A cell_rise 0.2 0.002} "*not a number*"
 } refused
 
 test short-table {a table with a value missing is refused} {
-    fails {compare::slowest [compare::cell_group [file join $cases two_states.lib] short_1] Y A cell_rise 0.2 0.002} "*3 values for a 2 by 2 table*"
+    fails {compare::slowest [::liberty::read_cell [file join $cases two_states.lib] short_1] Y A cell_rise 0.2 0.002} "*3 values for a 2 by 2 table*"
 } refused
 
 test missing-arc {an arc that is not in the cell is refused} {
@@ -57,11 +57,11 @@ test missing-arc {an arc that is not in the cell is refused} {
 } refused
 
 test missing-cell {a cell that is not in the library is refused} {
-    fails {compare::cell_group [file join $cases two_states.lib] nokit_1} "*no cell nokit_1*"
+    fails {::liberty::read_cell [file join $cases two_states.lib] nokit_1} "*no cell nokit_1*"
 } refused
 
 test missing-file {a missing library is refused} {
-    fails {compare::cell_group [file join $cases absent.lib] own_1} "*no such file*"
+    fails {::liberty::read_cell [file join $cases absent.lib] own_1} "*no such file*"
 } refused
 
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"

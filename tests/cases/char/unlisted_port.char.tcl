@@ -1,4 +1,6 @@
 cell test_buffer
+library test
+nearest sky130_fd_sc_hd__and2_1
 ports A CLK VGND VNB VPB VPWR X Y
 power VPWR VPB
 ground VGND VNB

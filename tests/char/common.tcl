@@ -4,9 +4,7 @@ namespace import ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $tests]]
 set case_folder [file join $root tests cases char]
-foreach part {settings logic description corners models simulate check liberty libparse} {
-    source [file join $root char $part.tcl]
-}
+source [file join $root char char.tcl]
 source [file join $root char verilog.tcl]
 
 proc case {name} {
@@ -20,11 +18,10 @@ proc read_case {name} {
     return $text
 }
 
-foreach file [lsort [glob -directory $tests *.test]] {
-    source $file
+proc finish {} {
+    set passed $::tcltest::numTests(Passed)
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
 }
-
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]

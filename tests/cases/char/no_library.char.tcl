@@ -1,0 +1,11 @@
+cell test_buffer
+nearest sky130_fd_sc_hd__and2_1
+ports A CLK VGND VNB VPB VPWR X
+power VPWR VPB
+ground VGND VNB
+clock CLK
+inputs A
+precharge {!CLK}
+output X {CLK & A}
+arc CLK X
+arc A X

@@ -1,0 +1,11 @@
+cell test_buffer
+library test
+ports A CLK VGND VNB VPB VPWR X
+power VPWR VPB
+ground VGND VNB
+clock CLK
+inputs A
+precharge {!CLK}
+output X {CLK & A}
+arc CLK X
+arc A X

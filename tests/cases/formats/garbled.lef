@@ -1,0 +1,5 @@
+MACRO test_buffer
+  CLASS CORE ;
+  SIZE 1.44 BY ;
+END test_buffer
+END LIBRARY

@@ -1,0 +1,3 @@
+library (test) {
+  time_unit : "1ns;
+}

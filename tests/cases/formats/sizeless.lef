@@ -1,0 +1,4 @@
+MACRO test_sizeless
+  CLASS CORE ;
+END test_sizeless
+END LIBRARY

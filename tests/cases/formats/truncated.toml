@@ -1,0 +1,3 @@
+[library]
+cells = ["a_1",
+    "b_1"

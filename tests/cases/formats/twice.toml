@@ -1,0 +1,4 @@
+[library]
+cells = ["a_1"]
+[library]
+lef = "x"

@@ -1,0 +1,2 @@
+puts "1 passed, 1 failed"
+exit 1

@@ -1,0 +1,1 @@
+puts "2 passed, 0 failed"

@@ -1,0 +1,2 @@
+puts "3 passed, 0 failed"
+exit 1

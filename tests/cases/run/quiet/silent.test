@@ -1,0 +1,1 @@
+puts "some output"

@@ -1,10 +1,12 @@
 # Characteriser
 
-`char/` writes the NLDM Liberty of the domino library from the extracted netlists. Each cell has a description in `cells/NAME.char.tcl`, which is run in a safe Tcl interpreter and holds the cell's pins, the function of each output, the legal inputs and the arcs. The side states of an arc are not listed. They are derived from the functions, and every legal side state under which the input edge raises the output is simulated. A clock arc has one table, whose entry at each grid point is that of the slowest side state. A data arc has a table for each side state, selected by `when`, because the slowest state changes across the grid.
+`char/` writes the NLDM Liberty of the domino library from the extracted netlists. Each cell has one description, `cells/NAME.char.tcl`, which is run in a safe Tcl interpreter and holds the cell's library, nearest hd cell, pins, the function of each output, the legal inputs, its dynamic nodes and the arcs. The sizing study, the Verilog writer, the macro generator and the make rules read the same file. The side states of an arc are not listed. They are derived from the functions, and every legal side state under which the input edge raises the output is simulated. A clock arc has one table, whose entry at each grid point is that of the slowest side state. A data arc has a table for each side state, selected by `when`, because the slowest state changes across the grid.
 
 | Command | Purpose |
 |---|---|
 | `cell NAME` | subckt name in the netlist |
+| `library NAME` | the library, and so the configuration, that the cell belongs to |
+| `nearest NAME` | nearest sky130_fd_sc_hd cell, for comparison |
 | `ports P...` | ports in the netlist's order |
 | `power P...`, `ground P...` | supplies, primary first, then the well |
 | `clock P` | the precharge clock, high for evaluation |
@@ -12,20 +14,22 @@
 | `legal EXPR` | legal input states (default all) |
 | `precharge EXPR` | kept for the sign-off configuration |
 | `output P EXPR` | output and its function, with `! & \| ^` and parentheses |
+| `dynamic NODE P` | a dynamic node of the schematic and the output it drives |
 | `arc FROM TO` | an arc; from the clock it has a rise on evaluation and a fall on precharge |
 
 ## Runs
 
-Every group of arcs of a cell at a corner is one ngspice process, which loads the models once and runs all its transients in one control block. The groups are `static` (leakage in every legal state, pin capacitance and input energy), the clock, one for each data input, and `pulse` (CLK pulse widths, in the side states that the clock group found slowest). Corners are read from `signoff/domino.limits.toml`, and the models are the kit's `libs.tech/combined` section of the corner's process, with the passive corner swapped in for the high and low R and C corners.
+Every group of arcs of a cell at a corner is one ngspice process, which loads the models once and runs all its transients in one control block. The groups are `static` (leakage in every legal state, pin capacitance and input energy), the clock, one for each data input, and `pulse` (CLK pulse widths, in the side states that the clock group found slowest). Corners are read from `signoff/domino.limits.toml`, through the TOML reader in `formats/`, and the models are the kit's `libs.tech/combined` section of the corner's process, with the passive corner swapped in for the high and low R and C corners.
 
 | Make target | Result |
 |---|---|
 | `make lib` | `build/lib/domino_CORNER.lib` for each corner, from `build/extracted/CELL.spice` |
 | `make lib-commit` | copies them to `lib/` |
 | `make verilog` | `cells/CELL.v` from `lib/domino_tt_027C_1v80.lib` |
-| `make test-char` | `tclsh tests/char/all.tcl` |
 
 `CHAR_NETLIST` (default `build/extracted/{cell}.spice`) and `CHAR_LEF` (default `lef/{cell}.lef`) can be set on the make command line, for example to characterise the schematic before a layout exists.
+
+`tclsh char/char.tcl cells cells domino` and `tclsh char/char.tcl corners signoff/domino.limits.toml` print the cells and corners that make builds.
 
 ## Measurement
 
@@ -37,7 +41,7 @@ Every group of arcs of a cell at a corner is one ngspice process, which loads th
 | Data arcs | CLK rises with a 100 ps edge, and the input moves 1 ns later |
 | Pin capacitance | charge drawn from the input source over VDD, with every output low |
 | Internal energy | energy from VPWR and VPB in the edge's window, less the leakage at the window's end and, for a rising output, the load's C VDD^2 |
-| Leakage | mean supply power over 0.3 ns, 2 ns after CLK settles, at each legal state |
+| Leakage | mean supply power over 0.3 ns, 20 ns after CLK settles, at each legal state |
 | Pulse width | least CLK pulse, from candidates 1.2 times apart, in which the output reaches 90% of VDD (high) or falls under 10% of VDD (low), at a 10 ps edge and 5 fF |
 
 A falling operand raises an output while CLK is high through the cell's own inverter (for example A to CO0 of the carry cell), so such arcs are characterised as negative unate, and the propagate cell's operands as non-unate.
