@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. layout template.tcl]
+source [file join [file dirname [info script]] .. layout scarp.tcl]
 
 scarp::read_site $::env(SCARP_TECH_LEF)
 scarp::use_schematic [file join [file dirname [info script]] scarp__carry_1.cdl] scarp__carry_1
@@ -8,19 +8,23 @@ lassign [scarp::size_of XKEEP1] - keeper_l
 
 # gates that share a contact sit 0.44 apart, so the generator's contacts coincide
 set pitch 0.44
+set contact_offset [expr {$pitch / 2.0}]
+
+# gate centre to the far edge of a contacted diffusion, for a gate of minimum length
+set gate_reach [expr {$scarp::gate_half + $scarp::diff_extension}]
 
 # the output inverter takes the edge and the keeper lies over its own stack, one diffusion space from
 # the output pfet and from the precharge pfet over the foot
 proc rail_layout {edge} {
-    global keeper_l pitch
-    set output [scarp::snap [expr {$edge + 0.365}]]
-    set keeper [scarp::snap [expr {$output + 0.365 + 0.27 + 0.29 + $keeper_l / 2.0}]]
-    set foot [scarp::snap [expr {$keeper + $keeper_l / 2.0 + 0.29 + 0.27 + 0.365}]]
+    global keeper_l pitch gate_reach
+    set output [scarp::snap [expr {$edge + $gate_reach}]]
+    set keeper [scarp::snap [expr {$output + $gate_reach + $scarp::diff_space + $scarp::diff_extension + $keeper_l / 2.0}]]
+    set foot [scarp::snap [expr {$keeper + $keeper_l / 2.0 + $scarp::diff_extension + $scarp::diff_space + $gate_reach}]]
     set stack [scarp::snap [expr {$foot - 5 * $pitch}]]
 
     # the keeper pad sits under the keeper gate between the D jump and the first operand's strip
     set keeper_pad [scarp::snap [expr {$stack - 0.25}]]
-    if {$keeper_pad - 0.135 < $keeper - $keeper_l / 2.0} {
+    if {$keeper_pad - $scarp::pad_half_width < $keeper - $keeper_l / 2.0} {
         scarp::fail "keeper of length $keeper_l is too short to take its pad over the stack"
     }
     return [dict create output $output keeper $keeper stack $stack foot $foot \
@@ -31,16 +35,16 @@ proc rail_layout {edge} {
 # B leaves ngate one met1 space clear of the CLK via, and the NA jump is one met2 space further on
 set b_jump_offset 0.46
 set na_offset [expr {$b_jump_offset + 0.40}]
-set a_offset [expr {$na_offset + 0.22}]
+set a_offset [expr {$na_offset + $contact_offset}]
 set b_offset [expr {$a_offset + $pitch}]
 set middle_span [expr {$b_offset + 1.00}]
 
 # width from the tightest packing, then the spare shared out to both edges
-set tight [rail_layout 0.135]
+set tight [rail_layout $scarp::diff_edge]
 set tight_width [expr {2 * [dict get $tight foot] + $middle_span}]
 set sites [expr {int(ceil($tight_width / $scarp::site_width - 1e-9))}]
 set spare [expr {$sites * $scarp::site_width - $tight_width}]
-set edge [expr {0.135 + floor($spare / 2.0 / 0.005 + 1e-6) * 0.005}]
+set edge [expr {$scarp::diff_edge + floor($spare / 2.0 / $scarp::grid + 1e-6) * $scarp::grid}]
 set geometry [rail_layout $edge]
 set width [scarp::begin_cell scarp__carry_1 $sites]
 
@@ -50,7 +54,7 @@ set b_jump [scarp::snap [expr {$foot + $b_jump_offset}]]
 set na_x [scarp::snap [expr {$foot + $na_offset}]]
 set a_x [scarp::snap [expr {$foot + $a_offset}]]
 set b_x [scarp::snap [expr {$foot + $b_offset}]]
-set nb_x [scarp::snap [expr {$b_x + 0.22}]]
+set nb_x [scarp::snap [expr {$b_x + $contact_offset}]]
 set supply_x [scarp::snap [expr {$a_x + $pitch / 2.0}]]
 set na_jump [scarp::snap [expr {$foot_0 - 0.23}]]
 
@@ -69,18 +73,18 @@ proc gate {side index} {
 }
 
 proc contact {side index} {
-    global stack pitch
+    global stack pitch contact_offset
     if {$index == 6} {
-        return [at $side [expr {$stack - 0.22}]]
+        return [at $side [expr {$stack - $contact_offset}]]
     }
     if {$index == 0} {
-        return [at $side [expr {$stack + 5 * $pitch + 0.22}]]
+        return [at $side [expr {$stack + 5 * $pitch + $contact_offset}]]
     }
     return [at $side [expr {$stack + $pitch * (6 - $index) - $pitch / 2.0}]]
 }
 
 proc domino_rail {side} {
-    global output keeper keeper_l keeper_pad d_jump stack
+    global output keeper keeper_l keeper_pad d_jump stack contact_offset
 
     # evaluate stack: X CI D A Y B F B X A F CLK GND
     scarp::place XCI$side nfet [gate $side 6]
@@ -100,12 +104,13 @@ proc domino_rail {side} {
     scarp::place XKEEP$side pfet_hvt [at $side $keeper]
 
     # rails
-    set source_x [at $side [expr {$output - 0.22}]]
+    set source_x [at $side [expr {$output - $contact_offset}]]
     scarp::rail_tie [contact $side 0] n
     scarp::rail_tie [contact $side 0] p
     scarp::rail_tie $source_x n
     scarp::rail_tie $source_x p
-    scarp::rail_tie [at $side [expr {$keeper - $keeper_l / 2.0 - 0.145}]] p
+    set keeper_source [at $side [expr {$keeper - $keeper_l / 2.0 - $scarp::diff_extension + $scarp::contact_inset}]]
+    scarp::rail_tie $keeper_source p
 
     # X
     scarp::tie [contact $side 6] n n1
@@ -124,7 +129,7 @@ proc domino_rail {side} {
     scarp::jump $jump_x n2 p1
     scarp::via1 $jump_x [scarp::lane pgate]
     scarp::tie [contact $side 1] p p1
-    set keeper_drain [at $side [expr {$keeper + $keeper_l / 2.0 + 0.145}]]
+    set keeper_drain [at $side [expr {$keeper + $keeper_l / 2.0 + $scarp::diff_extension - $scarp::contact_inset}]]
     scarp::tie $keeper_drain p p1
     scarp::run p1 $jump_x [contact $side 1]
 
@@ -136,9 +141,9 @@ proc domino_rail {side} {
     scarp::run pgate $output_pad $jump_x
 
     # CO to the keeper gate
-    set drain_x [at $side [expr {$output + 0.22}]]
-    scarp::li [scarp::snap [expr {$drain_x - 0.085}]] [scarp::snap [expr {$scarp::n_top - 0.3}]] \
-        [scarp::snap [expr {$drain_x + 0.085}]] [scarp::snap [expr {$scarp::p_bottom + 0.3}]]
+    set drain_x [at $side [expr {$output + $contact_offset}]]
+    scarp::li [scarp::snap [expr {$drain_x - $scarp::li_half}]] [scarp::snap [expr {$scarp::n_top - $scarp::contact_reach}]] \
+        [scarp::snap [expr {$drain_x + $scarp::li_half}]] [scarp::snap [expr {$scarp::p_bottom + $scarp::contact_reach}]]
     scarp::tie $drain_x p p2
     set pad_x [at $side $keeper_pad]
     # the column is drawn as wide as the pad, so that no notch is left under the keeper's endcap
@@ -170,9 +175,9 @@ proc domino_rail {side} {
     scarp::run ngate [gate $side 4] [gate $side 3]
 
     # pads one pitch apart are closer than poly spacing, so they are drawn as one
-    set pad_bottom [scarp::snap [expr {[scarp::lane ngate] - 0.165}]]
+    set pad_bottom [scarp::snap [expr {[scarp::lane ngate] - $scarp::pad_half_height}]]
     scarp::poly [expr {min([gate $side 4], [gate $side 3])}] $pad_bottom \
-        [expr {max([gate $side 4], [gate $side 3])}] [scarp::snap [expr {$pad_bottom + 0.33}]]
+        [expr {max([gate $side 4], [gate $side 3])}] [scarp::snap [expr {$pad_bottom + 2 * $scarp::pad_half_height}]]
     scarp::jump [gate $side 3] ngate p2
 
     # first operand on pgate

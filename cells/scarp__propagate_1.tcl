@@ -1,12 +1,13 @@
-source [file join [file dirname [info script]] .. layout template.tcl]
+source [file join [file dirname [info script]] .. layout scarp.tcl]
 
 scarp::read_site $::env(SCARP_TECH_LEF)
 scarp::use_schematic [file join [file dirname [info script]] scarp__propagate_1.cdl] scarp__propagate_1
 
 # keeper sits right of the output stack, its diffusion 0.27 clear of it
 lassign [scarp::size_of XKEEP] keeper_w keeper_l
-set keeper_x [scarp::snap [expr {6.195 + $keeper_l / 2.0 + 0.29}]]
-set sites [expr {int(ceil(($keeper_x + $keeper_l / 2.0 + 0.29 + 0.135) / 0.48 - 1e-9))}]
+set keeper_x [scarp::snap [expr {6.195 + $keeper_l / 2.0 + $scarp::diff_extension}]]
+set right_edge [expr {$keeper_x + $keeper_l / 2.0 + $scarp::diff_extension + $scarp::diff_edge}]
+set sites [expr {int(ceil($right_edge / $scarp::site_width - 1e-9))}]
 scarp::begin_cell scarp__propagate_1 $sites
 
 # operand inverters
@@ -34,11 +35,11 @@ scarp::place XOUT_P pfet 5.56
 scarp::gate_join 5.56
 
 lassign [scarp::place XKEEP pfet_hvt $keeper_x] keeper_left - keeper_right
-set keeper_drain [scarp::snap [expr {$keeper_left + 0.145}]]
+set keeper_drain [scarp::snap [expr {$keeper_left + $scarp::contact_inset}]]
 
 # the long keeper gate takes its pad near its drain end, clear of the P jump
-set keeper_pad_x [scarp::snap [expr {max($keeper_x - $keeper_l / 2.0 + 0.135, 6.66)}]]
-set keeper_source [scarp::snap [expr {$keeper_right - 0.145}]]
+set keeper_pad_x [scarp::snap [expr {max($keeper_x - $keeper_l / 2.0 + $scarp::pad_half_width, 6.66)}]]
+set keeper_source [scarp::snap [expr {$keeper_right - $scarp::contact_inset}]]
 
 # rails
 scarp::rail_tie 0.96 n

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure -verbose e
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root layout template.tcl]
+source [file join $root layout scarp.tcl]
 set tech_lef [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
 set cases [file join $root tests cases layout]
 
@@ -17,18 +17,48 @@ proc fails {script pattern} {
     return refused
 }
 
+proc microns {values} {
+    lmap value $values {format %.3f $value}
+}
+
 # site
 test site-read {the hs site is 0.48 by 3.33} {
     scarp::read_site $tech_lef
 } {0.48 3.33}
 
 test site-missing-file {a missing technology lef is refused} {
-    fails {scarp::read_site [file join $cases absent.tlef]} "*cannot read*"
+    fails {scarp::read_site [file join $cases absent.tlef]} "*absent.tlef: no such file*"
 } refused
 
 test site-wrong-kit {a lef of another kit has no site unit} {
-    fails {scarp::read_site [file join $cases nokit.tlef]} "*site unit not found*"
+    fails {scarp::read_site [file join $cases nokit.tlef]} "*nokit.tlef: no SITE unit*"
 } refused
+
+test site-garbled {a site whose size has no height is refused with its line} {
+    fails {scarp::read_site [file join $cases garbled.tlef]} "*garbled.tlef:3: site SIZE*"
+} refused
+
+test site-kept {the site read is kept for the cell frame and the cell scripts} {
+    scarp::read_site $tech_lef
+    list $scarp::site_width $scarp::site_height
+} {0.48 3.33}
+
+# rules
+test rules-on-grid {every length in the namespace is a multiple of 5 nm} {
+    set off {}
+    foreach name [lsort [info vars scarp::*]] {
+        if {![info exists $name] || [array exists $name]} continue
+        set value [set $name]
+        if {[string is double -strict $value] && ![scarp::on_grid $value]} {
+            lappend off $name
+        }
+    }
+    set off
+} {}
+
+test rules-halves {the derived halves come out exactly} {
+    list [expr {$scarp::gate_half == 0.075}] [expr {$scarp::diff_edge == 0.135}]
+} {1 1}
 
 # grid
 test grid-on {a multiple of 5 nm passes} {
@@ -69,10 +99,18 @@ test lanes-power-rail {a lane 5 nm too close to the power rail is refused} {
     fails {scarp::check_lanes {p2 2.82}} "*too close to the power rail*"
 } refused
 
+test lanes-power-rail-limit {a lane exactly at met1 spacing from the power rail passes} {
+    scarp::check_lanes {p2 2.815}
+} 1
+
 test lanes-apart-either-order {two lanes 5 nm too close are refused in either order} {
     list [fails {scarp::check_lanes {a 0.915 b 1.31}} "*closer than met1 spacing*"] \
         [fails {scarp::check_lanes {b 1.31 a 0.915}} "*closer than met1 spacing*"]
 } {refused refused}
+
+test lanes-apart-limit {two lanes exactly at met1 spacing pass in either order} {
+    list [scarp::check_lanes {a 0.915 b 1.315}] [scarp::check_lanes {b 1.315 a 0.915}]
+} {1 1}
 
 test lanes-unknown {an unknown lane name is refused} {
     fails {scarp::lane n3} "*unknown lane*"
@@ -87,6 +125,17 @@ test device-pfet-too-wide {a pfet 10 nm wider than its row allows is refused} {
     fails {scarp::device XP pfet 0.83 0.15 0.72} "*exceeds the row*"
 } refused
 
+test finger-limits {fingers exactly as wide as their rows pass} {
+    microns [list [scarp::finger_width XN nfet 0.70 1] [scarp::finger_width XP pfet 0.82 1] \
+        [scarp::finger_width XK pfet_hvt 1.64 2]]
+} {0.700 0.820 0.820}
+
+test finger-past-limits {fingers 5 nm wider than their rows are refused} {
+    list [fails {scarp::finger_width XN nfet 0.705 1} "*exceeds the row's 0.70*"] \
+        [fails {scarp::finger_width XP pfet 0.825 1} "*exceeds the row's 0.82*"] \
+        [fails {scarp::finger_width XK pfet_hvt 1.65 2} "*exceeds the row's 0.82*"]
+} {refused refused refused}
+
 test device-kind {an unknown device kind is refused} {
     fails {scarp::device XN nfet_lvt 0.42 0.15 0.72} "*unknown device kind*"
 } refused
@@ -96,27 +145,36 @@ test device-fingers {a width that does not split into equal fingers on the grid 
 } refused
 
 # schematic sizes
-test sizes-read {sizes come from the schematic by instance, across a continued line} {
-    dict get [scarp::read_sizes [file join $cases sizes.cdl] sizes] XK
-} {0.47 2.10}
+test sizes-read {sizes come by instance, across a continued line, and the capacitor is passed over} {
+    scarp::read_sizes [file join $cases sizes.cdl] sizes
+} {XN {0.42 0.15} XK {0.47 2.10}}
 
 test sizes-missing-width {a device without W is refused} {
-    fails {scarp::read_sizes [file join $cases broken.cdl] broken} "*has no W or L*"
+    fails {scarp::read_sizes [file join $cases broken.cdl] broken} "*broken.cdl: device XN (line 3) has no W"
 } refused
 
 test sizes-missing-subckt {a subcircuit that is not in the file is refused} {
-    fails {scarp::read_sizes [file join $cases sizes.cdl] scarp__nothing_1} "*no devices*"
+    fails {scarp::read_sizes [file join $cases sizes.cdl] scarp__nothing_1} "*no .SUBCKT scarp__nothing_1"
+} refused
+
+test sizes-no-devices {a subcircuit without transistors is refused} {
+    fails {scarp::read_sizes [file join $cases sizes.cdl] empty} "*no devices in subcircuit empty"
 } refused
 
 test sizes-missing-file {a missing schematic is refused} {
-    fails {scarp::read_sizes [file join $cases absent.cdl] x} "*cannot read*"
+    fails {scarp::read_sizes [file join $cases absent.cdl] x} "*absent.cdl: no such file"
 } refused
 
-# saved subcells
-proc microns {values} {
-    lmap value $values {format %.3f $value}
-}
+test sizes-garbled {a schematic whose subcircuit is never ended is refused with its line} {
+    fails {scarp::read_sizes [file join $cases garbled.cdl] garbled} "*garbled.cdl:2: .SUBCKT garbled has no .ENDS"
+} refused
 
+test sizes-lookup {a device that is not in the schematic is refused} {
+    scarp::use_schematic [file join $cases sizes.cdl] sizes
+    list [scarp::size_of XK] [fails {scarp::size_of XM} "*XM is not in the schematic"]
+} {{0.47 2.10} refused}
+
+# saved subcells
 test mag-fine {a subcell saved at magscale 1 2 is read in 5 nm units} {
     microns [scarp::extent [scarp::read_mag_layers [file join $cases fine.mag]] pdiff]
 } {-0.465 -0.235 0.465 0.235}
@@ -133,11 +191,11 @@ test extent-missing {a layer that is not in the subcell gives no extent} {
     scarp::extent [scarp::read_mag_layers [file join $cases fine.mag]] ndiff
 } {}
 
+# pads
 test pad-row {a gate pad on an unknown row is refused} {
     fails {scarp::gate_pad 0.72 m} "*must be n or p*"
 } refused
 
-set total [expr {$::tcltest::numTests(Passed) + $::tcltest::numTests(Failed)}]
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
 set failed $::tcltest::numTests(Failed)
 cleanupTests
