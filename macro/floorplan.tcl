@@ -1,6 +1,7 @@
 namespace eval floorplan {
-    variable site_width 0.48
-    variable row_height 3.33
+    variable site_name unit
+    variable site_width
+    variable row_height
     variable tap_limit 14.0
     variable tap_master sky130_fd_sc_hs__tapvpwrvgnd_1
     variable met3_pitch 0.74
@@ -20,6 +21,17 @@ namespace eval floorplan {
     # met4 supply stripes over the middles of these cells, clear of the carry columns
     variable stripe_width 1.6
     variable stripes {VGND propagate VPWR carry}
+}
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] formats lef.tcl]
+
+# site width and row height from the platform's tech LEF, read before any plan
+proc floorplan::read_site {path} {
+    variable site_name
+    variable site_width
+    variable row_height
+    lassign [::lef::site [::lef::read $path] $site_name $path] site_width row_height
+    list $site_width $row_height
 }
 
 proc floorplan::sites {width} {

@@ -1,7 +1,15 @@
 namespace eval netlist {
     variable max_bits 8
-    variable supplies {VPWR VPWR VPB VPWR VGND VGND VNB VGND}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # block supply net of each description pin role
+    variable rails {power VPWR ground VGND}
 }
+
+source [file join $netlist::root formats lef.tcl]
+source [file join $netlist::root char logic.tcl]
+source [file join $netlist::root char description.tcl]
+source [file join $netlist::root macro floorplan.tcl]
 
 proc netlist::check_bits {bits} {
     variable max_bits
@@ -11,51 +19,35 @@ proc netlist::check_bits {bits} {
     return $bits
 }
 
-proc netlist::lef_pins {path} {
-    if {![file readable $path]} {
-        error "LEF $path not found"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set pins {}
-    set macro ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
-            set macro $name
-            dict set pins $macro {}
-        } elseif {[regexp {^\s*PIN\s+(\S+)} $line -> name]} {
-            if {$macro eq ""} {
-                error "$path: PIN $name outside a MACRO"
-            }
-            dict lappend pins $macro $name
-        } elseif {[regexp {^\s*END\s+(\S+)} $line -> name] && $name eq $macro} {
-            set macro ""
+# master of each role, from the floorplan's columns
+proc netlist::masters {} {
+    set masters [dict create {*}$floorplan::columns]
+    foreach role {propagate carry} {
+        if {![dict exists $masters $role]} {
+            error "floorplan has no $role column"
         }
     }
-    if {[dict size $pins] == 0} {
-        error "$path holds no MACRO"
-    }
-    return $pins
+    return $masters
 }
 
-proc netlist::cdl_ports {path cell} {
-    if {![file readable $path]} {
-        error "schematic $path not found"
+# port order and supply nets of a master from its description, pins from its LEF
+proc netlist::view {master descriptions lefs} {
+    variable rails
+    set path [file join $descriptions $master.char.tcl]
+    set cell [::char::read_description $path]
+    if {[dict get $cell name] ne $master} {
+        error "description $path describes [dict get $cell name], not $master"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
-    # join continuation lines before looking for the subcircuit
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports] && $name eq $cell} {
-            set ports [regsub -all {\S+=\S+} $ports ""]
-            return [string trim $ports]
+    set supplies {}
+    dict for {role net} $rails {
+        foreach pin [dict get $cell $role] {
+            dict set supplies $pin $net
         }
     }
-    error "$path has no .SUBCKT $cell"
+
+    set path [file join $lefs $master.lef]
+    set macro [::lef::macro [::lef::read $path] $master $path]
+    dict create ports [dict get $cell ports] supplies $supplies pins [dict keys [dict get $macro pins]]
 }
 
 proc netlist::rail {bit rail bits} {
@@ -69,15 +61,17 @@ proc netlist::rail {bit rail bits} {
 }
 
 # instance master {pin net ...} for every cell of the block
-proc netlist::connections {bits} {
+proc netlist::connections {bits masters} {
     check_bits $bits
+    set propagate [dict get $masters propagate]
+    set carry [dict get $masters carry]
     set instances {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set a "A\[$bit\]"
         set b "B\[$bit\]"
-        lappend instances [list propagate$bit scarp__propagate_1 \
+        lappend instances [list propagate$bit $propagate \
             [list A $a B $b CLK CLK P "P\[$bit\]"]]
-        lappend instances [list carry$bit scarp__carry_1 [list A $a B $b CLK CLK \
+        lappend instances [list carry$bit $carry [list A $a B $b CLK CLK \
             CI1 [rail $bit 1 $bits] CI0 [rail $bit 0 $bits] \
             CO1 [rail [expr {$bit + 1}] 1 $bits] CO0 [rail [expr {$bit + 1}] 0 $bits]]]
     }
@@ -91,21 +85,20 @@ proc netlist::ports {bits} {
 }
 
 # every pin of every instance must be a LEF pin, and every LEF signal pin connected
-proc netlist::check {instances lef} {
-    variable supplies
+proc netlist::check {instances views} {
     foreach instance $instances {
         lassign $instance name master pins
-        if {![dict exists $lef $master]} {
-            error "no LEF holds $master"
+        if {![dict exists $views $master]} {
+            error "no view of $master"
         }
-        set known [dict get $lef $master]
+        set known [dict get $views $master pins]
         foreach {pin net} $pins {
             if {$pin ni $known} {
                 error "$master has no pin $pin"
             }
         }
         foreach pin $known {
-            if {![dict exists $pins $pin] && ![dict exists $supplies $pin]} {
+            if {![dict exists $pins $pin] && ![dict exists $views $master supplies $pin]} {
                 error "pin $pin of $name ($master) is not connected"
             }
         }
@@ -143,8 +136,7 @@ proc netlist::verilog {name bits instances} {
     append text "endmodule\n"
 }
 
-proc netlist::cdl {name bits instances port_orders} {
-    variable supplies
+proc netlist::cdl {name bits instances views} {
     set high [expr {$bits - 1}]
     set block_ports {}
     foreach {direction range port} [ports $bits] {
@@ -162,7 +154,8 @@ proc netlist::cdl {name bits instances port_orders} {
     foreach instance $instances {
         lassign $instance instance_name master pins
         set nets {}
-        foreach port [dict get $port_orders $master] {
+        set supplies [dict get $views $master supplies]
+        foreach port [dict get $views $master ports] {
             if {[dict exists $pins $port]} {
                 lappend nets [dict get $pins $port]
             } elseif {[dict exists $supplies $port]} {
@@ -197,19 +190,17 @@ proc netlist::main {arguments} {
         set name scarp_rows$bits
     }
 
-    set instances [connections $bits]
-    set lef {}
-    set port_orders {}
-    foreach master [lsort -unique [lmap instance $instances {lindex $instance 1}]] {
-        set lef [dict merge $lef [lef_pins [file join [dict get $options -lef] $master.lef]]]
-        dict set port_orders $master \
-            [cdl_ports [file join [dict get $options -cells] $master.cdl] $master]
+    set masters [masters]
+    set instances [connections $bits $masters]
+    set views {}
+    foreach master [lsort -unique [dict values $masters]] {
+        dict set views $master [view $master [dict get $options -cells] [dict get $options -lef]]
     }
-    check $instances $lef
+    check $instances $views
 
     set out [dict get $options -out]
     write [file join $out $name.netlist.v] [verilog $name $bits $instances]
-    write [file join $out $name.cdl] [cdl $name $bits $instances $port_orders]
+    write [file join $out $name.cdl] [cdl $name $bits $instances $views]
     return $name
 }
 

@@ -10,8 +10,25 @@ proc setting {name {default ""}} {
     return $default
 }
 
-proc met2_track {x} {
-    expr {0.24 + 0.48 * round(($x - 0.24) / 0.48)}
+# offset and pitch in um of the vertical tracks of a layer, from the block's track grid
+proc track_pattern {layer_name} {
+    set block [ord::get_db_block]
+    set layer [[[ord::get_db] getTech] findLayer $layer_name]
+    if {$layer eq "NULL"} {
+        error "no layer $layer_name"
+    }
+    set grid [$block findTrackGrid $layer]
+    if {$grid eq "NULL" || [$grid getNumGridPatternsX] != 1} {
+        error "$layer_name has no single pattern of vertical tracks"
+    }
+    lassign [$grid getGridPatternX 0] origin count step
+    set dbu [$block getDbUnitsPerMicron]
+    list [expr {double($origin) / $dbu}] [expr {double($step) / $dbu}]
+}
+
+proc nearest_track {pattern x} {
+    lassign $pattern offset pitch
+    expr {$offset + $pitch * round(($x - $offset) / $pitch)}
 }
 
 proc pin_centre {instance pin} {
@@ -45,7 +62,9 @@ set_thread_count $threads
 file mkdir $out
 
 # design
-read_lef [file join $platform lef sky130_fd_sc_hs.tlef]
+set tech_lef [file join $platform lef sky130_fd_sc_hs.tlef]
+floorplan::read_site $tech_lef
+read_lef $tech_lef
 read_lef [file join $platform lef sky130_fd_sc_hs_merged.lef]
 foreach path $cell_lefs {
     read_lef $path
@@ -73,13 +92,13 @@ foreach master $masters {
 lassign [floorplan::size $bits $widths] width height
 set margin $floorplan::margin
 initialize_floorplan -die_area [list 0 0 $width $height] \
-    -core_area [list 0 $margin $width [expr {$height - $margin}]] -site unit
+    -core_area [list 0 $margin $width [expr {$height - $margin}]] -site $floorplan::site_name
 foreach row [$block getRows] {
     odb::dbRow_destroy $row
 }
 set site NULL
 foreach lib [$db getLibs] {
-    if {[set site [$lib findSite unit]] ne "NULL"} {
+    if {[set site [$lib findSite $floorplan::site_name]] ne "NULL"} {
         break
     }
 }
@@ -93,6 +112,7 @@ set core [odb::Rect]
 $core init 0 [expr {round($margin * $dbu)}] [expr {round($width * $dbu)}] [expr {round(($height - $margin) * $dbu)}]
 $block setCoreArea $core
 source [file join $platform make_tracks.tcl]
+set met2_tracks [track_pattern met2]
 
 # fixed placement
 foreach placement [floorplan::plan $bits $widths] {
@@ -148,7 +168,7 @@ foreach {pin edge y} [floorplan::edge_pins $bits] {
 }
 set first [$block findInst carry0]
 foreach rail {1 0} {
-    set x [met2_track [lindex [pin_centre $first CI$rail] 0]]
+    set x [nearest_track $met2_tracks [lindex [pin_centre $first CI$rail] 0]]
     place_pin -pin_name CI$rail -layer met2 -location [list $x 0] -pin_size {0.14 0.8} -force_to_die_boundary
     place_pin -pin_name CO$rail -layer met2 -location [list $x $height] -pin_size {0.14 0.8} -force_to_die_boundary
 }

@@ -17,21 +17,30 @@ proc lef_text {cell pins} {
     append text "END $cell\nEND LIBRARY\n"
 }
 
+proc description_text {cell ports inputs outputs {power {VPWR VPB}} {ground {VGND VNB}}} {
+    set text "cell $cell\nlibrary domino\nnearest sky130_fd_sc_hd__xor2_1\n"
+    append text "ports $ports\npower $power\nground $ground\nclock CLK\ninputs $inputs\n"
+    foreach output $outputs {
+        append text "output $output {CLK & A}\n"
+    }
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts $file $text
+    close $file
+}
+
 # fixture views: the carry port order differs from the LEF pin order on purpose
 proc make_views {dir {carry_pins {A B CI0 CI1 CLK CO0 CO1}}} {
-    file mkdir $dir/lef $dir/cells
-    set file [open $dir/lef/scarp__propagate_1.lef w]
-    puts $file [lef_text scarp__propagate_1 {A B CLK P}]
-    close $file
-    set file [open $dir/lef/scarp__carry_1.lef w]
-    puts $file [lef_text scarp__carry_1 $carry_pins]
-    close $file
-    set file [open $dir/cells/scarp__propagate_1.cdl w]
-    puts $file ".SUBCKT scarp__propagate_1 A B CLK VGND VNB VPB VPWR P\n.ENDS"
-    close $file
-    set file [open $dir/cells/scarp__carry_1.cdl w]
-    puts $file ".SUBCKT scarp__carry_1 CO1 CO0 A B\n+ CI1 CI0 CLK VPWR VGND VPB VNB\n.ENDS"
-    close $file
+    write_file $dir/lef/scarp__propagate_1.lef [lef_text scarp__propagate_1 {A B CLK P}]
+    write_file $dir/lef/scarp__carry_1.lef [lef_text scarp__carry_1 $carry_pins]
+    write_file $dir/cells/scarp__propagate_1.char.tcl [description_text scarp__propagate_1 \
+        {A B CLK VGND VNB VPB VPWR P} {A B} P]
+    write_file $dir/cells/scarp__carry_1.char.tcl [description_text scarp__carry_1 \
+        {CO1 CO0 A B CI1 CI0 CLK VPWR VGND VPB VNB} {A B CI0 CI1} {CO1 CO0}]
 }
 
 proc generate {dir bits} {
@@ -88,15 +97,19 @@ test lef-missing {a missing LEF is refused} -setup {
     file delete $scratch/nolef/lef/scarp__carry_1.lef
 } -body {
     generate $scratch/nolef 4
-} -returnCodes error -match glob -result {LEF */scarp__carry_1.lef not found}
-test lef-garbled {a LEF with no MACRO is refused} -setup {
+} -returnCodes error -match glob -result {*/nolef/lef/scarp__carry_1.lef: no such file}
+test lef-garbled {a LEF that is no LEF is refused} -setup {
     make_views $scratch/garbled
-    set file [open $scratch/garbled/lef/scarp__carry_1.lef w]
-    puts $file "this is not a LEF"
-    close $file
+    write_file $scratch/garbled/lef/scarp__carry_1.lef "this is not a LEF"
 } -body {
     generate $scratch/garbled 4
-} -returnCodes error -match glob -result {*holds no MACRO}
+} -returnCodes error -match glob -result {*/garbled/lef/scarp__carry_1.lef:1: statement * has no ;}
+test lef-no-macro {a LEF without the master is refused} -setup {
+    make_views $scratch/nomacro
+    write_file $scratch/nomacro/lef/scarp__carry_1.lef [lef_text scarp__other_1 {A B}]
+} -body {
+    generate $scratch/nomacro 4
+} -returnCodes error -match glob -result {*/nomacro/lef/scarp__carry_1.lef: no MACRO scarp__carry_1}
 test lef-pin-missing {a cell without a connected pin is refused} -setup {
     make_views $scratch/nopin {A B CI1 CLK CO0 CO1}
 } -body {
@@ -107,14 +120,54 @@ test lef-pin-extra {a signal pin left open is refused} -setup {
 } -body {
     generate $scratch/extra 4
 } -returnCodes error -result {pin S of carry0 (scarp__carry_1) is not connected}
-test cdl-missing {a schematic without the subcircuit is refused} -setup {
-    make_views $scratch/nocdl
-    set file [open $scratch/nocdl/cells/scarp__carry_1.cdl w]
-    puts $file ".SUBCKT other A B\n.ENDS"
-    close $file
+test description-missing {a master without a description is refused} -setup {
+    make_views $scratch/nodescription
+    file delete $scratch/nodescription/cells/scarp__carry_1.char.tcl
 } -body {
-    generate $scratch/nocdl 4
-} -returnCodes error -match glob -result {*has no .SUBCKT scarp__carry_1}
+    generate $scratch/nodescription 4
+} -returnCodes error -match glob -result {description */nodescription/cells/scarp__carry_1.char.tcl: no such file}
+test description-other {a description of another cell is refused} -setup {
+    make_views $scratch/other
+    file copy -force $scratch/other/cells/scarp__propagate_1.char.tcl $scratch/other/cells/scarp__carry_1.char.tcl
+} -body {
+    generate $scratch/other 4
+} -returnCodes error -match glob -result {description */scarp__carry_1.char.tcl describes scarp__propagate_1, not scarp__carry_1}
+test description-garbled {a description that does not read is refused} -setup {
+    make_views $scratch/baddescription
+    write_file $scratch/baddescription/cells/scarp__carry_1.char.tcl "cell scarp__carry_1\nthis is not a description"
+} -body {
+    generate $scratch/baddescription 4
+} -returnCodes error -match glob -result {description */scarp__carry_1.char.tcl: invalid command name "this"}
+test supply-unlisted {a LEF supply pin that the description does not list is left open and refused} -setup {
+    make_views $scratch/nobody
+    write_file $scratch/nobody/cells/scarp__carry_1.char.tcl [description_text scarp__carry_1 \
+        {CO1 CO0 A B CI1 CI0 CLK VPWR VGND VNB} {A B CI0 CI1} {CO1 CO0} VPWR {VGND VNB}]
+} -body {
+    generate $scratch/nobody 4
+} -returnCodes error -result {pin VPB of carry0 (scarp__carry_1) is not connected}
+test supply-role {supply pins are tied by their role, not by their name} -setup {
+    write_file $scratch/role/cells/scarp__test_1.char.tcl [description_text scarp__test_1 \
+        {A CLK VSS VDD Y} A Y VDD VSS]
+    write_file $scratch/role/lef/scarp__test_1.lef [lef_text scarp__test_1 {A CLK Y}]
+} -body {
+    dict get [netlist::view scarp__test_1 $scratch/role/cells $scratch/role/lef] supplies
+} -result {VDD VPWR VSS VGND}
+test columns-master {the masters are those of the floorplan's columns} -setup {
+    set saved $floorplan::columns
+    set floorplan::columns {propagate scarp__propagate_1 carry scarp__carry_2}
+} -body {
+    generate $scratch/good 4
+} -cleanup {
+    set floorplan::columns $saved
+} -returnCodes error -match glob -result {description */good/cells/scarp__carry_2.char.tcl: no such file}
+test columns-role {a floorplan without a carry column is refused} -setup {
+    set saved $floorplan::columns
+    set floorplan::columns {propagate scarp__propagate_1}
+} -body {
+    generate $scratch/good 4
+} -cleanup {
+    set floorplan::columns $saved
+} -returnCodes error -result {floorplan has no carry column}
 
 # connectivity
 foreach bits {4 8} {
@@ -139,7 +192,7 @@ test chain-distinct {the two rails of a carry are different nets} -body {
     set pins [carry_pins [read_file $scratch/good/out/scarp_rows8.netlist.v] carry3]
     expr {[dict get $pins CO1] ne [dict get $pins CO0] && [dict get $pins CI1] ne [dict get $pins CI0]}
 } -result 1
-test cdl-order {the CDL follows the schematic's port order} -body {
+test cdl-order {the CDL follows the description's port order} -body {
     generate $scratch/good 4
     regexp -line {^Xcarry1 .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
     set line
@@ -148,6 +201,29 @@ test cdl-ports {the block's ports are its bits, carries, clock and supplies} -bo
     regexp -line {^\.SUBCKT .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
     set line
 } -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 P[0] P[1] P[2] P[3] VGND VPWR}
+
+# site
+set tech_lef [file join $env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
+test site-platform {the unit site of the platform's tech LEF sets the grid} -body {
+    floorplan::read_site $tech_lef
+} -result {0.48 3.33}
+test site-missing {a tech LEF without the unit site is refused} -setup {
+    write_file $scratch/nosite.tlef "SITE unitdbl\n  CLASS CORE ;\n  SIZE 0.48 BY 6.66 ;\nEND unitdbl\nEND LIBRARY"
+} -body {
+    floorplan::read_site $scratch/nosite.tlef
+} -returnCodes error -match glob -result {*/nosite.tlef: no SITE unit}
+test site-garbled {a unit site without a width is refused} -setup {
+    write_file $scratch/badsite.tlef "SITE unit\n  CLASS CORE ;\n  SIZE BY 3.33 ;\nEND unit\nEND LIBRARY"
+} -body {
+    floorplan::read_site $scratch/badsite.tlef
+} -returnCodes error -match glob -result {*/badsite.tlef:3: site SIZE is not "w BY h"}
+test tech-lef-missing {a missing tech LEF is refused} -body {
+    floorplan::read_site $scratch/none.tlef
+} -returnCodes error -match glob -result {*/none.tlef: no such file}
+test site-kept {a refused tech LEF leaves the grid as it was} -body {
+    catch {floorplan::read_site $scratch/nosite.tlef}
+    list $floorplan::site_width $floorplan::row_height
+} -result {0.48 3.33}
 
 # row width
 test sites-whole {a whole number of sites is accepted} -body {
@@ -168,8 +244,8 @@ test sites-plan {the plan refuses a row width off the site grid} -body {
 
 # taps
 proc tap_gaps {row_sites taps} {
-    set centres [lmap site $taps {expr {($site + 0.5) * 0.48}}]
-    set gaps [list [lindex $centres 0] [expr {$row_sites * 0.48 - [lindex $centres end]}]]
+    set centres [lmap site $taps {expr {($site + 0.5) * $floorplan::site_width}}]
+    set gaps [list [lindex $centres 0] [expr {$row_sites * $floorplan::site_width - [lindex $centres end]}]]
     foreach left [lrange $centres 0 end-1] right [lrange $centres 1 end] {
         lappend gaps [expr {$right - $left}]
     }
@@ -202,7 +278,7 @@ test taps-plan {every row of the plan has taps at most 14 um apart} -body {
         foreach placement $placements {
             lassign $placement name master x
             if {[string match tap${row}_* $name]} {
-                lappend taps [expr {round($x / 0.48)}]
+                lappend taps [expr {round($x / $floorplan::site_width)}]
             }
         }
         set gaps [tap_gaps 39 [lsort -integer $taps]]
