@@ -1,7 +1,7 @@
 Domino cells
 ============
 
-Every cell is one row of the sky130hs ``unit`` site (0.48 x 3.33 um) with 0.49 um met1 rails on its top and bottom edges, li1 rails under them, and the n-well and select split at y = 1.66 um as the hs cells draw them. The cells hold no well ties and rely on the platform's ``sky130_fd_sc_hs__tapvpwrvgnd_1``. Devices are drawn by Magic's sky130 generators and placed by the procedures in ``layout/template.tcl``, and every size is read from the cell's CDL.
+Every cell is one row of the sky130hs ``unit`` site (0.48 x 3.33 um) with 0.49 um met1 rails on its top and bottom edges, li1 rails under them, and the n-well and select split at y = 1.66 um as the hs cells draw them. The cells hold no well ties and rely on the platform's ``sky130_fd_sc_hs__tapvpwrvgnd_1``. Devices are drawn by Magic's sky130 generators and placed by the procedures in ``layout/``, and every size is read from the cell's CDL.
 
 Each domino cell is footed. It precharges while CLK is low, and its outputs are low then. While CLK is high it evaluates, and each output rises at most once. The keeper is a ``pfet_01v8_hvt`` gated by the output, and the output inverter is skewed for a fast rise.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. This landing contains the repository frame, the layout procedures, ``scarp__carry_1``, ``scarp__propagate_1``, the characteriser and the first four rows of the macro, so only R7 and R8 have their checks running so far. Findings R12 to R14 came up while the first two cells were drawn and sized.
+The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built. Findings R12 to R14 came up while the first two cells were drawn and sized.
 
 Findings on the plan
 --------------------
@@ -57,13 +57,13 @@ Findings on the plan
      - The kit's combined models bin ``nfet_01v8`` only from W = 0.42 um, and ngspice stops at 0.36 um with "could not find a valid modelname". The generator's plain nfet at 0.36 um fails Magic's diff/tap.2. The kit's own 0.36 um devices are ``sky130_fd_pr__special_nfet_01v8``.
      - Narrow nfets are drawn with Magic's ``scnfet`` gate type and named ``sky130_fd_pr__special_nfet_01v8`` in the schematic.
      - signoff's lvs, drc and logic checks on ``scarp__carry_1`` and ``scarp__propagate_1`` in the domino configuration
-     - runs in this landing; every nfet drawn so far is ``scnfet`` of at least 0.42 um, which Magic names ``nfet_01v8``, so the narrow case itself waits for a cell that needs it
+     - checked by signoff on the domino configuration; every nfet drawn so far is ``scnfet`` of at least 0.42 um, which Magic names ``nfet_01v8``, so the narrow case itself is not built until a cell needs it
    * - R8
      - medium
      - A single Liberty per corner holding every cell breaks signoff's rule that every cell in a configuration's libraries belongs to that configuration.
      - One library is written for each configuration and corner.
      - signoff's liberty check on the domino configuration, and later on the delay-line configuration
-     - runs in this landing for the domino configuration
+     - checked by signoff on the domino configuration; the delay-line configuration is not built
    * - R9
      - medium
      - The CI budget did not fit. The hs subset on the kit's grids at three corners needs about 85,000 transients, the project's cells about 15,000 and the charge-sharing search about 4,800. At 0.1 s each this is about 22 minutes on 8 cores before any flow or signoff run, and 88 minutes on 2.
@@ -101,19 +101,19 @@ Findings while building
      - The keeper row is easy to hold at ff_125C_1v95: a 0.42 um keeper 1.6 um long already holds the carry cell's D1 at 0.843 VDD. The keeper rule (the narrowest width on the 0.42 + 0.05k grid that holds, with the length chosen so that this width is at least 0.47 um and the next narrower one fails) therefore forces L = 2.10 um in the carry cell and 2.28 um in the propagate cell, where 0.47 um holds 0.817 and 0.42 um falls to 0.794. Such a keeper has about 2.7 um of diffusion and puts about 9 fF of gate on each output, more than a 5 fF load. At 5 fF and tt, CI1 to CO1 takes 245 ps against 187 ps for ``sky130_fd_sc_hd__maj3_1``.
      - None to the rule, because a shorter keeper would let the keeper_narrow fault pass. The keepers are drawn at that length, each carry keeper over its own stack so that the cell stays at 24 sites. The propagate cell grows from 16 to 20 sites. A keeper driven by its own small feedback inverter would take the 9 fF off the output and is left for a later sizing pass.
      - sizing study (Sizing of the carry and propagate cells, Results), cell delays (Domino cells, Delay), later the keeper bench and the keeper_narrow fault
-     - measured in this landing
+     - measured in doc/sizing.rst and doc/cells.rst; the keeper bench and fault are not built
    * - R13
      - low
      - With the lanes that the cells route on, a 3.33 um row holds at most 0.70 um of n and 0.82 um of p diffusion in one finger, and devices of different widths cannot share a contact. The sizing study asked for a 0.74 um foot, a 1.00 um precharge pfet and a 0.74/1.00 um output inverter.
      - The foot takes the stack's 0.64 um so that it shares the stack's diffusion, and the precharge pfet and output inverter take the row limits. With those sizes the precharge fall of the carry cell is 298 ps at ss_125C_1v60.
      - layout tests (device-too-wide), sizing rerun at the final sizes
-     - measured in this landing
+     - measured in doc/sizing.rst; checked by the layout tests
    * - R14
      - low
      - The plan draws each carry output at the mirror column of its input, so that the carry rails of alternating rows meet on one met2 track. In the carry cell each rail's input and output sit at the same end of the cell, beside that rail's network, and a mirror column would carry CO across the whole cell.
      - The pins stay beside their networks. OpenROAD routes each carry rail between rows with a short jog, and the block's C0 and C4 pins are placed on the columns of row 0's carry-in pins.
      - signoff's routed check on ``scarp_rows4`` (DRC and LVS)
-     - runs in this landing
+     - checked by signoff's routed check on ``scarp_rows4``
 
 Further cases on the plan
 -------------------------

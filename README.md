@@ -30,6 +30,7 @@ The following must be installed on the machine.
 | Magic | cell layout from Tcl, DRC, extraction and LEF |
 | Netgen | LVS |
 | KLayout | merging the macro's GDS, and the kit's DRC deck that signoff runs |
+| Python 3 with the `klayout` module | the GDS merge script, run as `$PYTHON_EXE` or else `python3` |
 | ngspice | benches and characterisation |
 | Yosys | synthesis of the static peer |
 | OpenROAD | placing and routing the macro and the delay line |
@@ -58,15 +59,17 @@ On a fresh machine, two commands are needed.
 
 | Folder | Contents |
 |---|---|
-| `layout/` | Magic Tcl procedures for the template, devices, wiring and pins |
-| `cells/` | per cell, the Tcl layout source, CDL, characterisation description and Verilog |
+| `layout/` | Magic Tcl procedures for the row template, devices and wiring, and the layout rules they use |
+| `cells/` | per cell, the Tcl layout source, CDL, description and generated Verilog |
+| `formats/` | one reader each for CDL, LEF, Liberty and the project's TOML files |
 | `lef/`, `lib/` | committed LEF and Liberty |
-| `char/` | characteriser |
-| `macro/` | netlist generator and OpenROAD script of the 8-bit macro |
-| `delayline/` | netlist and OpenROAD script of the delay line |
-| `peer/` | RTL, SDC, flow configuration and bench of the static peer |
-| `benches/` | ngspice benches of the specification's rows |
+| `char/` | characteriser, and the reader of the cell descriptions |
+| `macro/` | netlist generator, floorplan and OpenROAD script of the macro's rows |
 | `signoff/` | configurations, locked limits and the pending list |
-| `study/` | sweep and comparison scripts |
-| `doc/` | datasheets, design review, and reports with the run that made each figure |
-| `tests/` | the project's own tests, with `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere and `tests/faults/` for fault patches |
+| `study/` | sizing study and the comparison with the hd cells |
+| `doc/` | cell reference, sizing, and design review, with the run that made each figure |
+| `tests/` | the project's own tests, one folder for each source folder, with `tests/cases/` for inputs the project writes |
+
+A cell's description (`cells/NAME.char.tcl`) is the one place for its library, nearest hd cell, ports, functions, legal inputs and dynamic nodes. The characteriser, the sizing study, the Verilog writer, the macro generator and make read it, and a cell joins its library when its description names that library. The corners are read from the locked limits file by the characteriser, the sizing study and make. `signoff/domino.toml` must repeat the cells' ports, legal inputs and corners, and `tests/signoff/config.test` compares them with the descriptions, the CDL and the limits.
+
+`make tests` (`tclsh tests/run.tcl`) runs every `*.test` file below `tests/`, each in its own tclsh, and ends with the total `N passed, N failed`.
