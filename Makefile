@@ -22,7 +22,7 @@ all: layout lib macro build/verilog
 # layout: magic draws each cell from its Tcl source into build/gds and build/lef
 layout: $(DOMINO_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/lef/%.lef &: cells/%.tcl cells/%.cdl $(wildcard layout/*.tcl) formats/lef.tcl formats/cdl.tcl
+build/gds/%.gds build/lef/%.lef &: cells/%.tcl cells/%.cdl $(wildcard layout/*.tcl) $(wildcard formats/*.tcl)
 	@mkdir -p build/gds build/lef build/layout
 	SCARP_TECH_LEF=$(TECH_LEF) magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl $< \
 		</dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }

@@ -3,12 +3,9 @@ namespace eval ::char {}
 # cell descriptions are Tcl files run in a safe interpreter that knows only
 # the commands below
 proc ::char::read_description {path} {
-    if {![file readable $path]} {
-        error "description $path: no such file"
+    if {[catch {::formats::text $path} text]} {
+        error "description $text"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
 
     set cell [dict create name "" library "" nearest "" ports {} power {} ground {} clock "" \
         inputs {} outputs {} functions {} legal 1 precharge "" dynamic {} arcs {} file $path]

@@ -7,7 +7,7 @@ CHAR_NETLIST ?= build/extracted/{cell}.spice
 CHAR_LEF ?= lef/{cell}.lef
 CHAR_TYPICAL ?= tt_027C_1v80
 CHAR_SOURCES := $(wildcard char/*.tcl) $(wildcard formats/*.tcl)
-CHAR_VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/logic.tcl char/description.tcl formats/liberty.tcl
+CHAR_VERILOG_SOURCES := char/verilog.tcl char/settings.tcl char/logic.tcl char/description.tcl formats/liberty.tcl formats/text.tcl
 
 char_netlist = $(subst {cell},$(1),$(CHAR_NETLIST))
 char_groups = $(shell tclsh char/char.tcl groups cells/$(1).char.tcl)

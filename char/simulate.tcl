@@ -443,12 +443,7 @@ proc ::char::run_ngspice {deck folder} {
 }
 
 proc ::char::read_results_file {path} {
-    if {![file readable $path]} {
-        error "results $path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::formats::text $path]
     if {[catch {dict size $text}] || ![dict exists $text points]} {
         error "results $path: not a results file"
     }

@@ -1,15 +1,12 @@
+source [file join [file dirname [info script]] text.tcl]
+
 namespace eval ::cdl {}
 
 # a CDL or SPICE netlist as a dict of subcircuits, each {ports {...} devices {...}};
 # a device is {nodes {...} model M params {key value ...} line N}, with lower-case
 # parameter keys and, for C and R elements, the value under params value
 proc ::cdl::read {path} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [::formats::text $path]
     parse $text $path
 }
 

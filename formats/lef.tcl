@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] text.tcl]
+
 namespace eval ::lef {
     # top-level blocks that end with END and their name; the rest are statements
     variable blocks {LAYER VIA VIARULE SITE MACRO UNITS PROPERTYDEFINITIONS NONDEFAULTRULE SPACING BEGINEXT}
@@ -7,12 +9,7 @@ namespace eval ::lef {
 # macros {NAME {class C width W height H site S symmetry {...} pins {PIN {direction D use U}}}}},
 # pins in the file's order
 proc ::lef::read {path} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [::formats::text $path]
     parse $text $path
 }
 

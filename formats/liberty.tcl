@@ -1,14 +1,11 @@
+source [file join [file dirname [info script]] text.tcl]
+
 namespace eval ::liberty {}
 
 # a Liberty file as nested lists: {name arguments attributes groups}, where
 # attributes is a list of {name value} and groups a list of such groups
 proc ::liberty::read {path} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [::formats::text $path]
     parse $text $path
 }
 
@@ -154,12 +151,7 @@ proc ::liberty::groups {group name} {
 # one cell's group of a large library, found in the text without parsing the
 # rest; errors keep the file's line numbers
 proc ::liberty::read_cell {path cell} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [::formats::text $path]
     set pattern "(^|\\s)cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\x7b"
     if {![regexp -indices $pattern $text match]} {
         error "$path: no cell $cell"

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] text.tcl]
+
 namespace eval ::toml {}
 
 # the part of TOML that the project's files use: comments, key = value with
@@ -5,12 +7,7 @@ namespace eval ::toml {}
 # [table] and [[array of tables]]. A table is a dict, an array of tables a
 # list of dicts, an array a list.
 proc ::toml::read {path} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [::formats::text $path]
     parse $text $path
 }
 

@@ -21,12 +21,12 @@ macro: $(MACRO_BASE).gds
 
 macro-netlist: $(MACRO_BASE).netlist.v
 
-$(MACRO_BASE).netlist.v $(MACRO_BASE).cdl &: macro/netlist.tcl macro/floorplan.tcl formats/lef.tcl \
+$(MACRO_BASE).netlist.v $(MACRO_BASE).cdl &: macro/netlist.tcl macro/floorplan.tcl $(wildcard formats/*.tcl) \
 		char/description.tcl char/logic.tcl $(MACRO_LEFS) $(MACRO_CELLS:%=cells/%.char.tcl)
 	tclsh macro/netlist.tcl -bits $(MACRO_BITS) -name $(MACRO_NAME) -lef $(MACRO_LEF_DIR) -cells cells -out $(MACRO_DIR)
 
 $(MACRO_BASE).odb $(MACRO_BASE).def $(MACRO_BASE).v &: $(MACRO_BASE).netlist.v macro/route.tcl macro/floorplan.tcl \
-		formats/lef.tcl $(MACRO_TECH_LEF) $(MACRO_LEFS)
+		$(wildcard formats/*.tcl) $(MACRO_TECH_LEF) $(MACRO_LEFS)
 	MACRO_NAME=$(MACRO_NAME) MACRO_BITS=$(MACRO_BITS) MACRO_OUT=$(MACRO_DIR) \
 	MACRO_NETLIST=$(MACRO_BASE).netlist.v MACRO_LEFS="$(MACRO_LEFS)" \
 	openroad -exit -no_init macro/route.tcl > $(MACRO_BASE).log 2>&1 \

@@ -35,7 +35,7 @@ test log-count {a closing line with another count fails} -body {
 
 test results-missing {a missing results file fails} -body {
     ::char::read_results_file [case no_such.tcl]
-} -returnCodes error -match glob -result {results*no such file}
+} -returnCodes error -match glob -result {*no_such.tcl: no such file}
 
 test ngspice-missing {ngspice absent from PATH fails} -setup {
     set saved $::env(PATH)
