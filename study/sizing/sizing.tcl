@@ -1,11 +1,7 @@
 namespace eval sizing {
-    variable corners {
-        tt_027C_1v80 {process tt vdd 1.80 temp 27}
-        ss_125C_1v60 {process ss vdd 1.60 temp 125}
-        ss_n40C_1v60 {process ss vdd 1.60 temp -40}
-        ff_125C_1v95 {process ff vdd 1.95 temp 125}
-        ff_n40C_1v95 {process ff vdd 1.95 temp -40}
-    }
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable library domino
+    variable limits signoff/domino.limits.toml
 
     # wiring estimate until the layout exists
     variable wiring {dynamic 1.0 internal 0.3 load 6.0}
@@ -13,88 +9,229 @@ namespace eval sizing {
     # source and drain length of the diffusion estimate, in um
     variable diffusion 0.26
 
-    variable limit 0.8
     variable edge 0.05
     variable precharge_ns 1.0
     variable hold_ns 1000.0
     variable evaluate_ns 2.0
     variable jobs 3
 
-    # cells: pins, legal states, and each dynamic node with its output,
-    # its function and the sense in which every pin drives its network
-    variable cells {
-        carry {
-            subckt scarp__carry_1
-            file cells/scarp__carry_1.cdl
-            pins {A B CI1 CI0}
-            legal {!($CI1 && $CI0)}
-            internal {X1 Y1 F1 X0 Y0 F0}
-            keepers {XKEEP1 XKEEP0}
-            nodes {
-                D1 {output CO1 on {($A && $B) || ($CI1 && ($A || $B))}
-                    sense {A + B + CI1 +}}
-                D0 {output CO0 on {(!$A && !$B) || ($CI0 && (!$A || !$B))}
-                    sense {A - B - CI0 +}}
+    variable cells {}
+    variable corners {}
+}
+
+foreach part {formats/cdl.tcl formats/toml.tcl char/logic.tcl char/description.tcl
+    char/corners.tcl char/models.tcl} {
+    source [file join $sizing::root $part]
+}
+
+# cells
+
+proc sizing::load {root} {
+    variable library
+    variable limits
+    variable cells
+    variable corners
+    set path [file join $root $limits]
+    set corners {}
+    foreach corner [::char::read_corners $path] {
+        dict set corners [dict get $corner name] $corner
+    }
+    set rows [::toml::read $path]
+    set cells {}
+    set folder [file join $root cells]
+    foreach name [::char::library_cells $folder $library] {
+        set short [short_name $name]
+        if {[dict exists $cells $short]} {
+            error "$name and [dict get $cells $short name] are both known as $short"
+        }
+        set cell [describe [file join $folder $name.char.tcl] [file join $folder $name.cdl]]
+        dict set cell limit [keeper_limit $rows $short $path]
+        dict set cells $short $cell
+    }
+}
+
+# the least keeper level of a cell, from its keeper row in the limits
+proc sizing::keeper_limit {rows short path} {
+    set spec [expr {[dict exists $rows spec] ? [dict get $rows spec] : {}}]
+    foreach row $spec {
+        if {[dict get $row name] ne "keeper_$short"} continue
+        if {![dict exists $row min] || ![string is double -strict [dict get $row min]]} {
+            error "$path: row keeper_$short has no numeric min"
+        }
+        return [dict get $row min]
+    }
+    error "$path: no row keeper_$short"
+}
+
+proc sizing::short_name {name} {
+    if {![regexp {^[^_]+__(.+)_[0-9]+$} $name -> short]} {
+        error "$name is not of the form LIBRARY__NAME_DRIVE"
+    }
+    return $short
+}
+
+# a cell as the study uses it, from its description and its schematic
+proc sizing::describe {description schematic} {
+    set cell [::char::read_description $description]
+    set name [dict get $cell name]
+    set netlist [netlist $schematic $name]
+    if {[dict get $netlist ports] ne [dict get $cell ports]} {
+        error "$schematic: ports of $name {[dict get $netlist ports]}\
+            differ from the description's {[dict get $cell ports]}"
+    }
+    if {[dict size [dict get $cell dynamic]] == 0} {
+        error "$description: $name has no dynamic node"
+    }
+
+    set pins [dict get $cell inputs]
+    set clock [dict get $cell clock]
+    set nets [nets $netlist]
+    set nodes {}
+    dict for {node output} [dict get $cell dynamic] {
+        if {$node ni $nets} {
+            error "$schematic: $name has no net $node for its dynamic node"
+        }
+        set function [dict get $cell functions $output]
+        dict set nodes $node [dict create output $output function $function \
+            sense [senses $function $pins $clock]]
+    }
+
+    set keepers [keepers $netlist]
+    if {[llength $keepers] == 0} {
+        error "$schematic: $name has no keeper (pfet_01v8_hvt)"
+    }
+    dict create name $name description $cell netlist $netlist pins $pins clock $clock \
+        power [dict get $cell power] ground [dict get $cell ground] nodes $nodes \
+        keepers $keepers internal [internal_nodes $netlist [dict keys $nodes]] \
+        rising [rising_pins $pins $nodes]
+}
+
+# sense of each pin on a node whose function is given: + if raising the pin
+# can turn the node on, - if it can turn it off, +- if both
+proc sizing::senses {function pins clock} {
+    set senses {}
+    foreach pin $pins {
+        set on 0
+        set off 0
+        foreach values [::char::assignments [lsearch -all -inline -not -exact $pins $pin]] {
+            dict set values $clock 1
+            set low [::char::evaluate $function [dict replace $values $pin 0]]
+            set high [::char::evaluate $function [dict replace $values $pin 1]]
+            if {$high > $low} {set on 1}
+            if {$high < $low} {set off 1}
+        }
+        if {$on || $off} {
+            dict set senses $pin [expr {$on ? "+" : ""}][expr {$off ? "-" : ""}]
+        }
+    }
+    return $senses
+}
+
+# Pins that only ever turn a node on are taken to come from an earlier domino
+# stage, so the sharing bench holds them low in precharge and raises them
+# after CLK.
+proc sizing::rising_pins {pins nodes} {
+    set rising {}
+    foreach pin $pins {
+        set senses {}
+        dict for {node info} $nodes {
+            if {[dict exists $info sense $pin]} {
+                lappend senses [dict get $info sense $pin]
             }
         }
-        propagate {
-            subckt scarp__propagate_1
-            file cells/scarp__propagate_1.cdl
-            pins {A B}
-            legal {1}
-            internal {X Y F}
-            keepers {XKEEP}
-            nodes {
-                D {output P on {$A != $B} sense {A +- B +-}}
+        if {[llength $senses] > 0 && [lsort -unique $senses] eq "+"} {
+            lappend rising $pin
+        }
+    }
+    return $rising
+}
+
+# corners
+
+# delay rows run at the typical corners and at the hottest slow one
+proc sizing::delay_corners {corners} {
+    set typical {}
+    set slow ""
+    dict for {name corner} $corners {
+        switch -- [dict get $corner process] {
+            tt {
+                lappend typical $name
+            }
+            ss {
+                if {$slow eq "" || [dict get $corner temp] > [dict get $corners $slow temp]} {
+                    set slow $name
+                }
             }
         }
     }
+    concat $typical $slow
 }
 
 # netlist
 
-proc sizing::read_cdl {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
+proc sizing::netlist {path subckt} {
+    set netlist [::cdl::subckt [::cdl::read $path] $subckt $path]
+    dict for {name device} [dict get $netlist devices] {
+        if {[dict get $device model] eq "" || [llength [dict get $device nodes]] != 4} {
+            error "$path:[dict get $device line]: $name is no transistor"
+        }
+        if {[catch {::cdl::size $device $name} message]} {
+            error "$path: $message"
+        }
+        foreach key [dict keys [dict get $device params]] {
+            if {$key ni {w l}} {
+                error "$path:[dict get $device line]: $name has [string toupper $key],\
+                    which the benches would drop"
+            }
+        }
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    dict set netlist name $subckt
+    return $netlist
+}
 
-    set subckt ""
-    set devices {}
-    set ended 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string toupper [lindex $words 0]]
-        if {$keyword eq ".SUBCKT"} {
-            set subckt [lindex $words 1]
-            set ports [lrange $words 2 end]
-        } elseif {$keyword eq ".ENDS"} {
-            set ended 1
-        } elseif {[string match X* $keyword]} {
-            if {[llength $words] != 8} {
-                error "$path: unexpected device line: $line"
+proc sizing::nets {netlist} {
+    set nets {}
+    dict for {name device} [dict get $netlist devices] {
+        foreach net [dict get $device nodes] {
+            if {$net ni $nets} {
+                lappend nets $net
             }
-            lassign $words name drain gate source bulk model width length
-            if {![regexp {^W=([0-9.]+)$} $width -> width]
-                || ![regexp {^L=([0-9.]+)$} $length -> length]} {
-                error "$path: no W= and L= in: $line"
-            }
-            lappend devices $name [dict create nodes [list $drain $gate $source $bulk] \
-                model $model w $width l $length]
-        } else {
-            error "$path: unparsed line: $line"
         }
     }
-    if {$subckt eq "" || !$ended} {
-        error "$path: no complete .SUBCKT"
+    return $nets
+}
+
+proc sizing::keepers {netlist} {
+    set keepers {}
+    dict for {name device} [dict get $netlist devices] {
+        if {[string match *pfet_01v8_hvt [dict get $device model]]} {
+            lappend keepers $name
+        }
     }
-    return [dict create name $subckt ports $ports devices $devices]
+    return $keepers
+}
+
+# nets inside the evaluate stacks: no port, no dynamic node, and only nfet
+# sources and drains on them
+proc sizing::internal_nodes {netlist dynamic} {
+    set other [concat [dict get $netlist ports] $dynamic]
+    set stack {}
+    dict for {name device} [dict get $netlist devices] {
+        set nfet [string match *nfet* [dict get $device model]]
+        foreach net [dict get $device nodes] terminal {drain gate source bulk} {
+            if {$nfet && $terminal in {drain source}} {
+                if {$net ni $stack} {
+                    lappend stack $net
+                }
+            } elseif {$net ni $other} {
+                lappend other $net
+            }
+        }
+    }
+    lmap net $stack {
+        if {$net in $other} continue
+        set net
+    }
 }
 
 proc sizing::resize {netlist sizes} {
@@ -103,19 +240,18 @@ proc sizing::resize {netlist sizes} {
             error "no device $name in [dict get $netlist name]"
         }
         dict for {key value} $size {
-            dict set netlist devices $name $key $value
+            dict set netlist devices $name params $key $value
         }
     }
     return $netlist
 }
 
-proc sizing::subckt_text {netlist variant internal dynamic} {
+proc sizing::subckt_text {netlist variant internal dynamic ground} {
     variable wiring
     variable diffusion
     set lines [list ".subckt $variant [dict get $netlist ports]"]
     dict for {name device} [dict get $netlist devices] {
-        set w [dict get $device w]
-        set l [dict get $device l]
+        lassign [::cdl::size $device $name] w l
         set line "$name [dict get $device nodes] [dict get $device model] w=$w l=$l"
         if {$diffusion > 0} {
             set area [format %.4f [expr {$w * $diffusion}]]
@@ -126,10 +262,10 @@ proc sizing::subckt_text {netlist variant internal dynamic} {
     }
     set index 0
     foreach node $internal {
-        lappend lines "cw[incr index] $node VGND [dict get $wiring internal]f"
+        lappend lines "cw[incr index] $node $ground [dict get $wiring internal]f"
     }
     foreach node $dynamic {
-        lappend lines "cw[incr index] $node VGND [dict get $wiring dynamic]f"
+        lappend lines "cw[incr index] $node $ground [dict get $wiring dynamic]f"
     }
     lappend lines ".ends $variant"
     return [join $lines \n]
@@ -137,35 +273,21 @@ proc sizing::subckt_text {netlist variant internal dynamic} {
 
 # states
 
+# legal states of the pins while CLK is high, in binary order of the pins
 proc sizing::states {cell} {
     variable cells
-    set pins [dict get $cells $cell pins]
-    set legal [dict get $cells $cell legal]
-    set states {}
-    set count [llength $pins]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set state {}
-        set index 0
-        foreach pin $pins {
-            dict set state $pin [expr {($code >> ($count - 1 - $index)) & 1}]
-            incr index
-        }
-        if {[evaluate $legal $state]} {
-            lappend states $state
-        }
-    }
-    return $states
-}
-
-proc sizing::evaluate {expression state} {
-    dict with state {
-        return [expr $expression]
+    set description [dict get $cells $cell description]
+    set clock [dict get $description clock]
+    lmap values [::char::legal_states $description] {
+        if {![dict get $values $clock]} continue
+        dict remove $values $clock
     }
 }
 
 proc sizing::node_on {cell node state} {
     variable cells
-    return [evaluate [dict get $cells $cell nodes $node on] $state]
+    set function [dict get $cells $cell nodes $node function]
+    ::char::evaluate $function [dict replace $state [dict get $cells $cell clock] 1]
 }
 
 proc sizing::state_name {state} {
@@ -304,34 +426,28 @@ proc sizing::header {title corner} {
     if {![dict exists $corners $corner]} {
         error "unknown corner $corner"
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        error "cannot read $library"
-    }
-    set process [dict get $corners $corner process]
-    set vdd [dict get $corners $corner vdd]
+    set info [dict get $corners $corner]
     return [list "* $title $corner" \
-        ".lib $library $process" \
-        ".temp [dict get $corners $corner temp]" \
+        {*}[::char::model_lines $info] \
+        ".temp [dict get $info temp]" \
         ".option method=gear" \
-        "vvdd vdd 0 $vdd"]
+        "vvdd vdd 0 [dict get $info vdd]"]
 }
 
 proc sizing::instance {cell copy variant drives} {
     variable cells
     variable wiring
-    set ports [dict get [set [namespace current]::netlists] $cell ports]
     set lines {}
     set connections {}
-    foreach port $ports {
-        switch -- $port {
-            VGND - VNB {lappend connections 0}
-            VPWR - VPB {lappend connections vdd}
-            CLK {lappend connections clk}
-            default {lappend connections [string tolower $port]_$copy}
+    foreach port [dict get $cells $cell netlist ports] {
+        if {$port in [dict get $cells $cell ground]} {
+            lappend connections 0
+        } elseif {$port in [dict get $cells $cell power]} {
+            lappend connections vdd
+        } elseif {$port eq [dict get $cells $cell clock]} {
+            lappend connections clk
+        } else {
+            lappend connections [string tolower $port]_$copy
         }
     }
     lappend lines "x$copy $connections $variant"
@@ -347,15 +463,14 @@ proc sizing::instance {cell copy variant drives} {
 
 proc sizing::variants {cell sizes} {
     variable cells
-    variable netlists
     set texts {}
     set names {}
     set index 0
     foreach size $sizes {
-        set variant [dict get $cells $cell subckt]_v$index
-        set netlist [resize [dict get $netlists $cell] $size]
+        set variant [dict get $cells $cell name]_v$index
+        set netlist [resize [dict get $cells $cell netlist] $size]
         lappend texts [subckt_text $netlist $variant [dict get $cells $cell internal] \
-            [dict keys [dict get $cells $cell nodes]]]
+            [dict keys [dict get $cells $cell nodes]] [lindex [dict get $cells $cell ground] 0]]
         lappend names $variant
         incr index
     }
@@ -447,7 +562,7 @@ proc sizing::sharing_bench {cell corner sizes} {
                     foreach pin [dict get $cells $cell pins] {
                         set one [dict get $first $pin]
                         set two [dict get $second $pin]
-                        if {[string match CI* $pin]} {
+                        if {$pin in [dict get $cells $cell rising]} {
                             set points [list 0 0]
                             if {$one} {
                                 lappend points [expr {$rise1 + 0.1}] 0 [expr {$rise1 + 0.1 + $edge}] $vdd \
@@ -623,14 +738,5 @@ proc sizing::collect {pipe name} {
             set finished($name) ""
         }
         set [namespace current]::finished_event $name
-    }
-}
-
-proc sizing::load {root} {
-    variable cells
-    variable netlists
-    set netlists {}
-    dict for {cell info} $cells {
-        dict set netlists $cell [read_cdl [file join $root [dict get $info file]]]
     }
 }

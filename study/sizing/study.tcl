@@ -64,7 +64,7 @@ proc sweep_keeper {cell lengths widths corners work} {
             lappend levels $width [lindex $worst 1]
             puts [format "%-6s %-6s %s  %.3f %s" $length $width [join $row " "] [lindex $worst 1] [lindex $worst 0]]
         }
-        if {[catch {sizing::narrowest $levels $sizing::limit} pick]} {
+        if {[catch {sizing::narrowest $levels [dict get $sizing::cells $cell limit]} pick]} {
             puts "length $length: $pick"
         } else {
             lassign $pick chosen chosen_level narrower narrower_level
@@ -109,7 +109,7 @@ proc check {cells corners work} {
             lappend jobs sharing_${cell}_$corner $deck $keys
             dict set infos sharing $corner $keys
         }
-        foreach corner {tt_027C_1v80 ss_125C_1v60} {
+        foreach corner [sizing::delay_corners $sizing::corners] {
             lassign [sizing::delay_bench $cell $corner $sizes] deck keys
             lappend jobs delay_${cell}_$corner $deck $keys
             dict set infos delay $corner $keys
@@ -147,18 +147,19 @@ proc check {cells corners work} {
 proc shrink {cell} {
     set size {}
     foreach keeper [dict get $sizing::cells $cell keepers] {
-        set device [dict get $sizing::netlists $cell devices $keeper]
-        dict set size $keeper w [format %.2f [expr {[dict get $device w] - 0.05}]]
+        set device [dict get $sizing::cells $cell netlist devices $keeper]
+        set width [lindex [::cdl::size $device $keeper] 0]
+        dict set size $keeper w [format %.2f [expr {$width - 0.05}]]
     }
     return $size
 }
 
+sizing::load $root
 set arguments $argv
 set command [lindex $arguments 0]
 set corners [option $arguments -corners [dict keys $sizing::corners]]
 set work [file normalize [option $arguments -work [file join $root build sizing]]]
 set sizing::diffusion [option $arguments -diffusion $sizing::diffusion]
-sizing::load $root
 
 switch -- $command {
     check {

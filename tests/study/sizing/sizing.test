@@ -1,15 +1,25 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 source [file join $root study sizing sizing.tcl]
+set cases [file join $root tests cases study sizing]
 set scratch [makeDirectory sizing_scratch]
+sizing::load $root
 
 proc write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     return $path
+}
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc stack {schematic {description scarp__stack_1.char.tcl}} {
+    sizing::describe [case $description] [case $schematic]
 }
 
 # parsing ngspice output
@@ -95,8 +105,16 @@ test narrowest-garbled {a garbled level fails} -body {
 test states-carry {the carry cell has twelve legal states} -body {
     set states [sizing::states carry]
     list [llength $states] [llength [lsearch -all -inline -glob \
-        [lmap state $states {sizing::state_name $state}] *CI1=1,CI0=1*]]
+        [lmap state $states {sizing::state_name $state}] *CI0=1,CI1=1*]]
 } -result {12 0}
+
+test states-order {states name the pins in the description's order} -body {
+    sizing::state_name [lindex [sizing::states carry] 1]
+} -result {A=0,B=0,CI0=0,CI1=1}
+
+test node-on {the output function with CLK high turns a node on} -body {
+    lmap node {D1 D0} {sizing::node_on carry $node {A 1 B 0 CI0 0 CI1 1}}
+} -result {1 0}
 
 test hold-d0 {off pins of rail 0 move towards turning on} -body {
     sizing::hold_levels carry D0 {A 1 B 0 CI1 1 CI0 0}
@@ -110,35 +128,154 @@ test hold-xor {both pins of the xor move} -body {
     sizing::hold_levels propagate D {A 1 B 1}
 } -result {A 0.7 B 0.7}
 
-# netlists
+# cells from their descriptions and schematics
+
+test cells-domino {the described cells of library domino, by short name} -body {
+    dict keys $sizing::cells
+} -result {carry propagate}
+
+test short-name {the short name drops the library and the drive} -body {
+    sizing::short_name scarp__carry_1
+} -result carry
+
+test short-name-garbled {a cell name without library and drive fails} -body {
+    sizing::short_name carry
+} -returnCodes error -match glob -result {carry is not of the form*}
+
+test sense-positive {a pin that turns the node on is +} -body {
+    sizing::senses {CLK & A} {A} CLK
+} -result {A +}
+
+test sense-negative {a pin that turns the node off is -} -body {
+    sizing::senses {CLK & !A} {A} CLK
+} -result {A -}
+
+test sense-binate {both pins of an xor are +-} -body {
+    sizing::senses {CLK & (A ^ B)} {A B} CLK
+} -result {A +- B +-}
+
+test sense-unused {a pin outside the function has no sense} -body {
+    sizing::senses {CLK & A} {A B} CLK
+} -result {A +}
+
+test sense-cells {senses of the carry and propagate nodes} -body {
+    list [dict get $sizing::cells carry nodes D1 sense] [dict get $sizing::cells carry nodes D0 sense] \
+        [dict get $sizing::cells propagate nodes D sense]
+} -result {{A + B + CI1 +} {A - B - CI0 +} {A +- B +-}}
+
+test nodes-cells {dynamic nodes and their outputs come from the descriptions} -body {
+    list [dict map {node info} [dict get $sizing::cells carry nodes] {dict get $info output}] \
+        [dict map {node info} [dict get $sizing::cells propagate nodes] {dict get $info output}]
+} -result {{D1 CO1 D0 CO0} {D P}}
+
+test rising-cells {only the carry-in rails rise after CLK} -body {
+    list [dict get $sizing::cells carry rising] [dict get $sizing::cells propagate rising]
+} -result {{CI0 CI1} {}}
+
+test keepers-cells {keepers of both cells} -body {
+    list [dict get $sizing::cells carry keepers] [dict get $sizing::cells propagate keepers]
+} -result {{XKEEP1 XKEEP0} XKEEP}
+
+test internal-cells {internal stack nodes of both cells} -body {
+    list [lsort [dict get $sizing::cells carry internal]] [lsort [dict get $sizing::cells propagate internal]]
+} -result {{F0 F1 X0 X1 Y0 Y1} {F X Y}}
+
+test stack-derived {keeper, internal nodes and senses of a small cell} -body {
+    set cell [stack scarp__stack_1.cdl]
+    list [dict get $cell keepers] [dict get $cell internal] [dict get $cell nodes D sense] \
+        [dict get $cell rising]
+} -result {XKEEP {F M} {A + B -} A}
+
+test description-missing {a missing description fails} -body {
+    stack scarp__stack_1.cdl none.char.tcl
+} -returnCodes error -match glob -result {*none.char.tcl: no such file}
+
+test description-garbled {a description with a broken function fails} -body {
+    stack scarp__stack_1.cdl garbled.char.tcl
+} -returnCodes error -match glob -result {*can't be read*}
+
+test cdl-missing {a missing schematic fails} -body {
+    stack none.cdl
+} -returnCodes error -match glob -result {*none.cdl: no such file}
+
+test cdl-garbled {a transistor without L fails} -body {
+    stack no_length.cdl
+} -returnCodes error -match glob -result {*no_length.cdl: device XA (line 8) has no L}
+
+test cdl-unended {a schematic without .ENDS fails} -body {
+    stack unended.cdl
+} -returnCodes error -match glob -result {*unended.cdl:3: *has no .ENDS}
+
+test cdl-capacitor {an element other than a transistor fails} -body {
+    stack capacitor.cdl
+} -returnCodes error -match glob -result {*capacitor.cdl:13: CY is no transistor}
+
+test cdl-multiplier {a parameter other than W and L fails} -body {
+    stack multiplier.cdl
+} -returnCodes error -match glob -result {*multiplier.cdl:7: XB has M, which the benches would drop}
+
+test cdl-no-keeper {a schematic without a keeper fails} -body {
+    stack no_keeper.cdl
+} -returnCodes error -match glob -result {*no keeper*}
+
+test cdl-no-node {a schematic without the described dynamic node fails} -body {
+    stack no_node.cdl
+} -returnCodes error -match glob -result {*has no net D for its dynamic node}
+
+test cdl-ports {ports in another order than the description's fail} -body {
+    stack swapped_ports.cdl
+} -returnCodes error -match glob -result {*ports of scarp__stack_1 {B A *} differ*}
 
 test cdl-cells {both cells parse} -body {
-    sizing::load $root
-    list [dict size [dict get $sizing::netlists carry devices]] \
-        [dict size [dict get $sizing::netlists propagate devices]]
+    list [dict size [dict get $sizing::cells carry netlist devices]] \
+        [dict size [dict get $sizing::cells propagate netlist devices]]
 } -result {24 13}
 
-test cdl-missing {a missing netlist fails} -body {
-    sizing::read_cdl [file join $scratch none.cdl]
-} -returnCodes error -match glob -result {cannot read*}
-
-test cdl-garbled {a device line without sizes fails} -body {
-    sizing::read_cdl [write [file join $scratch bad.cdl] \
-        ".SUBCKT c A Y\nXM1 Y A 0 0 sky130_fd_pr__nfet_01v8 W=0.42\n.ENDS c\n"]
-} -returnCodes error -match glob -result {*unexpected device line*}
-
-test cdl-unended {a netlist without .ENDS fails} -body {
-    sizing::read_cdl [write [file join $scratch open.cdl] \
-        ".SUBCKT c A Y\nXM1 Y A 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"]
-} -returnCodes error -match glob -result {*no complete .SUBCKT}
-
 test resize-unknown {resizing a device that is not there fails} -body {
-    sizing::resize [dict get $sizing::netlists carry] {XNONE {w 0.5}}
+    sizing::resize [dict get $sizing::cells carry netlist] {XNONE {w 0.5}}
 } -returnCodes error -match glob -result {no device XNONE*}
+
+# keeper limit
+
+test limit-carry {the carry's keeper limit is its keeper row's min} -body {
+    dict get $sizing::cells carry limit
+} -result 0.8
+
+test limit-missing {a cell without a keeper row fails} -body {
+    sizing::keeper_limit {spec {{name keeper_carry min 0.8}}} nokit limits.toml
+} -returnCodes error -result {limits.toml: no row keeper_nokit}
+
+test limit-garbled {a keeper row without a numeric min fails} -body {
+    sizing::keeper_limit {spec {{name keeper_carry min high}}} carry limits.toml
+} -returnCodes error -result {limits.toml: row keeper_carry has no numeric min}
+
+# corners and models
+
+test corners-limits {the five corners of the limits file} -body {
+    dict keys $sizing::corners
+} -result {tt_027C_1v80 ss_125C_1v60 ss_n40C_1v60 ff_125C_1v95 ff_n40C_1v95}
 
 test corner-unknown {an unknown corner fails} -body {
     sizing::header test nokit
 } -returnCodes error -result {unknown corner nokit}
+
+test header-passive {ff decks load the low passive corner, tt the typical one} -body {
+    set ff [sizing::header test ff_125C_1v95]
+    set tt [sizing::header test tt_027C_1v80]
+    list [llength [lsearch -all -glob $ff *res_low__cap_low*]] \
+        [llength [lsearch -all -glob $ff *res_typical*]] \
+        [llength [lsearch -all -glob $tt *res_typical__cap_typical*]] \
+        [llength [lsearch -all -glob [concat $ff $tt] .lib*]]
+} -result {2 0 2 0}
+
+test delay-corners {delay rows at tt and the hottest ss corner, in either order} -body {
+    list [sizing::delay_corners {a {process tt temp 27} b {process ss temp -40} c {process ss temp 125}}] \
+        [sizing::delay_corners {c {process ss temp 125} b {process ss temp -40} a {process tt temp 27}}]
+} -result {{a c} {a c}}
+
+test delay-corners-limits {delay rows of the limits file} -body {
+    sizing::delay_corners $sizing::corners
+} -result {tt_027C_1v80 ss_125C_1v60}
 
 # running
 
