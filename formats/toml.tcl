@@ -55,7 +55,7 @@ proc ::toml::parse {text path} {
         }
 
         # an array may run over several lines, until its brackets balance
-        while {[string index $value 0] eq "\[" && ![Balanced $value]} {
+        while {[string index $value 0] eq "\[" && [lindex [Split $value] 0] > 0} {
             incr index
             if {$index >= $count} {
                 error "$path:$number: array of $key is never closed"
@@ -93,25 +93,6 @@ proc ::toml::Strip {line path number} {
     return $line
 }
 
-proc ::toml::Balanced {value} {
-    set depth 0
-    set inside 0
-    set length [string length $value]
-    for {set index 0} {$index < $length} {incr index} {
-        set character [string index $value $index]
-        if {$inside && $character eq "\\"} {
-            incr index
-        } elseif {$character eq "\""} {
-            set inside [expr {!$inside}]
-        } elseif {!$inside && $character eq "\["} {
-            incr depth
-        } elseif {!$inside && $character eq "\]"} {
-            incr depth -1
-        }
-    }
-    expr {$depth <= 0}
-}
-
 proc ::toml::Close {document where table arrays} {
     if {$where eq ""} {
         return [dict merge $document $table]
@@ -145,17 +126,18 @@ proc ::toml::Value {text path number key} {
     error "$path:$number: $key = $text is no string, number, boolean or array"
 }
 
-# the items of an array body, split on commas outside strings and brackets
-proc ::toml::Items {body path number key} {
-    set items {}
+# the bracket depth at the end of a text, and its pieces split on commas
+# outside strings and brackets
+proc ::toml::Split {text} {
+    set pieces {}
     set current ""
     set depth 0
     set inside 0
-    set length [string length $body]
+    set length [string length $text]
     for {set index 0} {$index < $length} {incr index} {
-        set character [string index $body $index]
+        set character [string index $text $index]
         if {$inside && $character eq "\\"} {
-            append current $character [string index $body [incr index]]
+            append current $character [string index $text [incr index]]
             continue
         }
         if {$character eq "\""} {
@@ -165,17 +147,25 @@ proc ::toml::Items {body path number key} {
         } elseif {!$inside && $character eq "\]"} {
             incr depth -1
         } elseif {!$inside && $depth == 0 && $character eq ","} {
-            if {[string trim $current] eq ""} {
-                error "$path:$number: $key has an empty item"
-            }
-            lappend items $current
+            lappend pieces $current
             set current ""
             continue
         }
         append current $character
     }
-    if {[string trim $current] ne ""} {
-        lappend items $current
+    lappend pieces $current
+    list $depth $pieces
+}
+
+proc ::toml::Items {body path number key} {
+    set pieces [lindex [Split $body] 1]
+    if {[string trim [lindex $pieces end]] eq ""} {
+        set pieces [lrange $pieces 0 end-1]
     }
-    return $items
+    foreach piece $pieces {
+        if {[string trim $piece] eq ""} {
+            error "$path:$number: $key has an empty item"
+        }
+    }
+    return $pieces
 }

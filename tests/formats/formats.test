@@ -168,6 +168,14 @@ test toml-twice {a table defined twice fails with its line} -body {
     toml::read [case twice.toml]
 } -returnCodes error -match glob -result {*twice.toml:3: table \[library\] is defined twice}
 
+test toml-nested {nested arrays and a comma inside a string are kept apart} -body {
+    toml::parse "a = \[\]\nb = \[1, \[2, 3\], \"x,y\"\]\n" nested.toml
+} -result {a {} b {1 {2 3} x,y}}
+
+test toml-empty-item {an empty array item fails with its line} -body {
+    toml::parse "\n\na = \[1,,2\]\n" items.toml
+} -returnCodes error -result {items.toml:3: a has an empty item}
+
 test toml-bare {a bare word value fails} -body {
     toml::parse "kit = sky130\n" bare.toml
 } -returnCodes error -result {bare.toml:1: kit = sky130 is no string, number, boolean or array}
