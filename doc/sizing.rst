@@ -1,7 +1,7 @@
 Sizing of the carry and propagate cells
 =======================================
 
-The device sizes of ``scarp__carry_1`` and ``scarp__propagate_1`` were chosen by simulating each schematic in ngspice at the five corners of ``signoff/domino.limits.toml``. Every deck loads the models as the characteriser does, from the corner's section of the kit's combined library with the passive corner swapped in (res and cap high at ss, low at ff). Every figure below was made at commit COMMIT by
+The device sizes of ``scarp__carry_1`` and ``scarp__propagate_1`` were chosen by simulating each schematic in ngspice at the five corners of ``signoff/domino.limits.toml``. Every deck loads the models as the characteriser does, from the corner's section of the kit's combined library with the passive corner swapped in (res and cap high at ss, low at ff). Every figure below was made at commit 6d5f5e7, from a clean clone, by
 
 run: ``tclsh study/sizing/study.tcl check``
 
