@@ -104,7 +104,7 @@ Comparison with the previous run
 The figures of commit 6303ee8 were made with the typical passive corner at every corner and with each cell's pins, states and nodes written into the study. No figure of the check has moved since, and the sweeps are new to this document. The two runs differ as follows.
 
 ==============================================  ==============  ==============
-Item                                            6303ee8         COMMIT
+Item                                            6303ee8         6d5f5e7
 ==============================================  ==============  ==============
 passive corner at ss / ff                       typical         high / low
 pin order in the carry state names              A, B, CI1, CI0  A, B, CI0, CI1
