@@ -70,19 +70,19 @@ test models-high {a high passive corner is swapped into the ss section} -body {
 } -result {1 0}
 
 test description-library {a description without a library fails} -body {
-    ::char::read_description [case no_library.char.tcl]
+    ::char::read_description [variant no_library {library test} {}]
 } -returnCodes error -match glob -result {*test_buffer: no library}
 
 test description-nearest {a description without its nearest kit cell fails} -body {
-    ::char::read_description [case no_nearest.char.tcl]
+    ::char::read_description [variant no_nearest {nearest sky130_fd_sc_hd__and2_1} {}]
 } -returnCodes error -match glob -result {*test_buffer: no nearest}
 
 test description-dynamic {a dynamic node that drives no output fails} -body {
-    ::char::read_description [case stray_dynamic.char.tcl]
+    ::char::read_description [variant stray_dynamic {} {dynamic D Y}]
 } -returnCodes error -match glob -result {*dynamic node D drives Y, which is no output}
 
 test description-unknown {a command the format does not know fails} -body {
-    ::char::read_description [case unknown_command.char.tcl]
+    ::char::read_description [variant unknown_command {} {drive 4}]
 } -returnCodes error -match glob -result {*invalid command name "drive"}
 
 test library-cells {the cells of a library are the descriptions that name it} -body {
@@ -94,7 +94,7 @@ test library-none {a library that no description names fails} -body {
 } -returnCodes error -match glob -result {no description * names library nokit}
 
 test library-misnamed {a description whose file is named for another cell fails} -body {
-    ::char::library_cells [file join $case_folder misnamed] test
+    ::char::library_cells [file dirname [variant misnamed/test_other {} {}]] test
 } -returnCodes error -match glob -result {*describes test_buffer}
 
 test run-ports {a netlist whose ports differ from the description fails} -body {

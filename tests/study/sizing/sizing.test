@@ -191,7 +191,12 @@ test description-missing {a missing description fails} -body {
 } -returnCodes error -match glob -result {*none.char.tcl: no such file}
 
 test description-garbled {a description with a broken function fails} -body {
-    stack scarp__stack_1.cdl garbled.char.tcl
+    set channel [open [case scarp__stack_1.char.tcl]]
+    set text [read $channel]
+    close $channel
+    set broken [string map {"CLK & A & !B" "CLK & A & "} $text]
+    if {$broken eq $text} {error "the stack cell's function is not where the case expects it"}
+    sizing::describe [write [file join $::scratch scarp__stack_1.char.tcl] $broken] [case scarp__stack_1.cdl]
 } -returnCodes error -match glob -result {*can't be read*}
 
 test cdl-missing {a missing schematic fails} -body {
