@@ -17,6 +17,12 @@ proc scarp::paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a rectangle centred on (x, y)
+proc scarp::centred {layer x y half_width half_height} {
+    paint_rect $layer [snap [expr {$x - $half_width}]] [snap [expr {$y - $half_height}]] \
+        [snap [expr {$x + $half_width}]] [snap [expr {$y + $half_height}]]
+}
+
 # layers
 proc scarp::li {x1 y1 x2 y2} { paint_rect locali $x1 $y1 $x2 $y2 }
 proc scarp::m1 {x1 y1 x2 y2} { paint_rect metal1 $x1 $y1 $x2 $y2 }
@@ -30,12 +36,9 @@ proc scarp::mcon {x y} {
     variable mcon_metal_half_length
     variable mcon_metal_half_height
     check_grid $x $y
-    paint_rect viali [snap [expr {$x - $cut_half}]] [snap [expr {$y - $cut_half}]] \
-        [snap [expr {$x + $cut_half}]] [snap [expr {$y + $cut_half}]]
-    paint_rect locali [snap [expr {$x - $li_half}]] [snap [expr {$y - $li_half}]] \
-        [snap [expr {$x + $li_half}]] [snap [expr {$y + $li_half}]]
-    paint_rect metal1 [snap [expr {$x - $mcon_metal_half_length}]] [snap [expr {$y - $mcon_metal_half_height}]] \
-        [snap [expr {$x + $mcon_metal_half_length}]] [snap [expr {$y + $mcon_metal_half_height}]]
+    centred viali $x $y $cut_half $cut_half
+    centred locali $x $y $li_half $li_half
+    centred metal1 $x $y $mcon_metal_half_length $mcon_metal_half_height
 }
 
 # via1 with met1 and met2 landings
@@ -43,12 +46,9 @@ proc scarp::via1 {x y} {
     variable via1_half
     variable via1_metal_half_length
     check_grid $x $y
-    paint_rect via1 [snap [expr {$x - $via1_half}]] [snap [expr {$y - $via1_half}]] \
-        [snap [expr {$x + $via1_half}]] [snap [expr {$y + $via1_half}]]
-    paint_rect metal1 [snap [expr {$x - $via1_metal_half_length}]] [snap [expr {$y - $via1_half}]] \
-        [snap [expr {$x + $via1_metal_half_length}]] [snap [expr {$y + $via1_half}]]
-    paint_rect metal2 [snap [expr {$x - $via1_half}]] [snap [expr {$y - $via1_metal_half_length}]] \
-        [snap [expr {$x + $via1_half}]] [snap [expr {$y + $via1_metal_half_length}]]
+    centred via1 $x $y $via1_half $via1_half
+    centred metal1 $x $y $via1_metal_half_length $via1_half
+    centred metal2 $x $y $via1_half $via1_metal_half_length
 }
 
 # met1 run along a lane between two x positions, covering the mcon and via1 landings on it
@@ -91,12 +91,9 @@ proc scarp::pad {x row} {
     variable li_half
     variable li_contact_half_length
     set centre [pad_centre $row]
-    poly [snap [expr {$x - $pad_half_width}]] [snap [expr {$centre - $pad_half_height}]] \
-        [snap [expr {$x + $pad_half_width}]] [snap [expr {$centre + $pad_half_height}]]
-    paint_rect pc [snap [expr {$x - $cut_half}]] [snap [expr {$centre - $cut_half}]] \
-        [snap [expr {$x + $cut_half}]] [snap [expr {$centre + $cut_half}]]
-    li [snap [expr {$x - $li_half}]] [snap [expr {$centre - $li_contact_half_length}]] \
-        [snap [expr {$x + $li_half}]] [snap [expr {$centre + $li_contact_half_length}]]
+    centred poly $x $centre $pad_half_width $pad_half_height
+    centred pc $x $centre $cut_half $cut_half
+    centred locali $x $centre $li_half $li_contact_half_length
 }
 
 # pad for the gate at x, reached by a strip of the gate's own length
