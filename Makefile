@@ -15,7 +15,7 @@ MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
 
-.PHONY: all layout extract views check tests signoff pending clean
+.PHONY: all layout extract views check tests crosscheck rail-load signoff pending clean
 
 all: layout lib macro build/verilog
 
@@ -50,6 +50,15 @@ views: layout lib
 tests:
 	tclsh tests/run.tcl
 
+# second simulations of figures that signoff does not simulate
+crosscheck: build/extracted/scarp__carry_1.spice build/char/$(CHAR_TYPICAL)/scarp__carry_1.CLK.tcl lib/domino_$(CHAR_TYPICAL).lib
+	tclsh study/crosscheck/keeper.tcl
+	tclsh study/crosscheck/pulse.tcl
+
+# wiring load of the carry rails between the routed rows
+rail-load: $(MACRO_BASE).gds $(MACRO_BASE).def
+	tclsh study/load/load.tcl -top $(MACRO_NAME) -gds $(MACRO_BASE).gds -def $(MACRO_BASE).def
+
 signoff: $(CONFIGS:%=signoff-%)
 
 signoff-%: all
@@ -64,6 +73,7 @@ check:
 	rm -rf build
 	@start=$$(date +%s) && $(MAKE) tests && echo "== step tests: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) -j$(JOBS) all && echo "== step build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(MAKE) crosscheck rail-load && echo "== step crosscheck: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) signoff && echo "== step signoff: $$(( $$(date +%s) - start )) s"
 
 clean:

@@ -4,7 +4,11 @@ scarp::read_site $::env(SCARP_TECH_LEF)
 scarp::use_schematic [file join [file dirname [info script]] scarp__carry_1.cdl] scarp__carry_1
 
 # rail 1 runs from the left edge to the operand inverters in the middle, and rail 0 is its mirror image
-lassign [scarp::size_of XKEEP1] - keeper_l
+set keeper [scarp::keeper 1]
+if {[dict remove [scarp::keeper 0] short long] ne [dict remove $keeper short long]} {
+    scarp::fail "the keepers of the two rails differ"
+}
+set keeper_span [scarp::keeper_span $keeper]
 
 # gates that share a contact sit 0.44 apart, so the generator's contacts coincide
 set pitch 0.44
@@ -16,19 +20,44 @@ set gate_reach [expr {$scarp::gate_half + $scarp::diff_extension}]
 # the output inverter takes the edge and the keeper lies over its own stack, one diffusion space from
 # the output pfet and from the precharge pfet over the foot
 proc rail_layout {edge} {
-    global keeper_l pitch gate_reach
+    global keeper keeper_span pitch gate_reach contact_offset
     set output [scarp::snap [expr {$edge + $gate_reach}]]
-    set keeper [scarp::snap [expr {$output + $gate_reach + $scarp::diff_space + $scarp::diff_extension + $keeper_l / 2.0}]]
-    set foot [scarp::snap [expr {$keeper + $keeper_l / 2.0 + $scarp::diff_extension + $scarp::diff_space + $gate_reach}]]
-    set stack [scarp::snap [expr {$foot - 5 * $pitch}]]
+    set keeper_left [scarp::snap [expr {$output + $gate_reach + $scarp::diff_space}]]
+    set foot [scarp::snap [expr {$keeper_left + $keeper_span + $scarp::diff_space + $gate_reach}]]
 
-    # the keeper pad sits under the keeper gate between the D jump and the first operand's strip
-    set keeper_pad [scarp::snap [expr {$stack - 0.25}]]
-    if {$keeper_pad - $scarp::pad_half_width < $keeper - $keeper_l / 2.0} {
-        scarp::fail "keeper of length $keeper_l is too short to take its pad over the stack"
+    # a long keeper takes its pad under its gate between the D jump and the first operand's strip
+    if {[dict get $keeper form] eq "single"} {
+        set stack [scarp::snap [expr {$foot - 5 * $pitch}]]
+        set keeper_pad [scarp::snap [expr {$stack - 0.25}]]
+        if {$keeper_pad - $scarp::pad_half_width < $keeper_left + $scarp::diff_extension} {
+            scarp::fail "keeper of length [dict get $keeper length] is too short to take its pad over the stack"
+        }
+        return [dict create output $output keeper_left $keeper_left stack $stack foot $foot \
+            keeper_pad $keeper_pad d_jump [scarp::snap [expr {$keeper_pad - 0.50}]]]
     }
-    return [dict create output $output keeper $keeper stack $stack foot $foot \
-        keeper_pad $keeper_pad d_jump [scarp::snap [expr {$keeper_pad - 0.50}]]]
+
+    # a split keeper takes the output on its short gate's own pad, and VGND on a pad under the
+    # long gate, which drops in li1 past the carry-in pad and through the gap left of the stack;
+    # a short long gate pushes the stack out to make room for that drop
+    set short_length [dict get $keeper short_length]
+    set keeper_pad [scarp::snap [expr {$keeper_left + $scarp::diff_extension + $short_length / 2.0}]]
+    set long_left [expr {$keeper_left + 2 * $scarp::diff_extension + $short_length}]
+    set ground_pad [scarp::snap [expr {$long_left + $scarp::pad_half_width}]]
+    set ground_drop [scarp::snap [expr {$keeper_pad - 0.15}]]
+    set clearance [expr {$scarp::li_space + 2 * $scarp::li_half}]
+    set foot [scarp::snap [expr {max($foot, $ground_pad + $clearance + 5 * $pitch)}]]
+    set stack [scarp::snap [expr {$foot - 5 * $pitch}]]
+    if {$ground_pad + $scarp::pad_half_width > $long_left + [dict get $keeper length] + 1e-9} {
+        scarp::fail "long keeper of length [dict get $keeper length] is too short for its pad"
+    }
+    if {$stack - $contact_offset - $ground_drop < $clearance - 1e-9} {
+        scarp::fail "the VGND drop at $ground_drop is too close to the stack at $stack"
+    }
+    if {$ground_drop - ($output + $contact_offset) < $clearance - 1e-9} {
+        scarp::fail "the VGND drop at $ground_drop is too close to the output drain"
+    }
+    dict create output $output keeper_left $keeper_left stack $stack foot $foot keeper_pad $keeper_pad \
+        ground_pad $ground_pad ground_drop $ground_drop d_jump [scarp::snap [expr {$keeper_pad - 0.55}]]
 }
 
 # operand inverters, measured from the rail 1 foot
@@ -43,6 +72,11 @@ set middle_span [expr {$b_offset + 1.00}]
 set tight [rail_layout $scarp::diff_edge]
 set tight_width [expr {2 * [dict get $tight foot] + $middle_span}]
 set sites [expr {int(ceil($tight_width / $scarp::site_width - 1e-9))}]
+
+# the middle pins and jumps meet the met2 tracks only when the feet sit as in an even site count
+if {$sites % 2} {
+    incr sites
+}
 set spare [expr {$sites * $scarp::site_width - $tight_width}]
 set edge [expr {$scarp::diff_edge + floor($spare / 2.0 / $scarp::grid + 1e-6) * $scarp::grid}]
 set geometry [rail_layout $edge]
@@ -83,8 +117,24 @@ proc contact {side index} {
     return [at $side [expr {$stack + $pitch * (6 - $index) - $pitch / 2.0}]]
 }
 
+# long keeper gate to VGND: its pad drops in li1 to a jog above the n row, then to the rail in
+# the gap between the output inverter and the stack
+proc ground_tie {side} {
+    global ground_pad ground_drop
+    set pad_x [at $side $ground_pad]
+    set drop_x [at $side $ground_drop]
+    scarp::keeper_pad $pad_x
+    set jog_bottom [scarp::snap [expr {$scarp::n_top + $scarp::contact_overhang + $scarp::li_space}]]
+    set jog_top [scarp::snap [expr {$jog_bottom + 2 * $scarp::li_half}]]
+    set pad_bottom [scarp::snap [expr {[scarp::lane pgate] - $scarp::li_contact_half_length}]]
+    scarp::li [scarp::snap [expr {$pad_x - $scarp::li_half}]] $jog_bottom [scarp::snap [expr {$pad_x + $scarp::li_half}]] $pad_bottom
+    scarp::li [scarp::snap [expr {min($pad_x, $drop_x) - $scarp::li_half}]] $jog_bottom \
+        [scarp::snap [expr {max($pad_x, $drop_x) + $scarp::li_half}]] $jog_top
+    scarp::li [scarp::snap [expr {$drop_x - $scarp::li_half}]] 0 [scarp::snap [expr {$drop_x + $scarp::li_half}]] $jog_top
+}
+
 proc domino_rail {side} {
-    global output keeper keeper_l keeper_pad d_jump stack contact_offset
+    global output keeper keeper_left keeper_pad d_jump stack contact_offset
 
     # evaluate stack: X CI D A Y B F B X A F CLK GND
     scarp::place XCI$side nfet [gate $side 6]
@@ -101,7 +151,7 @@ proc domino_rail {side} {
     scarp::place XOUT${side}_N nfet $output_x
     scarp::place XOUT${side}_P pfet $output_x
     scarp::gate_join $output_x
-    scarp::place XKEEP$side pfet_hvt [at $side $keeper]
+    set placed [scarp::place_keeper [scarp::keeper $side] $keeper_left left [list at $side]]
 
     # rails
     set source_x [at $side [expr {$output - $contact_offset}]]
@@ -109,8 +159,7 @@ proc domino_rail {side} {
     scarp::rail_tie [contact $side 0] p
     scarp::rail_tie $source_x n
     scarp::rail_tie $source_x p
-    set keeper_source [at $side [expr {$keeper - $keeper_l / 2.0 - $scarp::diff_extension + $scarp::contact_inset}]]
-    scarp::rail_tie $keeper_source p
+    scarp::rail_tie [dict get $placed supply_contact] p
 
     # X
     scarp::tie [contact $side 6] n n1
@@ -129,8 +178,7 @@ proc domino_rail {side} {
     scarp::jump $jump_x n2 p1
     scarp::via1 $jump_x [scarp::lane pgate]
     scarp::tie [contact $side 1] p p1
-    set keeper_drain [at $side [expr {$keeper + $keeper_l / 2.0 + $scarp::diff_extension - $scarp::contact_inset}]]
-    scarp::tie $keeper_drain p p1
+    scarp::tie [dict get $placed node_contact] p p1
     scarp::run p1 $jump_x [contact $side 1]
 
     # the output pad abuts its gate on the source side, because the drains are joined by an li1 column
@@ -146,8 +194,13 @@ proc domino_rail {side} {
         [scarp::snap [expr {$drain_x + $scarp::li_half}]] [scarp::snap [expr {$scarp::p_bottom + $scarp::contact_reach}]]
     scarp::tie $drain_x p p2
     set pad_x [at $side $keeper_pad]
-    # the column is drawn as wide as the pad, so that no notch is left under the keeper's endcap
-    scarp::gate_pad $pad_x p p 0.27
+    if {[dict get $keeper form] eq "single"} {
+        # the column is drawn as wide as the pad, so that no notch is left under the keeper's endcap
+        scarp::gate_pad $pad_x p p 0.27
+    } else {
+        scarp::gate_pad $pad_x p p
+        ground_tie $side
+    }
     scarp::mcon $pad_x [scarp::lane pgate]
     scarp::jump $pad_x p2 pgate
     scarp::run p2 $drain_x $pad_x

@@ -3,10 +3,14 @@ source [file join [file dirname [info script]] .. layout scarp.tcl]
 scarp::read_site $::env(SCARP_TECH_LEF)
 scarp::use_schematic [file join [file dirname [info script]] scarp__propagate_1.cdl] scarp__propagate_1
 
-# keeper sits right of the output stack, its diffusion 0.27 clear of it
-lassign [scarp::size_of XKEEP] keeper_w keeper_l
-set keeper_x [scarp::snap [expr {6.195 + $keeper_l / 2.0 + $scarp::diff_extension}]]
-set right_edge [expr {$keeper_x + $keeper_l / 2.0 + $scarp::diff_extension + $scarp::diff_edge}]
+# keeper sits right of the output stack, its diffusion 0.27 clear of it; a split keeper's short
+# gate takes its pad one met2 space clear of the P jump
+set keeper [scarp::keeper ""]
+set keeper_left 6.195
+if {[dict get $keeper form] eq "split"} {
+    set keeper_left [expr {max($keeper_left, 6.66 - $scarp::diff_extension - [dict get $keeper short_length] / 2.0)}]
+}
+set right_edge [expr {$keeper_left + [scarp::keeper_span $keeper] + $scarp::diff_edge}]
 set sites [expr {int(ceil($right_edge / $scarp::site_width - 1e-9))}]
 scarp::begin_cell scarp__propagate_1 $sites
 
@@ -34,12 +38,13 @@ scarp::place XOUT_N nfet 5.56
 scarp::place XOUT_P pfet 5.56
 scarp::gate_join 5.56
 
-lassign [scarp::place XKEEP pfet_hvt $keeper_x] keeper_left - keeper_right
-set keeper_drain [scarp::snap [expr {$keeper_left + $scarp::contact_inset}]]
-
-# the long keeper gate takes its pad near its drain end, clear of the P jump
-set keeper_pad_x [scarp::snap [expr {max($keeper_x - $keeper_l / 2.0 + $scarp::pad_half_width, 6.66)}]]
-set keeper_source [scarp::snap [expr {$keeper_right - $scarp::contact_inset}]]
+set placed [scarp::place_keeper $keeper $keeper_left right]
+if {[dict get $keeper form] eq "single"} {
+    # the long keeper gate takes its pad near its drain end, clear of the P jump
+    set keeper_pad_x [scarp::snap [expr {max([dict get $placed long] - [dict get $keeper length] / 2.0 + $scarp::pad_half_width, 6.66)}]]
+} else {
+    set keeper_pad_x [dict get $placed short]
+}
 
 # rails
 scarp::rail_tie 0.96 n
@@ -48,7 +53,7 @@ scarp::rail_tie 0.96 p
 scarp::rail_tie 4.80 p
 scarp::rail_tie 5.34 n
 scarp::rail_tie 5.34 p
-scarp::rail_tie $keeper_source p
+scarp::rail_tie [dict get $placed supply_contact] p
 
 # A
 scarp::gate_pad 0.72 p
@@ -97,8 +102,8 @@ scarp::tie 3.36 n n2
 scarp::run n2 3.36 3.60
 scarp::jump 3.60 n2 p1
 scarp::tie 4.32 p p1
-scarp::tie $keeper_drain p p1
-scarp::run p1 3.60 $keeper_drain
+scarp::tie [dict get $placed node_contact] p p1
+scarp::run p1 3.60 [dict get $placed node_contact]
 scarp::gate_pad 5.56 p
 scarp::mcon 5.56 [scarp::lane pgate]
 scarp::jump 5.56 p1 pgate
@@ -109,7 +114,17 @@ scarp::run n2 5.78 6.26
 scarp::jump 6.26 n2 p2
 scarp::tie 5.78 p p2
 scarp::run p2 5.78 $keeper_pad_x
-scarp::keeper_pad $keeper_pad_x
+if {[dict get $keeper form] eq "single"} {
+    scarp::keeper_pad $keeper_pad_x
+} else {
+    scarp::gate_pad $keeper_pad_x p p
+
+    # long keeper gate to VGND, straight down through the free n row
+    set ground_x [scarp::snap [expr {[dict get $placed long] - [dict get $keeper length] / 2.0 + $scarp::pad_half_width}]]
+    scarp::keeper_pad $ground_x
+    scarp::li [scarp::snap [expr {$ground_x - $scarp::li_half}]] 0 [scarp::snap [expr {$ground_x + $scarp::li_half}]] \
+        [scarp::snap [expr {[scarp::lane pgate] - $scarp::li_contact_half_length}]]
+}
 scarp::mcon $keeper_pad_x [scarp::lane pgate]
 scarp::jump $keeper_pad_x p2 pgate
 

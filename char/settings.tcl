@@ -15,11 +15,12 @@ namespace eval ::char {
     # grid point at which pulse widths are found, as indices into the tables
     variable pulse_point {0 2}
 
-    # candidate pulse widths (ns), each 1.2 times the last, so that 0.7 of the
-    # chosen one is always short of the true least width
+    # candidate pulse widths (ns) from 0.012 to about 1.14, each 1.05 times the
+    # last, so that the table value lies within 5% of the true least width: a
+    # pulse 10% shorter always fails, and 0.7 of it is always short of it
     variable pulse_widths {}
-    for {set step 0} {$step < 26} {incr step} {
-        lappend pulse_widths [format %.4g [expr {0.012 * 1.2 ** $step}]]
+    for {set step 0} {$step < 94} {incr step} {
+        lappend pulse_widths [format %.4g [expr {0.012 * 1.05 ** $step}]]
     }
 
     # times in the stimulus (ns)

@@ -1,6 +1,7 @@
 namespace eval scarp {
     variable devices {}
     variable sizes {}
+    variable nets {}
 
     # generator, gate type, diffusion layers and row of each device kind
     variable kinds {
@@ -155,7 +156,25 @@ proc scarp::device {name kind w l x {fingers 1}} {
 # schematic sizes drive the layout
 proc scarp::use_schematic {cdl_path subckt} {
     variable sizes
+    variable nets
     set sizes [read_sizes $cdl_path $subckt]
+    set nets {}
+    dict for {name device} [dict get [cdl::subckt [cdl::read $cdl_path] $subckt $cdl_path] devices] {
+        dict set nets $name [dict get $device nodes]
+    }
+}
+
+proc scarp::nets_of {name} {
+    variable nets
+    if {![dict exists $nets $name]} {
+        fail "device $name is not in the schematic"
+    }
+    return [dict get $nets $name]
+}
+
+proc scarp::in_schematic {name} {
+    variable sizes
+    dict exists $sizes $name
 }
 
 proc scarp::size_of {name} {

@@ -7,6 +7,7 @@ namespace eval scarp {
     # licon and mcon cuts are 0.17 square, and li1 is 0.17 wide at its minimum
     variable cut_half 0.085
     variable li_half 0.085
+    variable li_space 0.17
     # li1 along a licon reaches 0.08 past the cut at both ends
     variable li_contact_half_length 0.165
     # met1 over an mcon is 0.29 by 0.23
@@ -36,6 +37,8 @@ namespace eval scarp {
     variable contact_inset 0.145
     # an li1 column reaches this far into a row from its diffusion edge, to meet the generated contacts
     variable contact_reach 0.3
+    # the li1 over a generated device's contacts reaches this far past its diffusion
+    variable contact_overhang 0.02
 
     # rails and wells
     variable rail_width 0.49

@@ -434,9 +434,12 @@ proc sizing::header {title corner} {
         "vvdd vdd 0 [dict get $info vdd]"]
 }
 
-proc sizing::instance {cell copy variant drives} {
+proc sizing::instance {cell copy variant drives {load ""}} {
     variable cells
     variable wiring
+    if {$load eq ""} {
+        set load [dict get $wiring load]
+    }
     set lines {}
     set connections {}
     foreach port [dict get $cells $cell netlist ports] {
@@ -456,7 +459,7 @@ proc sizing::instance {cell copy variant drives} {
     }
     dict for {node info} [dict get $cells $cell nodes] {
         set output [string tolower [dict get $info output]]
-        lappend lines "cl${output}_$copy ${output}_$copy 0 [dict get $wiring load]f"
+        lappend lines "cl${output}_$copy ${output}_$copy 0 ${load}f"
     }
     return $lines
 }
@@ -479,13 +482,18 @@ proc sizing::variants {cell sizes} {
 
 # keeper row: every hold state of every node, for each sizing
 proc sizing::keeper_bench {cell corner sizes {share 0.3}} {
+    lassign [variants $cell $sizes] names texts
+    keeper_deck $cell $corner $names $texts $share
+}
+
+# the keeper row around subcircuits given as text, each with the cell's ports
+proc sizing::keeper_deck {cell corner names texts {share 0.3} {load ""}} {
     variable cells
     variable corners
     variable precharge_ns
     variable hold_ns
     variable edge
     set vdd [dict get $corners $corner vdd]
-    lassign [variants $cell $sizes] names texts
     set lines [header "keeper bench $cell" $corner]
     lappend lines {*}$texts
     set stop [expr {$precharge_ns + $edge + $hold_ns}]
@@ -504,7 +512,7 @@ proc sizing::keeper_bench {cell corner sizes {share 0.3}} {
                 dict for {pin level} [hold_levels $cell $node $state $share] {
                     dict set drives $pin "dc [format %.6g [expr {$level * $vdd}]]"
                 }
-                lappend lines {*}[instance $cell $copy $variant $drives]
+                lappend lines {*}[instance $cell $copy $variant $drives $load]
                 set key k${index}_[string tolower $node]_$copy
                 lappend measures "meas tran $key min v(x$copy.[string tolower $node]) from=${precharge_ns}n to=${stop}n"
                 lappend keys $key [list size $index node $node state $state]

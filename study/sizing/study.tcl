@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root study sizing sizing.tcl]
+source [file join $root study sizing topology.tcl]
 
 proc option {arguments name default} {
     set index [lsearch -exact $arguments $name]
@@ -14,64 +15,8 @@ proc option {arguments name default} {
     return [lindex $arguments [expr {$index + 1}]]
 }
 
-proc keeper_sizes {cell width length} {
-    set size {}
-    foreach keeper [dict get $sizing::cells $cell keepers] {
-        dict set size $keeper [dict create w $width l $length]
-    }
-    return $size
-}
-
 proc share {value corner} {
     return [expr {$value / [dict get $sizing::corners $corner vdd]}]
-}
-
-# keeper sweep at one length per run and every width of the grid
-proc sweep_keeper {cell lengths widths corners work} {
-    set sizes {}
-    set points {}
-    foreach length $lengths {
-        foreach width $widths {
-            lappend sizes [keeper_sizes $cell $width $length]
-            lappend points [list $width $length]
-        }
-    }
-    set jobs {}
-    foreach corner $corners {
-        lassign [sizing::keeper_bench $cell $corner $sizes] deck keys
-        lappend jobs keeper_${cell}_$corner $deck $keys
-        set info($corner) $keys
-    }
-    set results [sizing::run_all $work $jobs]
-
-    foreach corner $corners {
-        dict for {key value} [dict get $results keeper_${cell}_$corner] {
-            set index [dict get $info($corner) $key size]
-            lappend level($index) $corner:$key [share $value $corner]
-            lappend least($index,$corner) $key [share $value $corner]
-        }
-    }
-    puts [format "%-6s %-6s %s  %s" length width [join [lmap c $corners {format %-12s $c}] " "] lowest]
-    foreach length $lengths {
-        set levels {}
-        foreach width $widths {
-            set index [lsearch -exact $points [list $width $length]]
-            set row {}
-            foreach corner $corners {
-                lappend row [format %-12.3f [lindex [sizing::lowest $least($index,$corner)] 1]]
-            }
-            set worst [sizing::lowest $level($index)]
-            lappend levels $width [lindex $worst 1]
-            puts [format "%-6s %-6s %s  %.3f %s" $length $width [join $row " "] [lindex $worst 1] [lindex $worst 0]]
-        }
-        if {[catch {sizing::narrowest $levels [dict get $sizing::cells $cell limit]} pick]} {
-            puts "length $length: $pick"
-        } else {
-            lassign $pick chosen chosen_level narrower narrower_level
-            puts [format "length %s: narrowest passing %s (%.3f), next narrower %s (%.3f)" \
-                $length $chosen $chosen_level $narrower $narrower_level]
-        }
-    }
 }
 
 proc report_rows {title results infos corners} {
@@ -165,17 +110,26 @@ switch -- $command {
     check {
         check [option $arguments -cells [dict keys $sizing::cells]] $corners $work
     }
-    keeper {
+    topology {
         set cell [lindex $arguments 1]
         if {![dict exists $sizing::cells $cell]} {
             puts stderr "unknown cell: $cell"
             exit 1
         }
-        sweep_keeper $cell [option $arguments -lengths {}] [option $arguments -widths {}] $corners $work
+        foreach name {-lengths -input -output -load} {
+            if {[option $arguments $name ""] eq ""} {
+                puts stderr "study.tcl topology needs $name"
+                exit 1
+            }
+        }
+        topology::study $cell [option $arguments -topologies single] [option $arguments -lengths {}] \
+            [option $arguments -load {}] [option $arguments -input {}] [option $arguments -output {}] \
+            [file normalize [option $arguments -work [file join $root build sizing topology]]]
     }
     default {
         puts stderr "usage: study.tcl check ?-cells LIST? ?-corners LIST? ?-work DIR? ?-diffusion UM?"
-        puts stderr "       study.tcl keeper CELL -lengths LIST -widths LIST ?-corners LIST? ?-work DIR?"
+        puts stderr "       study.tcl topology CELL -lengths LIST -input PINS -output PIN -load FF\
+            ?-topologies LIST? ?-work DIR?"
         exit 1
     }
 }

@@ -191,6 +191,52 @@ test extent-missing {a layer that is not in the subcell gives no extent} {
     scarp::extent [scarp::read_mag_layers [file join $cases fine.mag]] ndiff
 } {}
 
+# keepers
+proc keeper_of {subckt} {
+    scarp::use_schematic [file join $::cases keepers.cdl] $subckt
+    scarp::keeper ""
+}
+
+test keeper-single {one long device is the single form} {
+    keeper_of single
+} {form single long XKEEP width 0.47 length 2.10}
+
+test keeper-at-supply {the short device on VPWR puts the supply on the left} {
+    dict get [keeper_of at_supply] supply
+} left
+
+test keeper-at-node {the long device on VPWR puts the supply on the right} {
+    dict get [keeper_of at_node] supply
+} right
+
+test keeper-spans {a single keeper spans its gate and two contacts, a split one a third contact and the short gate} {
+    microns [list [scarp::keeper_span [keeper_of single]] [scarp::keeper_span [keeper_of at_supply]]]
+} {2.680 2.820}
+
+test keeper-both {a schematic with both forms is refused} {
+    fails {keeper_of both} "*both in the schematic"
+} refused
+
+test keeper-half {a short device without its long one is refused} {
+    fails {keeper_of half} "*has neither XKEEP*"
+} refused
+
+test keeper-widths {split devices of unequal width are refused} {
+    fails {keeper_of unequal} "*XKEEPS is 0.47 wide and XKEEPL 0.52"
+} refused
+
+test keeper-gate {a long device not gated by VGND is refused} {
+    fails {keeper_of gated} "*gate on Y, not VGND"
+} refused
+
+test keeper-supply {a split keeper that never reaches VPWR is refused} {
+    fails {keeper_of floating} "*neither device reaches VPWR"
+} refused
+
+test keeper-series {split devices that share no net are refused} {
+    fails {keeper_of apart} "*share no net"
+} refused
+
 # pads
 test pad-row {a gate pad on an unknown row is refused} {
     fails {scarp::gate_pad 0.72 m} "*must be n or p*"

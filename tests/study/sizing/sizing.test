@@ -174,7 +174,7 @@ test rising-cells {only the carry-in rails rise after CLK} -body {
 
 test keepers-cells {keepers of both cells} -body {
     list [dict get $sizing::cells carry keepers] [dict get $sizing::cells propagate keepers]
-} -result {{XKEEP1 XKEEP0} XKEEP}
+} -result {{XKEEPS1 XKEEPL1 XKEEPS0 XKEEPL0} {XKEEPS XKEEPL}}
 
 test internal-cells {internal stack nodes of both cells} -body {
     list [lsort [dict get $sizing::cells carry internal]] [lsort [dict get $sizing::cells propagate internal]]
@@ -234,7 +234,7 @@ test cdl-ports {ports in another order than the description's fail} -body {
 test cdl-cells {both cells parse} -body {
     list [dict size [dict get $sizing::cells carry netlist devices]] \
         [dict size [dict get $sizing::cells propagate netlist devices]]
-} -result {24 13}
+} -result {26 14}
 
 test resize-unknown {resizing a device that is not there fails} -body {
     sizing::resize [dict get $sizing::cells carry netlist] {XNONE {w 0.5}}
