@@ -15,9 +15,9 @@ XCI1 D1 CI1 X1 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XAP1 X1 A F1 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XBP1 F1 B X1 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XPRE1 D1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
-* keeper: a short device on CO1 in series with a long one that is always on
-XKEEPS1 K1 CO1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
-XKEEPL1 D1 VGND K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.95
+* keeper: a long always-on device from VPWR, then a short device on CO1 to the node
+XKEEPL1 K1 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.00
+XKEEPS1 D1 CO1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
 XOUT1_N CO1 D1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.70 L=0.15
 XOUT1_P CO1 D1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
 * rail 0
@@ -28,8 +28,8 @@ XCI0 D0 CI0 X0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XAP0 X0 NA F0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XBP0 F0 NB X0 VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XPRE0 D0 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
-XKEEPS0 K0 CO0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
-XKEEPL0 D0 VGND K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.95
+XKEEPL0 K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.00
+XKEEPS0 D0 CO0 K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
 XOUT0_N CO0 D0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.70 L=0.15
 XOUT0_P CO0 D0 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
 .ENDS scarp__carry_1

@@ -10,8 +10,8 @@ module scarp__propagate_1 (A, B, CLK, P);
   assign P = CLK & (A ^ B);
 
   specify
-    (CLK => P) = (0.257323, 0.16728);
-    (A => P) = (0.303989);
-    (B => P) = (0.31598);
+    (CLK => P) = (0.20964, 0.157476);
+    (A => P) = (0.257085);
+    (B => P) = (0.268535);
   endspecify
 endmodule

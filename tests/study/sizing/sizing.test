@@ -174,7 +174,7 @@ test rising-cells {only the carry-in rails rise after CLK} -body {
 
 test keepers-cells {keepers of both cells} -body {
     list [dict get $sizing::cells carry keepers] [dict get $sizing::cells propagate keepers]
-} -result {{XKEEPS1 XKEEPL1 XKEEPS0 XKEEPL0} {XKEEPS XKEEPL}}
+} -result {{XKEEPL1 XKEEPS1 XKEEPL0 XKEEPS0} {XKEEPL XKEEPS}}
 
 test internal-cells {internal stack nodes of both cells} -body {
     list [lsort [dict get $sizing::cells carry internal]] [lsort [dict get $sizing::cells propagate internal]]
