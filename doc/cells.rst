@@ -3,7 +3,27 @@ Domino cells
 
 Every cell is one row of the sky130hs ``unit`` site (0.48 x 3.33 um) with 0.49 um met1 rails on its top and bottom edges, li1 rails under them, and the n-well and select split at y = 1.66 um as the hs cells draw them. The cells hold no well ties and rely on the platform's ``sky130_fd_sc_hs__tapvpwrvgnd_1``. Devices are drawn by Magic's sky130 generators and placed by the procedures in ``layout/``, and every size is read from the cell's CDL.
 
-Each domino cell is footed. It precharges while CLK is low, and its outputs are low then. While CLK is high it evaluates, and each output rises at most once. The keeper is a ``pfet_01v8_hvt`` gated by the output, and the output inverter is skewed for a fast rise.
+Each domino cell is footed. It precharges while CLK is low, and its outputs are low then. While CLK is high it evaluates, and each output rises at most once. The output inverter is skewed for a fast rise.
+
+Keeper
+------
+
+Every dynamic node has a keeper of two ``pfet_01v8_hvt`` devices of one width in series between VPWR and the node. The short device (XKEEPS, L = 0.15 um) sits at VPWR and is gated by the output. The long device (XKEEPL) sits at the node and its gate is tied to VGND, so it is always on and sets the keeper's strength. Only the short gate loads the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Short device W / L (um)
+     - Long device W / L (um)
+   * - ``scarp__carry_1`` (each rail)
+     - 0.47 / 0.15
+     - 0.47 / 1.95
+   * - ``scarp__propagate_1``
+     - 0.47 / 0.15
+     - 0.47 / 2.10
+
+The width is the narrowest on the grid of 0.42 um plus steps of 0.05 um that meets the keeper row at every corner on the netlist that ``signoff extract`` writes, and the long device's length is chosen so that this width is 0.47 um. One step narrower means both devices of every keeper of the cell 0.05 um narrower at their own lengths (0.42 / 0.15 and 0.42 / 1.95 um in the carry cell, in both rails), in the schematic and in the layout alike. A keeper one step narrower must fail the keeper row. The study behind these sizes is given in Sizing of the carry and propagate cells, section Keeper.
 
 Ports
 -----
@@ -29,7 +49,7 @@ A and B are static and must be stable 0.2 ns before CLK rises. CI1 and CI0 are n
 Area
 ----
 
-Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 1c94e1a. The hd areas are the kit's Liberty values at tt 25 C.
+Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 3651980. The hd areas are the kit's Liberty values at tt 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +61,9 @@ Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 1
      - Nearest hd cell
      - hd area (um2)
    * - ``scarp__carry_1``
-     - 24
-     - 11.52 x 3.33
-     - 38.36
+     - 26
+     - 12.48 x 3.33
+     - 41.56
      - ``sky130_fd_sc_hd__maj3_1``
      - 10.01
    * - ``scarp__propagate_1``
@@ -53,12 +73,12 @@ Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 1
      - ``sky130_fd_sc_hd__xor2_1``
      - 8.76
 
-The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each keeper is 2.1 to 2.3 um long (see the design review, finding R12), which alone takes about 2.7 um of the p row.
+The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each rail's keeper takes about 3.0 um of the p row, and the cell's site count is kept even so that its middle pins stay on the router's met2 tracks (design review, finding R16).
 
 Delay
 -----
 
-Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from ``lib/domino_tt_027C_1v80.lib`` at commit 1c94e1a and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty by ``tclsh study/compare.tcl -own lib/domino_tt_027C_1v80.lib -kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Each figure is the slowest side state of the arc, interpolated in its table. Signoff re-simulates every table of the own library within 5% or 2 ps.
+Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from ``lib/domino_tt_027C_1v80.lib`` at commit 3651980 and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty by ``tclsh study/compare.tcl -own lib/domino_tt_027C_1v80.lib -kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Each figure is the slowest side state of the arc, interpolated in its table. Signoff re-simulates every table of the own library within 5% or 2 ps.
 
 .. list-table::
    :header-rows: 1
@@ -70,43 +90,43 @@ Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from
      - hd delay (ps)
    * - ``scarp__carry_1``
      - CLK rise to CO1 rise (evaluation)
-     - 268.1
+     - 224.1
      - ``maj3_1`` A to X rise
      - 178.6
    * - ``scarp__carry_1``
      - CLK fall to CO1 fall (precharge)
-     - 191.7
+     - 183.2
      - ``maj3_1`` A to X fall
      - 377.0
    * - ``scarp__carry_1``
      - CI1 rise to CO1 rise
-     - 245.5
+     - 202.2
      - ``maj3_1`` C to X rise
      - 187.3
    * - ``scarp__carry_1``
      - A fall to CO0 rise
-     - 337.0
+     - 292.8
      - ``maj3_1`` A to X fall
      - 377.0
    * - ``scarp__propagate_1``
      - CLK rise to P rise
-     - 257.3
+     - 209.6
      - ``xor2_1`` A to X rise
      - 194.2
    * - ``scarp__propagate_1``
      - CLK fall to P fall
-     - 167.3
+     - 157.5
      - ``xor2_1`` A to X fall
      - 186.1
    * - ``scarp__propagate_1``
      - A to P rise
-     - 304.0
+     - 257.1
      - ``xor2_1`` A to X rise
      - 194.2
 
-The carry-in to carry-out arc, the one that ripples, is slower than the static majority gate at this load. The keeper's 0.47 x 2.1 um gate adds about 9 fF to each output, more than the 5 fF load of the table, and the output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter.
+The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output it was 245.5 ps at commit 5c8880a. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter.
 
 Characterisation
 ----------------
 
-``char/`` writes one library for each corner of the domino configuration, from the netlist that ``signoff extract`` writes. The tables are 5 by 5, over input transitions of 0.01 to 0.6 ns and loads of 0.5 to 30 fF, with delays at 50% and transitions between 20% and 80% of VDD. Data arcs carry one table for each side state, selected by ``when``. Leakage is given for every legal state, the hot ff corner included. CLK has a ``min_pulse_width`` for its low phase (the precharge that the cell needs) and for its high phase, found by the characteriser's own pulse search. Signoff does not simulate pulse widths for this kind of library, so those two figures rest on that search alone.
+``char/`` writes one library for each corner of the domino configuration, from the netlist that ``signoff extract`` writes. The tables are 5 by 5, over input transitions of 0.01 to 0.6 ns and loads of 0.5 to 30 fF, with delays at 50% and transitions between 20% and 80% of VDD. Data arcs carry one table for each side state, selected by ``when``. Leakage is given for every legal state, the hot ff corner included. CLK has a ``min_pulse_width`` for its low phase (the precharge that the cell needs) and for its high phase, found by the characteriser's own pulse search over candidates 1.05 times apart. Signoff does not simulate pulse widths for this kind of library. The carry's high pulse at tt_027C_1v80 is checked by a separate deck, 10% shorter and 10% longer (Sizing of the carry and propagate cells, Second simulations), and the other figures rest on the search alone.

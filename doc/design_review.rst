@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built. Findings R12 to R14 came up while the first two cells were drawn and sized.
+The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study.
 
 Findings on the plan
 --------------------
@@ -99,7 +99,7 @@ Findings while building
    * - R12
      - medium
      - The keeper row is easy to hold at ff_125C_1v95: a 0.42 um keeper 1.6 um long already holds the carry cell's D1 at 0.843 VDD. The keeper rule (the narrowest width on the 0.42 + 0.05k grid that holds, with the length chosen so that this width is at least 0.47 um and the next narrower one fails) therefore forces L = 2.10 um in the carry cell and 2.28 um in the propagate cell, where 0.47 um holds 0.817 and 0.42 um falls to 0.794. Such a keeper has about 2.7 um of diffusion and puts about 9 fF of gate on each output, more than a 5 fF load. At 5 fF and tt, CI1 to CO1 takes 245 ps against 187 ps for ``sky130_fd_sc_hd__maj3_1``.
-     - None to the rule, because a shorter keeper would let the keeper_narrow fault pass. The keepers are drawn at that length, each carry keeper over its own stack so that the cell stays at 24 sites. The propagate cell grows from 16 to 20 sites. A keeper driven by its own small feedback inverter would take the 9 fF off the output and is left for a later sizing pass.
+     - None to the rule, because a shorter keeper would let the keeper_narrow fault pass. The keepers are drawn at that length, each carry keeper over its own stack so that the cell stays at 24 sites. The propagate cell grows from 16 to 20 sites. The load that this keeper puts on the output is taken up in R16.
      - sizing study (Sizing of the carry and propagate cells, Results), cell delays (Domino cells, Delay), later the keeper bench and the keeper_narrow fault
      - measured in doc/sizing.rst and doc/cells.rst; the keeper bench and fault are not built
    * - R13
@@ -114,6 +114,18 @@ Findings while building
      - The pins stay beside their networks. OpenROAD routes each carry rail between rows with a short jog, and the block's C0 and C4 pins are placed on the columns of row 0's carry-in pins.
      - signoff's routed check on ``scarp_rows4`` (DRC and LVS)
      - checked by signoff's routed check on ``scarp_rows4``
+   * - R15
+     - medium
+     - Keepers sized on the schematic with estimated parasitics are not sized on what the keeper row and the keeper_narrow fault judge. A separate deck on the extracted propagate cell read 0.801 VDD at ff_125C_1v95 for the 0.42 um keeper at L = 2.28 um, where the schematic study had 0.793, so the narrowed keeper would have passed. Rerun on the extracted cells with the keeper row's own measure, the lowest level over the hold, that keeper reads 0.794 and the carry cell's 0.42 um keeper at L = 2.10 um reads 0.794. Those levels are within 0.001 of the schematic study. The higher figures agree with the level late in the hold, which lies above the lowest level of the hold (the keeper crosscheck: 0.8138 by operating point against 0.8099 lowest, for the chosen carry keeper). By the row's measure the narrower keeper of the old sizing fails by only 0.006 VDD in both cells.
+     - Keepers are sized on the netlist that ``signoff extract`` writes from each drawn variant, by the lowest level over the hold in every legal hold state. Of the lengths that meet the rule, the one whose nearer margin (the 0.47 um level above the limit, or the 0.42 um level below it) is largest is taken.
+     - keeper topology study (Sizing of the carry and propagate cells, Keeper), keeper crosscheck in ``make check``, later the keeper bench and the keeper_narrow fault
+     - measured in the keeper study; the keeper bench and fault are not built
+   * - R16
+     - medium
+     - A single long keeper gated by the output loads that output with its whole gate, 0.47 x 2.15 um in the carry cell as the rule sizes it on the extracted cell. A carry rail in the routed rows carries 5.490 fF (4.646 fF of routing and the next row's CI1 pin). At tt_027C_1v80 and 5 fF, CI1 to CO1 takes 247.2 ps with that keeper and 202.4 ps with the split keeper at equal hold strength.
+     - The keeper is a long always-on device from VPWR, whose gate is on VGND, in series with a short device to the node that is gated by the output, both 0.47 um wide. Only the 0.47 x 0.15 um gate loads the output. With the short device at VPWR instead, the node between the two floats while the output is high, and its slow discharge read as leakage failed 7 items of signoff's arcs check. The carry cell grows from 24 to 26 sites, because its split keeper takes 0.34 um more of each rail than the 2.10 um single keeper and the site count must stay even (Sizing of the carry and propagate cells, Keeper).
+     - keeper topology study, the committed Liberty (CI1 to CO1), signoff's arcs check on the redrawn cells
+     - measured in the keeper study and characterised; checked by signoff on the domino configuration
 
 Further cases on the plan
 -------------------------

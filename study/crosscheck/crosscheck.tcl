@@ -4,7 +4,7 @@ namespace eval crosscheck {
 }
 
 foreach part {formats/cdl.tcl formats/toml.tcl formats/liberty.tcl char/settings.tcl char/logic.tcl
-    char/description.tcl char/corners.tcl char/models.tcl char/simulate.tcl} {
+    char/description.tcl char/corners.tcl char/models.tcl char/simulate.tcl study/common.tcl} {
     source [file join $crosscheck::root $part]
 }
 
@@ -251,16 +251,7 @@ proc crosscheck::study_level {results keys node state vdd} {
     expr {$value / $vdd}
 }
 
-proc crosscheck::option {arguments name default} {
-    set index [lsearch -exact $arguments $name]
-    if {$index < 0} {
-        return $default
-    }
-    if {$index + 1 >= [llength $arguments]} {
-        error "$name needs a value"
-    }
-    lindex $arguments [expr {$index + 1}]
-}
+interp alias {} crosscheck::option {} study::option
 
 # last line of a runner, and its exit status
 proc crosscheck::finish {name script} {

@@ -4,7 +4,7 @@ namespace eval rails {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {formats/cdl.tcl formats/liberty.tcl} {
+foreach part {formats/cdl.tcl formats/liberty.tcl study/common.tcl} {
     source [file join $rails::root $part]
 }
 
@@ -273,19 +273,7 @@ proc rails::check_rail {extraction net rail carry} {
 }
 
 proc rails::largest {totals} {
-    if {[llength $totals] == 0 || [llength $totals] % 2} {
-        error "no net capacitances"
-    }
-    set best ""
-    foreach {net value} $totals {
-        if {![string is double -strict $value]} {
-            error "not a number for $net: $value"
-        }
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best [list $net $value]
-        }
-    }
-    return $best
+    study::greatest $totals "no net capacitances"
 }
 
 # a pin's capacitance in a Liberty file, fF
@@ -304,16 +292,7 @@ proc rails::pin_capacitance {path cell pin} {
 
 # command
 
-proc rails::option {arguments name default} {
-    set index [lsearch -exact $arguments $name]
-    if {$index < 0} {
-        return $default
-    }
-    if {$index + 1 >= [llength $arguments]} {
-        error "$name needs a value"
-    }
-    lindex $arguments [expr {$index + 1}]
-}
+interp alias {} rails::option {} study::option
 
 proc rails::main {arguments} {
     variable root

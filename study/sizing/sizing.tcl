@@ -20,7 +20,7 @@ namespace eval sizing {
 }
 
 foreach part {formats/cdl.tcl formats/toml.tcl char/logic.tcl char/description.tcl
-    char/corners.tcl char/models.tcl} {
+    char/corners.tcl char/models.tcl study/common.tcl} {
     source [file join $sizing::root $part]
 }
 
@@ -339,19 +339,7 @@ proc sizing::lowest {results} {
 }
 
 proc sizing::greatest {results} {
-    if {[llength $results] == 0} {
-        error "no results"
-    }
-    set best ""
-    foreach {key value} $results {
-        if {![string is double -strict $value]} {
-            error "not a number for $key: $value"
-        }
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best [list $key $value]
-        }
-    }
-    return $best
+    study::greatest $results
 }
 
 # levels: width, then the least level over corners and states. Returns the
@@ -419,6 +407,16 @@ proc sizing::pwl {points} {
         lappend words [format %.4gn $time] [format %.6g $value]
     }
     return "pwl([join $words " "])"
+}
+
+# the control block that runs one transient and echoes each measure as a result
+proc sizing::deck_text {lines tran measures keys} {
+    lappend lines ".control" $tran {*}$measures
+    foreach {key info} $keys {
+        lappend lines "echo result $key \$&$key"
+    }
+    lappend lines ".endc" ".end"
+    list [join $lines \n] $keys
 }
 
 proc sizing::header {title corner} {
@@ -520,12 +518,7 @@ proc sizing::keeper_deck {cell corner names texts {share 0.3} {load ""}} {
             }
         }
     }
-    lappend lines ".control" "tran 10p ${stop}n 0 10n" {*}$measures
-    foreach {key info} $keys {
-        lappend lines "echo result $key \$&$key"
-    }
-    lappend lines ".endc" ".end"
-    return [list [join $lines \n] $keys]
+    deck_text $lines "tran 10p ${stop}n 0 10n" $measures $keys
 }
 
 # charge sharing: every pair of legal states whose second leaves a node off;
@@ -598,12 +591,7 @@ proc sizing::sharing_bench {cell corner sizes} {
         }
         incr index
     }
-    lappend lines ".control" "tran 10p ${stop}n" {*}$measures
-    foreach {key info} $keys {
-        lappend lines "echo result $key \$&$key"
-    }
-    lappend lines ".endc" ".end"
-    return [list [join $lines \n] $keys]
+    deck_text $lines "tran 10p ${stop}n" $measures $keys
 }
 
 # evaluation and precharge: every state that turns a node on
@@ -657,12 +645,7 @@ proc sizing::delay_bench {cell corner sizes} {
         }
         incr index
     }
-    lappend lines ".control" "tran 1p ${stop}n" {*}$measures
-    foreach {key info} $keys {
-        lappend lines "echo result $key \$&$key"
-    }
-    lappend lines ".endc" ".end"
-    return [list [join $lines \n] $keys]
+    deck_text $lines "tran 1p ${stop}n" $measures $keys
 }
 
 # running

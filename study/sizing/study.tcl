@@ -4,16 +4,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root study sizing sizing.tcl]
 source [file join $root study sizing topology.tcl]
 
-proc option {arguments name default} {
-    set index [lsearch -exact $arguments $name]
-    if {$index < 0} {
-        return $default
-    }
-    if {$index + 1 >= [llength $arguments]} {
-        error "$name needs a value"
-    }
-    return [lindex $arguments [expr {$index + 1}]]
-}
+interp alias {} option {} study::option
 
 proc share {value corner} {
     return [expr {$value / [dict get $sizing::corners $corner vdd]}]

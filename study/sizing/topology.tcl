@@ -340,12 +340,7 @@ proc topology::delay_deck {cell corner subckts loads inputs output} {
             }
         }
     }
-    lappend lines ".control" "tran 1p ${stop}n" {*}$measures
-    foreach {key info} $keys {
-        lappend lines "echo result $key \$&$key"
-    }
-    lappend lines ".endc" ".end"
-    return [list [join $lines \n] $keys]
+    sizing::deck_text $lines "tran 1p ${stop}n" $measures $keys
 }
 
 # slowest delay of each variant, load and arc: variant, load, arc, then

@@ -59,14 +59,14 @@ On a fresh machine, two commands are needed.
 
 | Folder | Contents |
 |---|---|
-| `layout/` | Magic Tcl procedures for the row template, devices and wiring, and the layout rules they use |
+| `layout/` | Magic Tcl procedures for the row template, devices, keepers and wiring, and the layout rules they use |
 | `cells/` | per cell, the Tcl layout source, CDL, description and generated Verilog |
 | `formats/` | one reader each for CDL, LEF, Liberty and the project's TOML files |
 | `lef/`, `lib/` | committed LEF and Liberty |
 | `char/` | characteriser, and the reader of the cell descriptions |
 | `macro/` | netlist generator, floorplan and OpenROAD script of the macro's rows |
 | `signoff/` | configurations, locked limits and the pending list |
-| `study/` | sizing study and the comparison with the hd cells |
+| `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, and the comparison with the hd cells |
 | `doc/` | cell reference, sizing, and design review, with the run that made each figure |
 | `tests/` | the project's own tests, one folder for each source folder, with `tests/cases/` for inputs the project writes |
 
