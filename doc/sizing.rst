@@ -40,7 +40,7 @@ A keeper gated through its own small inverter was not drawn. It would add two de
 Method
 ~~~~~~
 
-For each topology, long-device length and width of 0.42, 0.47 and 0.52 um, the study writes the cell's schematic with that keeper, draws it with the cell's own layout script, extracts it with ``signoff extract`` and simulates the extracted netlist as it is. The keeper bench is the keeper row's: at ff_125C_1v95, a 1.0 ns precharge and 1 us of evaluation, in every legal hold state of every dynamic node, with inputs that are on at their rail and each off input 0.3 VDD towards on. Its figure is the lowest level of the node over the whole hold. The width chosen at a length is the narrowest that holds 0.8 VDD, and the length meets the keeper rule when that width is 0.47 um, so that 0.42 um fails and still simulates. Of the lengths that meet the rule, the one whose nearer margin (the 0.47 um level above the limit or the 0.42 um level below it) is largest is taken.
+For each topology, long-device length and width of 0.42, 0.47 and 0.52 um, the study writes the cell's schematic with that keeper, draws it with the cell's own layout script, extracts it with ``signoff extract`` and simulates the extracted netlist as it is. The keeper bench is the keeper row's: at ff_125C_1v95, a 1.0 ns precharge and 1 us of evaluation, in every legal hold state of every dynamic node, with inputs that are on at their rail and each off input 0.3 VDD towards on. Its figure is the lowest level of the node over the whole hold. The study runs it at ff_125C_1v95 alone, where the row binds. At the other four corners the schematic study below holds every node at 0.979 VDD or more, with the keeper one step narrower too. The width chosen at a length is the narrowest that holds 0.8 VDD, and the length meets the keeper rule when that width is 0.47 um, so that 0.42 um fails and still simulates. Of the lengths that meet the rule, the one whose nearer margin (the 0.47 um level above the limit or the 0.42 um level below it) is largest is taken.
 
 The delays are taken on the cell at its chosen keeper, at tt_027C_1v80 and ss_125C_1v60, with input transitions of 0.1 ns (20 to 80%) and delays at half VDD, in the slowest legal side state. The loads are 5 fF, the load of the typical table entry, and 5.490 fF, the largest carry rail of the routed rows ``scarp_rows4``: 4.646 fF of routing on C2_0 and the 0.843 fF CI1 pin of the next carry cell. The other rails carry 2.760 to 4.350 fF of routing. The width in sites is read from each variant's LEF.
 

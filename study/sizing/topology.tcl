@@ -273,7 +273,7 @@ proc topology::pick_length {sweep limit} {
 
 # delay bench
 
-# CLK to every output in each state that turns its node on, and each given
+# CLK to the output in each state that turns its node on, and each given
 # input to the output under every side state in which an edge raises it
 proc topology::delay_deck {cell corner subckts loads inputs output} {
     variable ramp
