@@ -178,3 +178,20 @@ proc ::liberty::read_cell {path cell} {
     set fragment "[string repeat \n $before]library (fragment) \{ [string range $text $start $end] \}"
     lindex [groups [parse $fragment $path] cell] 0
 }
+
+# a numeric attribute of one pin of a cell
+proc ::liberty::pin_number {path cell pin name} {
+    set group [read_cell $path $cell]
+    foreach candidate [groups $group pin] {
+        if {[lindex $candidate 1] ne $pin} continue
+        set value [attribute $candidate $name]
+        if {$value eq ""} {
+            error "$path: pin $pin of $cell has no $name"
+        }
+        if {![string is double -strict $value]} {
+            error "$path: $name of pin $pin of $cell is \"$value\", no number"
+        }
+        return $value
+    }
+    error "$path: $cell has no pin $pin"
+}

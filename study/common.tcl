@@ -28,3 +28,27 @@ proc study::greatest {pairs {empty "no results"}} {
     }
     return $best
 }
+
+# numbers that a deck echoes as "KEYWORD NAME VALUE", each expected name exactly once
+proc study::echoed {text keyword names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp "^$keyword\\s+(\\S+)\\s*(.*)\$" [string trim $line] -> name value]} continue
+        if {[dict exists $found $name]} {
+            error "$keyword $name is printed twice"
+        }
+        if {![string is double -strict $value]} {
+            error "garbled $keyword for $name: \"$value\""
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "missing $keyword $name"
+        }
+    }
+    if {[dict size $found] != [llength $names]} {
+        error "unexpected ${keyword}s: [dict size $found] for [llength $names] expected"
+    }
+    return $found
+}

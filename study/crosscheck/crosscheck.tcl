@@ -125,23 +125,7 @@ proc crosscheck::figures {text names} {
             error "ngspice: [string trim $line]"
         }
     }
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^figure\s+(\S+)\s*(.*)$} [string trim $line] -> name value]} continue
-        if {[dict exists $found $name]} {
-            error "figure $name is printed twice"
-        }
-        if {![string is double -strict $value]} {
-            error "figure $name is \"$value\", no number"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "no figure $name"
-        }
-    }
-    return $found
+    study::echoed $text figure $names
 }
 
 # judging
@@ -193,22 +177,7 @@ proc crosscheck::pulse_verdict {levels vdd} {
     join $reasons ", "
 }
 
-# a pin attribute of a cell in a Liberty file, as a number
-proc crosscheck::pin_attribute {path cell pin name} {
-    set group [::liberty::read_cell $path $cell]
-    foreach candidate [::liberty::groups $group pin] {
-        if {[lindex $candidate 1] ne $pin} continue
-        set value [::liberty::attribute $candidate $name]
-        if {$value eq ""} {
-            error "$path: pin $pin of $cell has no $name"
-        }
-        if {![string is double -strict $value]} {
-            error "$path: $name of pin $pin of $cell is \"$value\", no number"
-        }
-        return $value
-    }
-    error "$path: $cell has no pin $pin"
-}
+interp alias {} crosscheck::pin_attribute {} ::liberty::pin_number
 
 # the corner that a Liberty file was characterised at
 proc crosscheck::library_corner {path} {

@@ -278,16 +278,7 @@ proc rails::largest {totals} {
 
 # a pin's capacitance in a Liberty file, fF
 proc rails::pin_capacitance {path cell pin} {
-    set group [::liberty::read_cell $path $cell]
-    foreach candidate [::liberty::groups $group pin] {
-        if {[lindex $candidate 1] ne $pin} continue
-        set value [::liberty::attribute $candidate capacitance]
-        if {![string is double -strict $value]} {
-            error "$path: pin $pin of $cell has no capacitance"
-        }
-        return [expr {$value * 1e3}]
-    }
-    error "$path: $cell has no pin $pin"
+    expr {[::liberty::pin_number $path $cell $pin capacitance] * 1e3}
 }
 
 # command

@@ -378,25 +378,7 @@ proc sizing::narrowest {levels limit} {
 # output
 
 proc sizing::parse_results {text expected} {
-    set results {}
-    foreach line [split $text \n] {
-        if {[regexp {^result\s+(\S+)\s+(.*)$} [string trim $line] -> key value]} {
-            set value [string trim $value]
-            if {![string is double -strict $value]} {
-                error "garbled result for $key: $value"
-            }
-            dict set results $key $value
-        }
-    }
-    foreach key $expected {
-        if {![dict exists $results $key]} {
-            error "missing result $key"
-        }
-    }
-    if {[dict size $results] != [llength $expected]} {
-        error "unexpected results: [dict size $results] for [llength $expected] expected"
-    }
-    return $results
+    study::echoed $text result $expected
 }
 
 # benches

@@ -36,6 +36,34 @@ test greatest-odd {a key without a value fails} -body {
     study::greatest {a 1.5 b}
 } -returnCodes error -result {no results}
 
+test echoed-good {every expected number is read, other lines passed over} -body {
+    study::echoed "noise\nfigure d1 0.81\nfigure co1 0.003\n" figure {d1 co1}
+} -result {d1 0.81 co1 0.003}
+
+test echoed-missing {an expected name that was not echoed fails} -body {
+    study::echoed "result k0 1.7\n" result {k0 k1}
+} -returnCodes error -result {missing result k1}
+
+test echoed-garbled {a value that is no number fails} -body {
+    study::echoed "result k0 \$&k0\n" result k0
+} -returnCodes error -result {garbled result for k0: "$&k0"}
+
+test echoed-empty-value {a name without its value fails} -body {
+    study::echoed "figure d1\n" figure d1
+} -returnCodes error -result {garbled figure for d1: ""}
+
+test echoed-twice {a name echoed twice fails, even with the same value} -body {
+    study::echoed "figure d1 0.82\nfigure d1 0.82\n" figure d1
+} -returnCodes error -result {figure d1 is printed twice}
+
+test echoed-extra {a name that was not expected fails} -body {
+    study::echoed "result k0 1.7\nresult k9 1.2\n" result k0
+} -returnCodes error -result {unexpected results: 2 for 1 expected}
+
+test echoed-nothing {empty output fails} -body {
+    study::echoed "" result k0
+} -returnCodes error -result {missing result k0}
+
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -122,15 +122,15 @@ test figures-error {an ngspice error line fails} -body {
 
 test figures-missing {a figure that was not printed fails} -body {
     crosscheck::figures [::formats::text [case op.log]] {d1 d0}
-} -returnCodes error -result {no figure d0}
+} -returnCodes error -result {missing figure d0}
 
 test figures-garbled {a figure that is no number fails} -body {
     crosscheck::figures "figure d1 \$&d1\n" d1
-} -returnCodes error -result {figure d1 is "$&d1", no number}
+} -returnCodes error -result {garbled figure for d1: "$&d1"}
 
 test figures-empty {a figure without its value fails} -body {
     crosscheck::figures "figure d1\n" d1
-} -returnCodes error -result {figure d1 is "", no number}
+} -returnCodes error -result {garbled figure for d1: ""}
 
 test figures-twice {a figure printed twice fails} -body {
     crosscheck::figures "figure d1 0.82\nfigure d1 0.83\n" d1
@@ -138,7 +138,7 @@ test figures-twice {a figure printed twice fails} -body {
 
 test figures-nothing {empty output fails} -body {
     crosscheck::figures "" d1
-} -returnCodes error -result {no figure d1}
+} -returnCodes error -result {missing figure d1}
 
 # keeper comparison
 

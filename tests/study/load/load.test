@@ -220,7 +220,7 @@ test pin-no-attribute {a pin without capacitance fails} -body {
 test pin-garbled {a capacitance that is no number fails} -body {
     set path [write badcap.lib [changed carry.lib "capacitance : 0.000856519;" "capacitance : high;"]]
     rails::pin_capacitance $path scarp__carry_1 CI1
-} -returnCodes error -match glob -result {*badcap.lib: pin CI1 of scarp__carry_1 has no capacitance}
+} -returnCodes error -match glob -result {*badcap.lib: capacitance of pin CI1 of scarp__carry_1 is "high", no number}
 
 test pin-missing {a cell without the pin fails} -body {
     rails::pin_capacitance [case carry.lib] scarp__carry_1 CI0
