@@ -15,7 +15,7 @@ MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
 
-.PHONY: all layout extract views check tests crosscheck rail-load signoff pending clean
+.PHONY: all layout extract views check tests crosscheck rail-load bypass-lead signoff pending clean
 
 all: layout lib macro build/verilog
 
@@ -59,6 +59,10 @@ crosscheck: build/extracted/scarp__carry_1.spice build/char/$(CHAR_TYPICAL)/scar
 rail-load: $(MACRO_BASE).gds $(MACRO_BASE).def
 	tclsh study/load/load.tcl -top $(MACRO_NAME) -gds $(MACRO_BASE).gds -def $(MACRO_BASE).def
 
+# bypass lead over the ripple carry, on the extracted routed rows
+bypass-lead: $(MACRO_BASE).gds $(MACRO_BASE).def
+	tclsh benches/bypass/bypass.tcl -top $(MACRO_NAME) -gds $(MACRO_BASE).gds -def $(MACRO_BASE).def -jobs $(JOBS)
+
 signoff: $(CONFIGS:%=signoff-%)
 
 signoff-%: all
@@ -74,6 +78,7 @@ check:
 	@start=$$(date +%s) && $(MAKE) tests && echo "== step tests: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) -j$(JOBS) all && echo "== step build: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) crosscheck rail-load && echo "== step crosscheck: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(MAKE) bypass-lead && echo "== step benches: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) signoff && echo "== step signoff: $$(( $$(date +%s) - start )) s"
 
 clean:

@@ -42,6 +42,7 @@ proc command_run {arguments} {
     if {$ports ne [dict get $cell ports]} {
         error "[dict get $cell name]: netlist ports {$ports} differ from the description's {[dict get $cell ports]}"
     }
+    dict set cell internal [::char::internal_nodes [::cdl::read $netlist] [dict get $cell name] $netlist]
     set group [dict get $options group]
     set clock_results {}
     if {$group eq "pulse"} {
@@ -59,7 +60,11 @@ proc command_run {arguments} {
     set started [clock milliseconds]
     set log [::char::run_ngspice $deck $folder]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set results [::char::check_results $cell $corner [::char::read_log $log $points]]
+    set results [::char::read_log $log $points]
+    if {$group eq "static"} {
+        set results [::char::settled_leakage $cell $corner $netlist $ports $results [file rootname $out].op]
+    }
+    set results [::char::check_results $cell $corner $results]
 
     set channel [open $out.tmp w]
     puts $channel [list cell [dict get $cell name] corner [dict get $corner name] group $group \

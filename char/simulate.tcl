@@ -227,8 +227,11 @@ proc ::char::static_points {cell corner} {
         set waves [constant_waves $cell $corner $state {}]
         set top [expr {[dict get $state $clock] * $vdd}]
         lappend waves $clock [list 0 0 $precharge_time 0 [expr {$precharge_time + $clock_ramp}] $top]
-        lappend points [dict create kind leakage state $state waves $waves end $end \
-            measures [list leakage "avg psupply from=[ns [expr {$end - $leakage_window}]] to=[ns $end]"]]
+        set measures [list leakage "avg psupply from=[ns [expr {$end - $leakage_window}]] to=[ns $end]"]
+        foreach node [node_names $cell] {
+            lappend measures node_$node "find [node_probe $cell $node] at=[ns $end]"
+        }
+        lappend points [dict create kind leakage state $state waves $waves end $end measures $measures]
     }
 
     foreach pin [concat [dict get $cell inputs] $clock] {
@@ -254,6 +257,96 @@ proc ::char::static_points {cell corner} {
                 leakage "avg psupply from=[ns [expr {$end - $leakage_window}]] to=[ns $end]"]]
     }
     return $points
+}
+
+# Leakage is taken from an operating point in each state, with every node set
+# to where the transient left it, because a precharged stack node that no
+# keeper holds takes microseconds to settle after CLK's kick. The transient
+# picks the branch of each dynamic node, which the operating point keeps.
+proc ::char::node_names {cell} {
+    concat [expr {[dict exists $cell internal] ? [dict get $cell internal] : {}}] [dict get $cell outputs]
+}
+
+proc ::char::node_probe {cell node {suffix ""}} {
+    if {$node in [dict get $cell outputs]} {
+        return "v($node$suffix)"
+    }
+    return "v(xdut$suffix.$node)"
+}
+
+# nets of a subcircuit that are none of its ports
+proc ::char::internal_nodes {netlist name {path netlist}} {
+    set subckt [::cdl::subckt $netlist $name $path]
+    set ports [string tolower [dict get $subckt ports]]
+    set nodes {}
+    dict for {device info} [dict get $subckt devices] {
+        foreach node [dict get $info nodes] {
+            if {[string tolower $node] ni $ports && [string tolower $node] ni [string tolower $nodes]} {
+                lappend nodes $node
+            }
+        }
+    }
+    lsort $nodes
+}
+
+proc ::char::leakage_deck {cell corner netlist ports points title} {
+    set vdd [dict get $corner vdd]
+    set lines [list "* $title" {*}[model_lines $corner]]
+    lappend lines ".temp [dict get $corner temp]" ".include $netlist"
+    set clock [dict get $cell clock]
+    set control {}
+    set index 0
+    foreach point $points {
+        set suffix _$index
+        set state [dict get $point state]
+        foreach pin [dict get $cell power] {
+            lappend lines "v_$pin$suffix $pin$suffix 0 $vdd"
+        }
+        foreach pin [dict get $cell ground] {
+            lappend lines "v_$pin$suffix $pin$suffix 0 0"
+        }
+        foreach pin [concat [dict get $cell inputs] $clock] {
+            lappend lines "v_$pin$suffix $pin$suffix 0 [expr {[dict get $state $pin] * $vdd}]"
+        }
+        lappend lines "xdut$suffix [lmap port $ports {string cat $port $suffix}] [dict get $cell name]"
+        foreach node [node_names $cell] {
+            if {![dict exists $point values node_$node]} {
+                error "leakage point $index has no level for node $node"
+            }
+            lappend lines ".nodeset [node_probe $cell $node $suffix]=[dict get $point values node_$node]"
+        }
+        set terms [lmap pin [dict get $cell power] {string cat "v($pin$suffix)*i(v_$pin$suffix)"}]
+        lappend control "let leakage$suffix = -([join $terms { + }])" "echo \"R $index \$&leakage$suffix\""
+        incr index
+    }
+    lappend lines .control op {*}$control "echo \"END $index\"" quit .endc .end
+    join $lines \n
+}
+
+# leakage points with the operating point's value in place of the transient's
+proc ::char::settled_leakage {cell corner netlist ports results folder} {
+    set points {}
+    set others {}
+    foreach point $results {
+        if {[dict get $point kind] eq "leakage"} {
+            lappend points $point
+        } else {
+            lappend others $point
+        }
+    }
+    if {[llength $points] == 0} {
+        return $results
+    }
+    set deck [leakage_deck $cell $corner $netlist $ports $points "[dict get $cell name] leakage at [dict get $corner name]"]
+    set probes [lmap point $points {dict create measures {leakage {}}}]
+    set levels [read_log [run_ngspice $deck $folder] $probes]
+    set settled {}
+    foreach point $points level $levels {
+        set values [dict filter [dict get $point values] script {key value} {expr {![string match node_* $key]}}]
+        dict set values leakage [dict get $level values leakage]
+        lappend settled [dict replace $point values $values]
+    }
+    concat $settled $others
 }
 
 # group pulse: CLK pulses of each candidate width, in the side state that was

@@ -12,15 +12,20 @@ namespace eval floorplan {
     # platform's met1 and li1 tracks aligned with the rows.
     variable margin 0.37
 
-    # cells of every row from left to right, a tap site before each and at the end
+    # columns from left to right, a tap site before each and at the end; the
+    # group columns stand only in the last row of each bypass group
     variable columns {
         propagate scarp__propagate_1
+        group     scarp__done4_1
         carry     scarp__carry_1
+        bypass    scarp__bypass4_1
     }
+    variable group_roles {group bypass}
+    variable group_size 4
 
-    # met4 supply stripes over the middles of these cells, clear of the carry columns
+    # met4 supply stripes over the middles of these columns, clear of the carry columns
     variable stripe_width 1.6
-    variable stripes {VGND propagate VPWR carry}
+    variable stripes {VGND propagate VPWR carry VPWR group VGND bypass}
 }
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] formats lef.tcl]
@@ -48,6 +53,42 @@ proc floorplan::sites {width} {
 
 proc floorplan::orient {row} {
     expr {$row % 2 ? "R180" : "R0"}
+}
+
+proc floorplan::group_row {row} {
+    variable group_size
+    expr {($row + 1) % $group_size == 0}
+}
+
+# role and master of each cell of a row
+proc floorplan::row_columns {row} {
+    variable columns
+    variable group_roles
+    set result {}
+    foreach {role master} $columns {
+        if {$role ni $group_roles || [group_row $row]} {
+            lappend result $role $master
+        }
+    }
+    return $result
+}
+
+# the columns that some row of a block of this many bits uses
+proc floorplan::block_columns {bits} {
+    variable columns
+    set used {}
+    for {set row 0} {$row < $bits} {incr row} {
+        foreach {role master} [row_columns $row] {
+            dict set used $role $master
+        }
+    }
+    set result {}
+    foreach {role master} $columns {
+        if {[dict exists $used $role]} {
+            lappend result $role $master
+        }
+    }
+    return $result
 }
 
 # Taps are placed from the left, each on the free site farthest from the
@@ -97,12 +138,11 @@ proc floorplan::taps {row_sites occupied} {
     }
 }
 
-# site of each cell and the row's width in sites
-proc floorplan::columns {widths {row_width ""}} {
-    variable columns
+# site of each column and the row's width in sites
+proc floorplan::columns {bits widths {row_width ""}} {
     set sites {}
     set next 1
-    foreach {role master} $columns {
+    foreach {role master} [block_columns $bits] {
         if {![dict exists $widths $master]} {
             error "no width known for $master"
         }
@@ -123,16 +163,15 @@ proc floorplan::columns {widths {row_width ""}} {
 proc floorplan::plan {bits widths {row_width ""}} {
     variable site_width
     variable row_height
-    variable columns
     variable tap_master
     variable margin
-    lassign [floorplan::columns $widths $row_width] sites count
+    lassign [floorplan::columns $bits $widths $row_width] sites count
 
     set placements {}
     for {set row 0} {$row < $bits} {incr row} {
         set occupied {}
         set y [expr {$margin + $row * $row_height}]
-        foreach {role master} $columns {
+        foreach {role master} [row_columns $row] {
             set site [dict get $sites $role]
             lappend occupied $site [dict get $widths $master]
             lappend placements [list $role$row $master \
@@ -152,19 +191,19 @@ proc floorplan::size {bits widths {row_width ""}} {
     variable site_width
     variable row_height
     variable margin
-    lassign [floorplan::columns $widths $row_width] sites count
+    lassign [floorplan::columns $bits $widths $row_width] sites count
     list [expr {$count * $site_width}] [expr {$bits * $row_height + 2 * $margin}]
 }
 
 # net and centre x of each met4 stripe
-proc floorplan::stripe_centres {widths} {
+proc floorplan::stripe_centres {bits widths} {
     variable site_width
-    variable columns
     variable stripes
-    lassign [floorplan::columns $widths] sites
-    set masters [dict create {*}$columns]
+    set masters [block_columns $bits]
+    lassign [floorplan::columns $bits $widths] sites
     set centres {}
     foreach {net role} $stripes {
+        if {![dict exists $masters $role]} continue
         set middle [expr {[dict get $sites $role] + [dict get $widths [dict get $masters $role]] / 2.0}]
         lappend centres $net [expr {floor($middle) * $site_width}]
     }
@@ -187,7 +226,7 @@ proc floorplan::edge_pins {bits} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         set a [met3_track [expr {$margin + $bit * $row_height + 1.2}]]
         set b [expr {$a + $met3_pitch}]
-        lappend pins "A\[$bit\]" left $a "B\[$bit\]" left $b "P\[$bit\]" right $a
+        lappend pins "A\[$bit\]" left $a "B\[$bit\]" left $b
         lappend used [format %.3f $a] [format %.3f $b]
     }
     set middle [met3_track [expr {$margin + $bits * $row_height / 2.0}]]

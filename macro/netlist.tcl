@@ -19,10 +19,14 @@ proc netlist::check_bits {bits} {
     return $bits
 }
 
-# master of each role, from the floorplan's columns
-proc netlist::masters {} {
-    set masters [dict create {*}$floorplan::columns]
-    foreach role {propagate carry} {
+# master of each role that a block of this many bits uses
+proc netlist::masters {bits} {
+    set masters [dict create {*}[floorplan::block_columns $bits]]
+    set needed {propagate carry}
+    if {$bits >= $floorplan::group_size} {
+        lappend needed {*}$floorplan::group_roles
+    }
+    foreach role $needed {
         if {![dict exists $masters $role]} {
             error "floorplan has no $role column"
         }
@@ -50,38 +54,77 @@ proc netlist::view {master descriptions lefs} {
     dict create ports [dict get $cell ports] supplies $supplies pins [dict keys [dict get $macro pins]]
 }
 
-proc netlist::rail {bit rail bits} {
-    if {$bit == 0} {
+# Carry nets: C<k> enters bit k, and R<k> is the ripple carry of a group's
+# last bit, which the bypass switch turns into C<k>. Bit 0 takes the block's
+# carry-in and the last carry leaves as its carry-out.
+proc netlist::carry_net {boundary rail bits} {
+    if {$boundary == 0} {
         return CI$rail
     }
-    if {$bit == $bits} {
+    if {$boundary == $bits} {
         return CO$rail
     }
-    return C${bit}_$rail
+    return C${boundary}_$rail
+}
+
+proc netlist::bypassed {bit bits} {
+    expr {[floorplan::group_row $bit] && $bit < $bits}
 }
 
 # instance master {pin net ...} for every cell of the block
 proc netlist::connections {bits masters} {
     check_bits $bits
-    set propagate [dict get $masters propagate]
-    set carry [dict get $masters carry]
+    set size $floorplan::group_size
     set instances {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set a "A\[$bit\]"
         set b "B\[$bit\]"
-        lappend instances [list propagate$bit $propagate \
-            [list A $a B $b CLK CLK P "P\[$bit\]"]]
-        lappend instances [list carry$bit $carry [list A $a B $b CLK CLK \
-            CI1 [rail $bit 1 $bits] CI0 [rail $bit 0 $bits] \
-            CO1 [rail [expr {$bit + 1}] 1 $bits] CO0 [rail [expr {$bit + 1}] 0 $bits]]]
+        set next [expr {$bit + 1}]
+        lappend instances [list propagate$bit [dict get $masters propagate] \
+            [list A $a B $b CLK CLK P P$bit]]
+        set pins [list A $a B $b CLK CLK]
+        foreach rail {1 0} {
+            lappend pins CI$rail [carry_net $bit $rail $bits]
+        }
+        foreach rail {1 0} {
+            if {[bypassed $bit $bits]} {
+                lappend pins CO$rail R${next}_$rail
+            } else {
+                lappend pins CO$rail [carry_net $next $rail $bits]
+            }
+        }
+        lappend instances [list carry$bit [dict get $masters carry] $pins]
+        if {![bypassed $bit $bits]} continue
+
+        # group propagate, the nearest row's P first
+        set group [expr {$bit / $size}]
+        set first [expr {$bit - $size + 1}]
+        set pins {}
+        set source $bit
+        foreach pin {A B C D} {
+            lappend pins $pin P$source
+            incr source -1
+        }
+        lappend pins CLK CLK X G$group
+        lappend instances [list group$bit [dict get $masters group] $pins]
+
+        set pins [list P G$group CLK CLK]
+        foreach rail {1 0} {
+            lappend pins CI$rail [carry_net $first $rail $bits] CR$rail R${next}_$rail \
+                CO$rail [carry_net $next $rail $bits]
+        }
+        lappend instances [list bypass$bit [dict get $masters bypass] $pins]
     }
     return $instances
 }
 
+# The propagate outputs stay inside the block. As met3 pins on each row's
+# right edge they crowded the carry cells' operand pins, and the router did
+# not finish the eight rows.
 proc netlist::ports {bits} {
     set high [expr {$bits - 1}]
     list input "\[$high:0\]" A input "\[$high:0\]" B input "" CI0 input "" CI1 \
-        input "" CLK output "" CO0 output "" CO1 output "\[$high:0\]" P
+        input "" CLK output "" CO0 output "" CO1
 }
 
 # every pin of every instance must be a LEF pin, and every LEF signal pin connected
@@ -115,7 +158,8 @@ proc netlist::verilog {name bits instances} {
     set wires {}
     foreach instance $instances {
         foreach {pin net} [lindex $instance 2] {
-            if {[regexp {^C\d+_\d$} $net] && $net ni $wires} {
+            set base [lindex [split $net {[}] 0]
+            if {$base ni $names && $net ni $wires} {
                 lappend wires $net
             }
         }
@@ -177,7 +221,7 @@ proc netlist::write {path text} {
 }
 
 proc netlist::main {arguments} {
-    set options [dict create -bits 4 -name "" -lef lef -cells cells -out build/macro]
+    set options [dict create -bits 8 -name "" -lef lef -cells cells -out build/macro]
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
             error "unknown option $key (known: [dict keys $options])"
@@ -190,7 +234,7 @@ proc netlist::main {arguments} {
         set name scarp_rows$bits
     }
 
-    set masters [masters]
+    set masters [masters $bits]
     set instances [connections $bits $masters]
     set views {}
     foreach master [lsort -unique [dict values $masters]] {

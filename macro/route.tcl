@@ -41,8 +41,8 @@ proc pin_centre {instance pin} {
     list [expr {([$box xMin] + [$box xMax]) / 2.0 / $dbu}] [expr {([$box yMin] + [$box yMax]) / 2.0 / $dbu}]
 }
 
-set name [setting MACRO_NAME scarp_rows4]
-set bits [setting MACRO_BITS 4]
+set name [setting MACRO_NAME scarp_rows8]
+set bits [setting MACRO_BITS 8]
 set out [setting MACRO_OUT build/macro]
 set netlist [setting MACRO_NETLIST [file join $out $name.netlist.v]]
 set platform [file join [setting FLOW_HOME] platforms sky130hs]
@@ -79,7 +79,7 @@ set dbu [$block getDbUnitsPerMicron]
 # rows and tracks
 set widths {}
 set masters [list $floorplan::tap_master]
-foreach {role master} $floorplan::columns {
+foreach {role master} [floorplan::block_columns $bits] {
     lappend masters $master
 }
 foreach master $masters {
@@ -143,7 +143,7 @@ global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name grid -pins met4
 add_pdn_stripe -grid grid -layer met1 -width 0.49 -followpins
-foreach {net centre} [floorplan::stripe_centres $widths] {
+foreach {net centre} [floorplan::stripe_centres $bits $widths] {
     add_pdn_stripe -grid grid -layer met4 -nets $net -width $floorplan::stripe_width \
         -offset $centre -pitch $width -number_of_straps 1
 }

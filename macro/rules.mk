@@ -1,5 +1,5 @@
-MACRO_NAME ?= scarp_rows4
-MACRO_BITS ?= 4
+MACRO_NAME ?= scarp_rows8
+MACRO_BITS ?= 8
 MACRO_LEF_DIR ?= lef
 MACRO_GDS_DIR ?= build/gds
 MACRO_DIR ?= build/macro

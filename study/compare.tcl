@@ -121,6 +121,13 @@ proc compare::main {arguments} {
         scarp__propagate_1 P CLK cell_rise X A cell_rise
         scarp__propagate_1 P CLK cell_fall X A cell_fall
         scarp__propagate_1 P A cell_rise X A cell_rise
+        scarp__bypass4_1 CO1 CLK cell_rise X A1 cell_rise
+        scarp__bypass4_1 CO1 CLK cell_fall X A1 cell_fall
+        scarp__bypass4_1 CO1 CI1 cell_rise X A1 cell_rise
+        scarp__bypass4_1 CO1 CR1 cell_rise X B1 cell_rise
+        scarp__done4_1 X CLK cell_rise X A cell_rise
+        scarp__done4_1 X CLK cell_fall X A cell_fall
+        scarp__done4_1 X D cell_rise X D cell_rise
     }
     puts [format "%-20s %-12s %-10s %9s   %-24s %-12s %9s" cell arc edge ps "kit cell" arc ps]
     foreach {cell output input kind kit_output kit_input kit_kind} $arcs {

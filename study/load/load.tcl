@@ -100,36 +100,59 @@ proc rails::Wire {piece units path net} {
     list $layer $points
 }
 
-# nets that join a carry output to the next carry's input of the same rail
-proc rails::rail_nets {design carry} {
+# Nets that join a carry-chain output (CO) to carry-chain inputs (CI, CR) of
+# the same rail. Every chain output must drive such a net or a block pin.
+proc rails::rail_nets {design chain} {
     set masters [dict get $design masters]
-    set carries [lmap {instance master} $masters {
-        if {$master ne $carry} continue
+    set members [lmap {instance master} $masters {
+        if {$master ni $chain} continue
         set instance
     }]
-    if {[llength $carries] < 2} {
-        error "the block has [llength $carries] instances of $carry, so no rail runs between rows"
+    if {[llength $members] < 2} {
+        error "the block has [llength $members] instances of [join $chain {, }], so no rail runs between rows"
     }
     set rails {}
+    set driven {}
     dict for {net info} [dict get $design nets] {
         set drivers {}
         set receivers {}
+        set pinned 0
         foreach {instance pin} [dict get $info connections] {
-            if {$instance ni $carries} continue
+            if {$instance eq "PIN"} {
+                set pinned 1
+                continue
+            }
+            if {$instance ni $members} continue
             if {[regexp {^CO(\d)$} $pin -> rail]} {lappend drivers $instance $rail}
-            if {[regexp {^CI(\d)$} $pin -> rail]} {lappend receivers $instance $rail}
+            if {[regexp {^C[IR](\d)$} $pin -> rail]} {lappend receivers $instance $pin $rail}
         }
-        if {[llength $drivers] == 0 || [llength $receivers] == 0} continue
-        if {[llength $drivers] != 2 || [llength $receivers] != 2
-                || [lindex $drivers 1] != [lindex $receivers 1]} {
-            error "net $net joins carry pins other than one output and one input of a rail"
+        if {[llength $drivers] == 0} continue
+        if {[llength $drivers] != 2} {
+            error "net $net is driven by [expr {[llength $drivers] / 2}] carry outputs"
         }
-        lappend rails $net [dict create rail [lindex $drivers 1] \
-            driver [lindex $drivers 0] receiver [lindex $receivers 0]]
+        lassign $drivers driver rail
+        dict set driven $driver CO$rail $net
+        if {[llength $receivers] == 0} {
+            if {!$pinned} {
+                error "net $net from $driver CO$rail reaches no carry input and no pin"
+            }
+            continue
+        }
+        set inputs {}
+        foreach {instance pin input_rail} $receivers {
+            if {$input_rail != $rail} {
+                error "net $net joins $driver CO$rail to $instance $pin"
+            }
+            lappend inputs $instance $pin
+        }
+        lappend rails $net [dict create rail $rail driver $driver receivers $inputs]
     }
-    set expected [expr {2 * ([llength $carries] - 1)}]
-    if {[dict size $rails] != $expected} {
-        error "[dict size $rails] rail nets between [llength $carries] carry cells, not $expected"
+    foreach instance $members {
+        foreach pin {CO1 CO0} {
+            if {![dict exists $driven $instance $pin]} {
+                error "$instance $pin drives no net"
+            }
+        }
     }
     return $rails
 }
@@ -257,18 +280,23 @@ proc rails::totals {extraction nets} {
     return $totals
 }
 
-# the extracted net must join the driving carry's output to the receiving carry's input
-proc rails::check_rail {extraction net rail carry} {
-    set drivers 0
-    set receivers 0
-    foreach instance [dict get $extraction instances] {
-        if {[dict get $instance model] ne $carry} continue
-        set pins [dict get $instance pins]
-        if {[dict exists $pins CO$rail] && [dict get $pins CO$rail] eq $net} {incr drivers}
-        if {[dict exists $pins CI$rail] && [dict get $pins CI$rail] eq $net} {incr receivers}
+# the extracted net must reach the driver's output and every receiving pin, and nothing else of the chain
+proc rails::check_rail {extraction net info masters chain} {
+    set expected [list [list [dict get $masters [dict get $info driver]] CO[dict get $info rail]]]
+    foreach {instance pin} [dict get $info receivers] {
+        lappend expected [list [dict get $masters $instance] $pin]
     }
-    if {$drivers != 1 || $receivers != 1} {
-        error "extracted net $net reaches $drivers CO$rail and $receivers CI$rail pins of $carry, not one each"
+    set found {}
+    foreach instance [dict get $extraction instances] {
+        if {[dict get $instance model] ni $chain} continue
+        dict for {pin node} [dict get $instance pins] {
+            if {$node eq $net && [regexp {^C[OIR]\d$} $pin]} {
+                lappend found [list [dict get $instance model] $pin]
+            }
+        }
+    }
+    if {[lsort $found] ne [lsort $expected]} {
+        error "extracted net $net reaches {[lsort $found]}, not {[lsort $expected]}"
     }
 }
 
@@ -287,37 +315,45 @@ interp alias {} rails::option {} study::option
 
 proc rails::main {arguments} {
     variable root
-    set top [option $arguments -top scarp_rows4]
+    set top [option $arguments -top scarp_rows8]
     set gds [file normalize [option $arguments -gds [file join $root build macro $top.gds]]]
     set def [file normalize [option $arguments -def [file join $root build macro $top.def]]]
-    set carry [option $arguments -carry scarp__carry_1]
-    set pin [option $arguments -pin CI1]
+    set chain [option $arguments -chain {scarp__carry_1 scarp__bypass4_1}]
     set library [file normalize [option $arguments -lib [file join $root lib domino_tt_027C_1v80.lib]]]
     set work [file normalize [option $arguments -work [file join $root build load]]]
     set started [clock milliseconds]
 
     set design [read_def $def]
-    set rails [rail_nets $design $carry]
+    set masters [dict get $design masters]
+    set rails [rail_nets $design $chain]
     set labels [lmap net [dict keys $rails] {list $net {*}[label_point $design $net]}]
     set path [run_magic $gds $top $labels $work]
     set extraction [read_extraction [::formats::text $path] $top $path]
     dict for {net info} $rails {
-        check_rail $extraction $net [dict get $info rail] $carry
+        check_rail $extraction $net $info $masters $chain
     }
     set totals [totals $extraction [lsort [dict keys $rails]]]
-    set input [pin_capacitance $library $carry $pin]
 
-    puts "routing capacitance of the carry rails of $top, from [file tail $gds]"
-    puts [format "%-8s %-10s %-10s %s" net from to fF]
-    foreach {net total} $totals {
-        puts [format "%-8s %-10s %-10s %.3f" $net \
-            [dict get $rails $net driver] [dict get $rails $net receiver] $total]
+    puts "load of the carry rails of $top, from [file tail $gds] and [file tail $library]"
+    puts [format "%-8s %-10s %-22s %8s %8s %8s" net from to routing pins fF]
+    set loads {}
+    foreach {net routing} $totals {
+        set info [dict get $rails $net]
+        set pins 0.0
+        set names {}
+        foreach {instance pin} [dict get $info receivers] {
+            set pins [expr {$pins + [pin_capacitance $library [dict get $masters $instance] $pin]}]
+            lappend names $instance.$pin
+        }
+        set total [expr {$routing + $pins}]
+        lappend loads $net $total
+        dict set parts $net [list $routing $pins]
+        puts [format "%-8s %-10s %-22s %8.3f %8.3f %8.3f" $net [dict get $info driver] [join $names ,] $routing $pins $total]
     }
-    lassign [largest $totals] worst routing
-    puts [format "%s pin capacitance of %s: %.3f fF, from %s" $pin $carry $input [file tail $library]]
+    lassign [largest $loads] worst load
+    lassign [dict get $parts $worst] routing pins
     puts [format "run time %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-    puts [format "rail load: %.3f fF (routing %.3f fF on %s, %s pin %.3f fF)" \
-        [expr {$routing + $input}] $routing $worst $pin $input]
+    puts [format "rail load: %.3f fF (routing %.3f fF and input pins %.3f fF on %s)" $load $routing $pins $worst]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

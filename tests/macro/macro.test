@@ -21,7 +21,7 @@ proc description_text {cell ports inputs outputs {power {VPWR VPB}} {ground {VGN
     set text "cell $cell\nlibrary domino\nnearest sky130_fd_sc_hd__xor2_1\n"
     append text "ports $ports\npower $power\nground $ground\nclock CLK\ninputs $inputs\n"
     foreach output $outputs {
-        append text "output $output {CLK & A}\n"
+        append text "output $output {CLK & [lindex $inputs 0]}\n"
     }
     return $text
 }
@@ -37,10 +37,16 @@ proc write_file {path text} {
 proc make_views {dir {carry_pins {A B CI0 CI1 CLK CO0 CO1}}} {
     write_file $dir/lef/scarp__propagate_1.lef [lef_text scarp__propagate_1 {A B CLK P}]
     write_file $dir/lef/scarp__carry_1.lef [lef_text scarp__carry_1 $carry_pins]
+    write_file $dir/lef/scarp__done4_1.lef [lef_text scarp__done4_1 {A B C D CLK X}]
+    write_file $dir/lef/scarp__bypass4_1.lef [lef_text scarp__bypass4_1 {CI0 CI1 CLK CR0 CR1 P CO0 CO1}]
     write_file $dir/cells/scarp__propagate_1.char.tcl [description_text scarp__propagate_1 \
         {A B CLK VGND VNB VPB VPWR P} {A B} P]
     write_file $dir/cells/scarp__carry_1.char.tcl [description_text scarp__carry_1 \
         {CO1 CO0 A B CI1 CI0 CLK VPWR VGND VPB VNB} {A B CI0 CI1} {CO1 CO0}]
+    write_file $dir/cells/scarp__done4_1.char.tcl [description_text scarp__done4_1 \
+        {A B C D CLK VGND VNB VPB VPWR X} {A B C D} X]
+    write_file $dir/cells/scarp__bypass4_1.char.tcl [description_text scarp__bypass4_1 \
+        {CI0 CI1 CLK CR0 CR1 P VGND VNB VPB VPWR CO0 CO1} {CI0 CI1 CR0 CR1 P} {CO1 CO0}]
 }
 
 proc generate {dir bits} {
@@ -54,9 +60,9 @@ proc read_file {path} {
     return $text
 }
 
-# carry nets of one instance, from the Verilog
+# nets of one instance, from the Verilog
 proc carry_pins {text instance} {
-    if {![regexp "scarp__carry_1 $instance \\((\[^;\]*)\\);" $text -> body]} {
+    if {![regexp "scarp__\\w+ $instance \\((\[^;\]*)\\);" $text -> body]} {
         error "no $instance"
     }
     set pins {}
@@ -154,7 +160,7 @@ test supply-role {supply pins are tied by their role, not by their name} -setup 
 } -result {VDD VPWR VSS VGND}
 test columns-master {the masters are those of the floorplan's columns} -setup {
     set saved $floorplan::columns
-    set floorplan::columns {propagate scarp__propagate_1 carry scarp__carry_2}
+    set floorplan::columns {propagate scarp__propagate_1 group scarp__done4_1 carry scarp__carry_2 bypass scarp__bypass4_1}
 } -body {
     generate $scratch/good 4
 } -cleanup {
@@ -168,28 +174,84 @@ test columns-role {a floorplan without a carry column is refused} -setup {
 } -cleanup {
     set floorplan::columns $saved
 } -returnCodes error -result {floorplan has no carry column}
+test columns-bypass {a floorplan without a bypass column is refused for a whole group} -setup {
+    set saved $floorplan::columns
+    set floorplan::columns {propagate scarp__propagate_1 group scarp__done4_1 carry scarp__carry_1}
+} -body {
+    generate $scratch/good 4
+} -cleanup {
+    set floorplan::columns $saved
+} -returnCodes error -result {floorplan has no bypass column}
+test columns-bypass-short {three bits need no bypass column} -setup {
+    set saved $floorplan::columns
+    set floorplan::columns {propagate scarp__propagate_1 carry scarp__carry_1}
+} -body {
+    generate $scratch/good 3
+} -cleanup {
+    set floorplan::columns $saved
+} -result scarp_rows3
 
 # connectivity
+# the carry-in of each bit: the block's own, a bypass output after a group, else the carry below
+proc chain_faults {text bits} {
+    set faults {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set pins [carry_pins $text carry$bit]
+        if {$bit == 0} {
+            set expected {CI1 CI0}
+        } elseif {$bit % 4 == 0} {
+            set below [carry_pins $text bypass[expr {$bit - 1}]]
+            set expected [list [dict get $below CO1] [dict get $below CO0]]
+        } else {
+            set below [carry_pins $text carry[expr {$bit - 1}]]
+            set expected [list [dict get $below CO1] [dict get $below CO0]]
+        }
+        if {[list [dict get $pins CI1] [dict get $pins CI0]] ne $expected} {
+            lappend faults carry$bit
+        }
+    }
+    return $faults
+}
+
 foreach bits {4 8} {
-    test chain-$bits "each CO meets the next CI over $bits bits" -body {
+    test chain-$bits "each carry-in meets the carry below over $bits bits" -body {
         set name [generate $scratch/good $bits]
         set text [read_file $scratch/good/out/$name.netlist.v]
-        set faults {}
-        for {set bit 0} {$bit < $bits - 1} {incr bit} {
-            set below [carry_pins $text carry$bit]
-            set above [carry_pins $text carry[expr {$bit + 1}]]
-            foreach rail {1 0} {
-                if {[dict get $below CO$rail] ne [dict get $above CI$rail]} {
-                    lappend faults "carry$bit CO$rail"
-                }
-            }
-        }
-        lappend faults [dict filter [carry_pins $text carry0] key CI*]
-        lappend faults [dict filter [carry_pins $text carry[expr {$bits - 1}]] key CO*]
-    } -result [list {CI1 CI1 CI0 CI0} {CO1 CO1 CO0 CO0}]
+        list [chain_faults $text $bits] [dict filter [carry_pins $text bypass[expr {$bits - 1}]] key CO*]
+    } -result {{} {CO1 CO1 CO0 CO0}}
 }
+test chain-partial {a block that ends inside a group takes its carry-out from the last carry} -body {
+    set name [generate $scratch/good 6]
+    set text [read_file $scratch/good/out/$name.netlist.v]
+    list [chain_faults $text 6] [dict filter [carry_pins $text carry5] key CO*] [regexp {bypass5|group5} $text]
+} -result {{} {CO1 CO1 CO0 CO0} 0}
+test chain-short {a block shorter than a group has no bypass} -body {
+    set name [generate $scratch/good 3]
+    set text [read_file $scratch/good/out/$name.netlist.v]
+    list [chain_faults $text 3] [regexp {scarp__bypass4_1|scarp__done4_1} $text]
+} -result {{} 0}
+test bypass-pins {each bypass takes its group's carry-in, last ripple carry and group propagate} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
+    set result {}
+    foreach bit {3 7} {
+        set bypass [carry_pins $text bypass$bit]
+        set carry [carry_pins $text carry$bit]
+        set first [carry_pins $text carry[expr {$bit - 3}]]
+        set group [carry_pins $text group$bit]
+        lappend result [expr {[dict get $bypass CR1] eq [dict get $carry CO1] && [dict get $bypass CR0] eq [dict get $carry CO0]
+            && [dict get $bypass CI1] eq [dict get $first CI1] && [dict get $bypass CI0] eq [dict get $first CI0]
+            && [dict get $bypass P] eq [dict get $group X]}]
+        lappend result [dict get $group A] [dict get $group D]
+    }
+    set result
+} -result {1 P3 P0 1 P7 P4}
+test bypass-distinct {the ripple carry into a bypass is no other carry} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
+    set ripple [dict get [carry_pins $text carry3] CO1]
+    list [expr {$ripple ne [dict get [carry_pins $text carry4] CI1]}] [expr {$ripple ne [dict get [carry_pins $text bypass3] CO1]}]
+} -result {1 1}
 test chain-distinct {the two rails of a carry are different nets} -body {
-    set pins [carry_pins [read_file $scratch/good/out/scarp_rows8.netlist.v] carry3]
+    set pins [carry_pins [read_file $scratch/good/out/scarp_rows8.netlist.v] carry2]
     expr {[dict get $pins CO1] ne [dict get $pins CO0] && [dict get $pins CI1] ne [dict get $pins CI0]}
 } -result 1
 test cdl-order {the CDL follows the description's port order} -body {
@@ -200,7 +262,7 @@ test cdl-order {the CDL follows the description's port order} -body {
 test cdl-ports {the block's ports are its bits, carries, clock and supplies} -body {
     regexp -line {^\.SUBCKT .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
     set line
-} -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 P[0] P[1] P[2] P[3] VGND VPWR}
+} -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 VGND VPWR}
 
 # site
 set tech_lef [file join $env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
@@ -239,7 +301,7 @@ test sites-garbled {a width that is no number is refused} -body {
     floorplan::sites wide
 } -returnCodes error -match glob -result {*not a positive number}
 test sites-plan {the plan refuses a row width off the site grid} -body {
-    floorplan::plan 4 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 18.73
+    floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 34.085
 } -returnCodes error -match glob -result {*not a whole number of*}
 
 # taps
@@ -271,7 +333,7 @@ test taps-overlap {overlapping cells are refused} -body {
     floorplan::taps 39 {1 12 12 24}
 } -returnCodes error -result {cells overlap at site 12}
 test taps-plan {every row of the plan has taps at most 14 um apart} -body {
-    set placements [floorplan::plan 8 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    set placements [floorplan::plan 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
     set worst 0
     for {set row 0} {$row < 8} {incr row} {
         set taps {}
@@ -281,7 +343,7 @@ test taps-plan {every row of the plan has taps at most 14 um apart} -body {
                 lappend taps [expr {round($x / $floorplan::site_width)}]
             }
         }
-        set gaps [tap_gaps 39 [lsort -integer $taps]]
+        set gaps [tap_gaps 71 [lsort -integer $taps]]
         set worst [tcl::mathfunc::max $worst {*}[lrange $gaps 2 end] {*}[lmap gap [lrange $gaps 0 1] {expr {2 * $gap}}]]
     }
     expr {$worst <= 14.0}
@@ -289,25 +351,40 @@ test taps-plan {every row of the plan has taps at most 14 um apart} -body {
 
 # placement
 test plan-columns {carry cells stand at one x and rows alternate} -body {
-    set placements [floorplan::plan 4 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    set placements [floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
     lmap placement [lsearch -all -inline -index 0 $placements carry*] {lreplace $placement 0 1}
-} -result {{6.72 0.37 R0} {6.72 3.7 R180} {6.72 7.03 R0} {6.72 10.36 R180}}
+} -result {{12.0 0.37 R0} {12.0 3.7 R180} {12.0 7.03 R0} {12.0 10.36 R180}}
+test plan-groups {a group's last row alone holds its group propagate and bypass} -body {
+    set placements [floorplan::plan 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    lmap placement [lsearch -all -inline -regexp -index 0 $placements {^(group|bypass)}] {
+        lassign $placement name master x y orient
+        list $name [format %.2f $x] [format %.2f $y] $orient
+    }
+} -result {{group3 6.72 10.36 R180} {bypass3 24.00 10.36 R180} {group7 6.72 23.68 R180} {bypass7 24.00 23.68 R180}}
+test plan-short {a block shorter than a group is as wide as its propagate and carry cells} -body {
+    floorplan::size 3 {scarp__propagate_1 12 scarp__carry_1 24}
+} -result {18.72 10.73}
 test plan-narrow {a row narrower than its cells and taps is refused} -body {
-    floorplan::plan 4 {scarp__propagate_1 12 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 18.24
-} -returnCodes error -result {row of 38 sites is narrower than its 39 sites of cells and taps}
+    floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 33.6
+} -returnCodes error -result {row of 70 sites is narrower than its 71 sites of cells and taps}
 test plan-wide {a wider row keeps the cells in place} -body {
-    floorplan::size 8 {scarp__propagate_1 12 scarp__carry_1 24} 19.2
-} -result {19.2 27.38}
+    floorplan::size 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 34.56
+} -result {34.56 27.38}
 test stripes {supply stripes stand over the cell middles} -body {
-    floorplan::stripe_centres {scarp__propagate_1 12 scarp__carry_1 24}
+    lmap {net x} [floorplan::stripe_centres 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20}] {
+        list $net [format %.2f $x]
+    }
+} -result {{VGND 3.36} {VPWR 17.76} {VPWR 9.12} {VGND 28.80}}
+test stripes-short {a block without group rows keeps one stripe of each supply} -body {
+    floorplan::stripe_centres 3 {scarp__propagate_1 12 scarp__carry_1 24}
 } -result {VGND 3.36 VPWR 12.48}
 test plan-width-unknown {a master with no width is refused} -body {
-    floorplan::plan 4 {scarp__propagate_1 12 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
-} -returnCodes error -result {no width known for scarp__carry_1}
+    floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
+} -returnCodes error -result {no width known for scarp__bypass4_1}
 test pins-rows {operand pins lie inside their own rows} -body {
     set faults {}
     foreach {pin edge y} [floorplan::edge_pins 8] {
-        if {[regexp {^[ABP]\[(\d)\]$} $pin -> bit]} {
+        if {[regexp {^[AB]\[(\d)\]$} $pin -> bit]} {
             set bottom [expr {0.37 + $bit * 3.33}]
             if {$y - 0.15 < $bottom || $y + 0.15 > $bottom + 3.33} {
                 lappend faults $pin

@@ -103,20 +103,25 @@ test extraction-node-count {an instance with a node short of its ports fails} -b
 
 # rail nets in the extraction
 
+set masters {carry0 carry carry1 carry}
 test rail-good {both rail nets join one output and one input} -body {
     set extraction [extraction]
-    rails::check_rail $extraction C1_1 1 carry
-    rails::check_rail $extraction C1_0 0 carry
+    rails::check_rail $extraction C1_1 {rail 1 driver carry0 receivers {carry1 CI1}} $masters carry
+    rails::check_rail $extraction C1_0 {rail 0 driver carry0 receivers {carry1 CI0}} $masters carry
 } -result {}
 
 test rail-wrong-rail {a net checked against the other rail fails} -body {
-    rails::check_rail [extraction] C1_1 0 carry
-} -returnCodes error -result {extracted net C1_1 reaches 0 CO0 and 0 CI0 pins of carry, not one each}
+    rails::check_rail [extraction] C1_1 {rail 0 driver carry0 receivers {carry1 CI0}} $masters carry
+} -returnCodes error -result {extracted net C1_1 reaches {{carry CI1} {carry CO1}}, not {{carry CI0} {carry CO0}}}
 
 test rail-swapped {a label on the wrong net shows as a rail without its input} -body {
     set text [changed rows.spice "Xcarry_1_1 CO1 C1_1 CO0 C1_0" "Xcarry_1_1 CO1 C1_0 CO0 C1_1"]
-    rails::check_rail [extraction $text] C1_1 1 carry
-} -returnCodes error -result {extracted net C1_1 reaches 1 CO1 and 0 CI1 pins of carry, not one each}
+    rails::check_rail [extraction $text] C1_1 {rail 1 driver carry0 receivers {carry1 CI1}} $masters carry
+} -returnCodes error -result {extracted net C1_1 reaches {{carry CI0} {carry CO1}}, not {{carry CI1} {carry CO1}}}
+
+test rail-extra-input {a net that reaches one more input than the block gives it fails} -body {
+    rails::check_rail [extraction] C1_1 {rail 1 driver carry0 receivers {}} $masters carry
+} -returnCodes error -result {extracted net C1_1 reaches {{carry CI1} {carry CO1}}, not {{carry CO1}}}
 
 # largest
 
@@ -152,26 +157,39 @@ test def-wires {routed pieces with repeated coordinates, a via and a patch} -bod
 
 test def-rails {rail nets join a carry output to the next carry's input} -body {
     rails::rail_nets [rails::read_def [case block.def]] scarp__carry_1
-} -result {C1_1 {rail 1 driver carry0 receiver carry1} C1_0 {rail 0 driver carry0 receiver carry1}}
+} -result {C1_1 {rail 1 driver carry0 receivers {carry1 CI1}} C1_0 {rail 0 driver carry0 receivers {carry1 CI0}}}
 
-test def-labels {a label on the first straight wire, in magic's layer names} -body {
-    set design [rails::read_def [case block.def]]
-    list [rails::label_point $design C1_1] [rails::label_point $design C1_0]
-} -result {{metal3 17.7600 0.3700} {metal1 20.8800 5.7350}}
+test def-rails-bypass {a ripple carry into a bypass and the bypass output are rails, the block's carry-in is not} -body {
+    rails::rail_nets [rails::read_def [case bypass.def]] {scarp__carry_1 scarp__bypass4_1}
+} -result {R1_1 {rail 1 driver carry0 receivers {bypass0 CR1}} R1_0 {rail 0 driver carry0 receivers {bypass0 CR0}} C1_1 {rail 1 driver bypass0 receivers {carry1 CI1}} C1_0 {rail 0 driver bypass0 receivers {carry1 CI0}}}
 
-test def-rail-missing {a block short of a rail net fails} -body {
+test def-rails-bypass-unlisted {a bypass left out of the chain leaves its ripple carry without a rail} -body {
+    rails::rail_nets [rails::read_def [case bypass.def]] scarp__carry_1
+} -returnCodes error -result {net R1_1 from carry0 CO1 reaches no carry input and no pin}
+
+test def-rail-missing {a carry output that reaches neither an input nor a pin fails} -body {
     set path [write short.def [changed block.def "( carry0 CO0 ) ( carry1 CI0 )" "( carry0 CO0 )"]]
     rails::rail_nets [rails::read_def $path] scarp__carry_1
-} -returnCodes error -result {1 rail nets between 2 carry cells, not 2}
+} -returnCodes error -result {net C1_0 from carry0 CO0 reaches no carry input and no pin}
+
+test def-rail-undriven {a carry output on no net fails} -body {
+    set path [write undriven.def [changed block.def "    - CO0 ( carry1 CO0 ) ( PIN CO0 )" "    - CO0 ( PIN CO0 )"]]
+    rails::rail_nets [rails::read_def $path] scarp__carry_1
+} -returnCodes error -result {carry1 CO0 drives no net}
+
+test def-rail-two-drivers {a net with two carry outputs fails} -body {
+    set path [write drivers.def [changed block.def "    - CO0 ( carry1 CO0 ) ( PIN CO0 )" "    - CO0 ( carry1 CO0 ) ( carry0 CO0 ) ( PIN CO0 )"]]
+    rails::rail_nets [rails::read_def $path] scarp__carry_1
+} -returnCodes error -result {net CO0 is driven by 2 carry outputs}
 
 test def-rail-crossed {a net from one rail's output to the other rail's input fails} -body {
     set path [write crossed.def [changed block.def "( carry0 CO0 ) ( carry1 CI0 )" "( carry0 CO0 ) ( carry1 CI1 )"]]
     rails::rail_nets [rails::read_def $path] scarp__carry_1
-} -returnCodes error -result {net C1_0 joins carry pins other than one output and one input of a rail}
+} -returnCodes error -result {net C1_0 joins carry0 CO0 to carry1 CI1}
 
 test def-one-carry {a block with one carry cell has no rail} -body {
     rails::rail_nets [rails::read_def [case block.def]] scarp__propagate_1
-} -returnCodes error -match glob -result {the block has 0 instances of scarp__propagate_1*}
+} -returnCodes error -match glob -result {the block has 0 instances of scarp__propagate_1, so no rail*}
 
 test def-no-wire {a net with no straight wire can't be labelled} -body {
     set path [write unrouted.def [changed block.def "      + ROUTED met1 ( 20400 5735 0 ) ( 21360 * ) ;" " ;"]]

@@ -132,7 +132,7 @@ test hold-xor {both pins of the xor move} -body {
 
 test cells-domino {the described cells of library domino, by short name} -body {
     dict keys $sizing::cells
-} -result {carry propagate}
+} -result {bypass4 carry done4 propagate}
 
 test short-name {the short name drops the library and the drive} -body {
     sizing::short_name scarp__carry_1

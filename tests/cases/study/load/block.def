@@ -9,15 +9,17 @@ COMPONENTS 3 ;
     - carry1 scarp__carry_1 + FIXED ( 1000 3700 ) FS ;
     - tap0 sky130_fd_sc_hs__tapvpwrvgnd_1 + FIXED ( 0 370 ) N ;
 END COMPONENTS
-PINS 2 ;
+PINS 4 ;
     - CI1 + NET CI1 + DIRECTION INPUT + USE SIGNAL ;
     - CI0 + NET CI0 + DIRECTION INPUT + USE SIGNAL ;
+    - CO1 + NET CO1 + DIRECTION OUTPUT + USE SIGNAL ;
+    - CO0 + NET CO0 + DIRECTION OUTPUT + USE SIGNAL ;
 END PINS
 SPECIALNETS 1 ;
     - VGND ( * VGND ) + USE GROUND
       + ROUTED met1 480 + SHAPE FOLLOWPIN ( 0 370 ) ( 20000 370 ) ;
 END SPECIALNETS
-NETS 4 ;
+NETS 6 ;
     - CI1 ( PIN CI1 ) ( carry0 CI1 ) + USE SIGNAL
       + ROUTED met2 ( 2000 0 ) ( * 1200 ) ;
     - CI0 ( PIN CI0 ) ( carry0 CI0 ) + USE SIGNAL
@@ -29,5 +31,9 @@ NETS 4 ;
       NEW met3 ( 2640 9990 ) RECT ( -620 -150 0 150 ) ;
     - C1_0 ( carry0 CO0 ) ( carry1 CI0 ) + USE SIGNAL
       + ROUTED met1 ( 20400 5735 0 ) ( 21360 * ) ;
+    - CO1 ( carry1 CO1 ) ( PIN CO1 ) + USE SIGNAL
+      + ROUTED met2 ( 13200 6000 ) ( * 10000 ) ;
+    - CO0 ( carry1 CO0 ) ( PIN CO0 ) + USE SIGNAL
+      + ROUTED met2 ( 14000 6000 ) ( * 10000 ) ;
 END NETS
 END DESIGN

@@ -11,15 +11,15 @@ Every domino cell is footed, precharges while CLK is low and evaluates while CLK
 | `scarp__carry_1` | dual-rail carry, CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B) | `maj3_1` | yes |
 | `scarp__sum_1` | sum, S = CI0 (A ^ B) + CI1 !(A ^ B) | `xor3_1` | no |
 | `scarp__propagate_1` | propagate, P = A ^ B | `xor2_1` | yes |
-| `scarp__bypass4_1` | 4-bit bypass switch, CO1 = CR1 + P CI1, CO0 = CR0 + P CI0 | `a21o_1` (twice) | no |
+| `scarp__bypass4_1` | 4-bit bypass switch, CO1 = CR1 + P CI1, CO0 = CR0 + P CI0 | `a21o_1` (twice) | yes |
 | `scarp__done2_1` | 2-input completion node, X = (A1 + A0)(B1 + B0) | `o22a_1` | no |
-| `scarp__done4_1` | 4-input completion node and group propagate, X = A B C D | `and4_1` | no |
+| `scarp__done4_1` | 4-input completion node and group propagate, X = A B C D | `and4_1` | yes |
 | `scarp__precharge_4` | CLK driver, X = A, drive 4 | `buf_4` | no |
 | `scarp__precharge_8` | CLK driver, X = A, drive 8 | `buf_8` | no |
 | `scarp__delay3_1` | delay cell, X = A after a delay set by S2 S1 S0 | `dlygate4sd3_1` | no |
 | `scarp__delaybuf_4` | delay-line output buffer, X = A, drive 4 | `buf_4` | no |
 
-Of the macro, only the first four rows (bits 0 to 3) are built so far, as the block `scarp_rows4` with a propagate and a carry cell in each row. It is the routed block of `signoff/domino.toml`. The delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, and `doc/design_review.rst` the review findings.
+Of the macro, the eight rows of carries are built so far, as the block `scarp_rows8`: a propagate and a carry cell in every row, and the group propagate and bypass switch of each 4-bit group in rows 3 and 7. It is the routed block of `signoff/domino.toml`. The sum cells, the completion tree, the precharge drivers, the delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/rows.rst` the routed rows and the bypass lead measured on them, and `doc/design_review.rst` the review findings.
 
 ## Tools
 
@@ -67,7 +67,8 @@ On a fresh machine, two commands are needed.
 | `macro/` | netlist generator, floorplan and OpenROAD script of the macro's rows |
 | `signoff/` | configurations, locked limits and the pending list |
 | `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, and the comparison with the hd cells |
-| `doc/` | cell reference, sizing, and design review, with the run that made each figure |
+| `benches/` | benches on the extracted routed rows, run by `make check` |
+| `doc/` | cell reference, sizing, routed rows and design review, with the run that made each figure |
 | `tests/` | the project's own tests, one folder for each source folder, with `tests/cases/` for inputs the project writes |
 
 A cell's description (`cells/NAME.char.tcl`) is the one place for its library, nearest hd cell, ports, functions, legal inputs and dynamic nodes. The characteriser, the sizing study, the Verilog writer, the macro generator and make read it, and a cell joins its library when its description names that library. The corners are read from the locked limits file by the characteriser, the sizing study and make. `signoff/domino.toml` must repeat the cells' ports, legal inputs and corners, and `tests/signoff/config.test` compares them with the descriptions, the CDL and the limits.

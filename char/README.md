@@ -41,7 +41,7 @@ Every group of arcs of a cell at a corner is one ngspice process, which loads th
 | Data arcs | CLK rises with a 100 ps edge, and the input moves 1 ns later |
 | Pin capacitance | charge drawn from the input source over VDD, with every output low |
 | Internal energy | energy from VPWR and VPB in the edge's window, less the leakage at the window's end and, for a rising output, the load's C VDD^2 |
-| Leakage | mean supply power over 0.3 ns, 20 ns after CLK settles, at each legal state |
+| Leakage | supply power of an operating point at each legal state, with every node of the cell set where a transient 20 ns after CLK left it |
 | Pulse width | least CLK pulse, from candidates 1.05 times apart, in which the output reaches 90% of VDD (high) or falls under 10% of VDD (low), at a 10 ps edge and 5 fF |
 
 A falling operand raises an output while CLK is high through the cell's own inverter (for example A to CO0 of the carry cell), so such arcs are characterised as negative unate, and the propagate cell's operands as non-unate.
