@@ -8,7 +8,7 @@ Each domino cell is footed. It precharges while CLK is low, and its outputs are 
 Keeper
 ------
 
-Every dynamic node has a keeper of two ``pfet_01v8_hvt`` devices of one width in series between VPWR and the node. The short device (XKEEPS, L = 0.15 um) sits at VPWR and is gated by the output. The long device (XKEEPL) sits at the node and its gate is tied to VGND, so it is always on and sets the keeper's strength. Only the short gate loads the output.
+Every dynamic node has a keeper of two ``pfet_01v8_hvt`` devices of one width in series between VPWR and the node. The long device (XKEEPL) sits at VPWR with its gate tied to VGND, so it is always on and sets the keeper's strength. The short device (XKEEPS, L = 0.15 um) sits at the node and is gated by the output. Only the short gate loads the output, and the node between the two devices stays at VPWR in every state.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,20 @@ Every dynamic node has a keeper of two ``pfet_01v8_hvt`` devices of one width in
      - Long device W / L (um)
    * - ``scarp__carry_1`` (each rail)
      - 0.47 / 0.15
-     - 0.47 / 1.95
+     - 0.47 / 2.00
    * - ``scarp__propagate_1``
      - 0.47 / 0.15
-     - 0.47 / 2.10
+     - 0.47 / 2.15
+   * - ``scarp__bypass4_1`` (each rail)
+     - 0.47 / 0.15
+     - 0.47 / 1.95
+   * - ``scarp__done4_1``
+     - 0.47 / 0.15
+     - 0.47 / 4.40
 
-The width is the narrowest on the grid of 0.42 um plus steps of 0.05 um that meets the keeper row at every corner on the netlist that ``signoff extract`` writes, and the long device's length is chosen so that this width is 0.47 um. One step narrower means both devices of every keeper of the cell 0.05 um narrower at their own lengths (0.42 / 0.15 and 0.42 / 1.95 um in the carry cell, in both rails), in the schematic and in the layout alike. A keeper one step narrower must fail the keeper row. The study behind these sizes is given in Sizing of the carry and propagate cells, section Keeper.
+The width is the narrowest on the grid of 0.42 um plus steps of 0.05 um that meets the keeper row at every corner on the netlist that ``signoff extract`` writes, and the long device's length is chosen so that this width is 0.47 um. One step narrower means both devices of every keeper of the cell 0.05 um narrower at their own lengths (0.42 / 0.15 and 0.42 / 2.00 um in the carry cell, in both rails), in the schematic and in the layout alike. A keeper one step narrower must fail the keeper row. The study behind these sizes is given in Sizing of the domino cells, section Keeper.
+
+The completion node's keeper is more than twice as long as the others. Its worst hold state (A = B = C = 1, D held 0.3 VDD towards on) leaks through one partly open device at the top of a stack whose other devices are fully on, and a 0.42 um keeper of 2.00 um still holds 0.895 VDD there, so the rule's narrower keeper does not fail until the length reaches 4.30 um (Sizing of the domino cells, section Keeper).
 
 Ports
 -----
@@ -43,13 +51,23 @@ Ports
      - A, B, CLK
      - P
      - P = A ^ B
+   * - ``scarp__bypass4_1``
+     - P, CI1, CI0, CR1, CR0, CLK
+     - CO1, CO0
+     - CO1 = CR1 + P CI1, CO0 = CR0 + P CI0
+   * - ``scarp__done4_1``
+     - A, B, C, D, CLK
+     - X
+     - X = A B C D
 
-A and B are static and must be stable 0.2 ns before CLK rises. CI1 and CI0 are never high together, and each rises at most once while CLK is high. Every cell also has VPWR, VGND, VPB and VNB. Signal pins are met1 segments on the cell's internal lanes, reached by via1 from met2.
+A and B of the carry and propagate cells are static and must be stable 0.2 ns before CLK rises. CI1 and CI0 are never high together, nor are CR1 and CR0, and each input of the bypass switch and the completion node rises at most once while CLK is high, as the output of an earlier domino stage does. Every cell also has VPWR, VGND, VPB and VNB. Signal pins are met1 segments on the cell's internal lanes, reached by via1 from met2.
+
+In each rail of the bypass switch the group propagate P is nearest the foot and the group's carry-in CI nearest the dynamic node, since P settles first. The ripple carry CR pulls the node down on its own. In the completion node the inputs are stacked in the order they are expected, A nearest the foot and D nearest the dynamic node. As the group propagate of a bypass group, the cell takes its own row's P on A and the farthest row's on D. The two stack nodes under C and D have 0.42 um precharge pfets of their own, so that the dynamic node shares charge with at most the node under B.
 
 Area
 ----
 
-Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 3651980. The hd areas are the kit's Liberty values at tt 25 C.
+Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 9e3eeac. The hd areas are the kit's Liberty values at tt 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +90,25 @@ Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 3
      - 31.97
      - ``sky130_fd_sc_hd__xor2_1``
      - 8.76
+   * - ``scarp__bypass4_1``
+     - 17
+     - 8.16 x 3.33
+     - 27.17
+     - ``sky130_fd_sc_hd__a21o_1``, twice
+     - 15.01
+   * - ``scarp__done4_1``
+     - 17
+     - 8.16 x 3.33
+     - 27.17
+     - ``sky130_fd_sc_hd__and4_1``
+     - 8.76
 
-The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each rail's keeper takes about 3.0 um of the p row, and the cell's site count is kept even so that its middle pins stay on the router's met2 tracks (design review, finding R16).
+The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each rail's keeper takes about 3.0 um of the p row, and the cell's site count is kept even so that its middle pins stay on the router's met2 tracks (design review, finding R16). The bypass switch holds two rails of an a21o each, with their keepers, in 17 sites. Most of the completion node's p row is its 4.40 um keeper (design review, finding R19).
 
 Delay
 -----
 
-Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from ``lib/domino_tt_027C_1v80.lib`` at commit 3651980 and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty by ``tclsh study/compare.tcl -own lib/domino_tt_027C_1v80.lib -kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Each figure is the slowest side state of the arc, interpolated in its table. Signoff re-simulates every table of the own library within 5% or 2 ps.
+Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from ``lib/domino_tt_027C_1v80.lib`` at commit 9e3eeac and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty by ``tclsh study/compare.tcl -own lib/domino_tt_027C_1v80.lib -kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Each figure is the slowest side state of the arc, interpolated in its table. Signoff re-simulates every table of the own library within 5% or 2 ps.
 
 .. list-table::
    :header-rows: 1
@@ -123,10 +153,45 @@ Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from
      - 257.1
      - ``xor2_1`` A to X rise
      - 194.2
+   * - ``scarp__bypass4_1``
+     - CLK rise to CO1 rise (evaluation)
+     - 208.4
+     - ``a21o_1`` A1 to X rise
+     - 129.9
+   * - ``scarp__bypass4_1``
+     - CLK fall to CO1 fall (precharge)
+     - 164.8
+     - ``a21o_1`` A1 to X fall
+     - 183.3
+   * - ``scarp__bypass4_1``
+     - CI1 rise to CO1 rise
+     - 196.7
+     - ``a21o_1`` A1 to X rise
+     - 129.9
+   * - ``scarp__bypass4_1``
+     - CR1 rise to CO1 rise
+     - 176.9
+     - ``a21o_1`` B1 to X rise
+     - 104.4
+   * - ``scarp__done4_1``
+     - CLK rise to X rise (evaluation)
+     - 342.5
+     - ``and4_1`` A to X rise
+     - 193.8
+   * - ``scarp__done4_1``
+     - CLK fall to X fall (precharge)
+     - 146.6
+     - ``and4_1`` A to X fall
+     - 178.5
+   * - ``scarp__done4_1``
+     - D rise to X rise
+     - 224.6
+     - ``and4_1`` D to X rise
+     - 212.4
 
-The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output it was 245.5 ps at commit 5c8880a. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter.
+The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output it was 245.5 ps at commit 5c8880a. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter. The bypass switch's carry-in arc (196.7 ps) is what the bypass saves against three ripple stages of about 200 ps each. The completion node's evaluation from CLK is slow because five devices in series discharge its node, but in the macro its last input arrives well after CLK, and D to X is 224.6 ps.
 
 Characterisation
 ----------------
 
-``char/`` writes one library for each corner of the domino configuration, from the netlist that ``signoff extract`` writes. The tables are 5 by 5, over input transitions of 0.01 to 0.6 ns and loads of 0.5 to 30 fF, with delays at 50% and transitions between 20% and 80% of VDD. Data arcs carry one table for each side state, selected by ``when``. Leakage is given for every legal state, the hot ff corner included. CLK has a ``min_pulse_width`` for its low phase (the precharge that the cell needs) and for its high phase, found by the characteriser's own pulse search over candidates 1.05 times apart. Signoff does not simulate pulse widths for this kind of library. The carry's high pulse at tt_027C_1v80 is checked by a separate deck, 10% shorter and 10% longer (Sizing of the carry and propagate cells, Second simulations), and the other figures rest on the search alone.
+``char/`` writes one library for each corner of the domino configuration, from the netlist that ``signoff extract`` writes. The tables are 5 by 5, over input transitions of 0.01 to 0.6 ns and loads of 0.5 to 30 fF, with delays at 50% and transitions between 20% and 80% of VDD. Data arcs carry one table for each side state, selected by ``when``. Leakage is given for every legal state, the hot ff corner included. It is the supply current of an operating point in that state, with each node of the cell set where a 20 ns transient left it, because the completion node's precharged stack nodes take microseconds to settle after CLK rises (design review, finding R18). CLK has a ``min_pulse_width`` for its low phase (the precharge that the cell needs) and for its high phase, found by the characteriser's own pulse search over candidates 1.05 times apart. Signoff does not simulate pulse widths for this kind of library. The carry's high pulse at tt_027C_1v80 is checked by a separate deck, 10% shorter and 10% longer (Sizing of the domino cells, Second simulations), and the other figures rest on the search alone.

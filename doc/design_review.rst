@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study.
+The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study. R17 to R19 came up with the bypass switch, the completion node and the eight routed rows.
 
 Findings on the plan
 --------------------
@@ -33,7 +33,7 @@ Findings on the plan
      - A limit of 1.25 on add_growth could not be met, because C5 to C7 ripple from C4 in every run-8 pair (about 1.33 to 1.35 on a healthy macro). The bypass_swap fault could not move it either, since P CI1 is symmetric and only the rail-0 bypass is lost.
      - add_growth is only recorded. The specification's add_bypass_lead row times each group's carry-out against its bit-3 ripple carry for both carry values, about two stages ahead when healthy and one ripple and one bypass stage behind with the pins swapped. bypass_swap is aimed at that row.
      - add_bypass_lead, bypass_swap fault
-     - waits for the bypass cell, the full macro and the add bench
+     - the bypass switch and the eight routed rows are built, and ``make bypass-lead`` times C4 and C8 against C3 and C7 on the extracted rows; the add_bypass_lead row and the bypass_swap fault wait for the add bench
    * - R4
      - high
      - The peer's SDC placed hold on the setup edge (multicycle -1). The shortest path to S0 arrives about 0.3 ns after REQ and STROBE at least 1.2 ns after it, which gives about -1 ns of hold slack at every code and corner.
@@ -100,7 +100,7 @@ Findings while building
      - medium
      - The keeper row is easy to hold at ff_125C_1v95: a 0.42 um keeper 1.6 um long already holds the carry cell's D1 at 0.843 VDD. The keeper rule (the narrowest width on the 0.42 + 0.05k grid that holds, with the length chosen so that this width is at least 0.47 um and the next narrower one fails) therefore forces L = 2.10 um in the carry cell and 2.28 um in the propagate cell, where 0.47 um holds 0.817 and 0.42 um falls to 0.794. Such a keeper has about 2.7 um of diffusion and puts about 9 fF of gate on each output, more than a 5 fF load. At 5 fF and tt, CI1 to CO1 takes 245 ps against 187 ps for ``sky130_fd_sc_hd__maj3_1``.
      - None to the rule, because a shorter keeper would let the keeper_narrow fault pass. The keepers are drawn at that length, each carry keeper over its own stack so that the cell stays at 24 sites. The propagate cell grows from 16 to 20 sites. The load that this keeper puts on the output is taken up in R16.
-     - sizing study (Sizing of the carry and propagate cells, Results), cell delays (Domino cells, Delay), later the keeper bench and the keeper_narrow fault
+     - sizing study (Sizing of the domino cells, Results), cell delays (Domino cells, Delay), later the keeper bench and the keeper_narrow fault
      - measured in doc/sizing.rst and doc/cells.rst; the keeper bench and fault are not built
    * - R13
      - low
@@ -112,20 +112,38 @@ Findings while building
      - low
      - The plan draws each carry output at the mirror column of its input, so that the carry rails of alternating rows meet on one met2 track. In the carry cell each rail's input and output sit at the same end of the cell, beside that rail's network, and a mirror column would carry CO across the whole cell.
      - The pins stay beside their networks. OpenROAD routes each carry rail between rows with a short jog, and the block's C0 and C4 pins are placed on the columns of row 0's carry-in pins.
-     - signoff's routed check on ``scarp_rows4`` (DRC and LVS)
-     - checked by signoff's routed check on ``scarp_rows4``
+     - signoff's routed check on the routed rows (DRC and LVS)
+     - checked by signoff's routed check on ``scarp_rows8``, where C4 leaves the bypass switch of row 3 for the carry cell of row 4 and the bypass switch of row 7
    * - R15
      - medium
      - Keepers sized on the schematic with estimated parasitics are not sized on what the keeper row and the keeper_narrow fault judge. A separate deck on the extracted propagate cell read 0.801 VDD at ff_125C_1v95 for the 0.42 um keeper at L = 2.28 um, where the schematic study had 0.793, so the narrowed keeper would have passed. Rerun on the extracted cells with the keeper row's own measure, the lowest level over the hold, that keeper reads 0.794 and the carry cell's 0.42 um keeper at L = 2.10 um reads 0.794. Those levels are within 0.001 of the schematic study. The higher figures agree with the level late in the hold, which lies above the lowest level of the hold (the keeper crosscheck: 0.8138 by operating point against 0.8099 lowest, for the chosen carry keeper). By the row's measure the narrower keeper of the old sizing fails by only 0.006 VDD in both cells.
      - Keepers are sized on the netlist that ``signoff extract`` writes from each drawn variant, by the lowest level over the hold in every legal hold state. Of the lengths that meet the rule, the one whose nearer margin (the 0.47 um level above the limit, or the 0.42 um level below it) is largest is taken.
-     - keeper topology study (Sizing of the carry and propagate cells, Keeper), keeper crosscheck in ``make check``, later the keeper bench and the keeper_narrow fault
+     - keeper topology study (Sizing of the domino cells, Keeper), keeper crosscheck in ``make check``, later the keeper bench and the keeper_narrow fault
      - measured in the keeper study; the keeper bench and fault are not built
    * - R16
      - medium
      - A single long keeper gated by the output loads that output with its whole gate, 0.47 x 2.15 um in the carry cell as the rule sizes it on the extracted cell. A carry rail in the routed rows carries 5.490 fF (4.646 fF of routing and the next row's CI1 pin). At tt_027C_1v80 and 5 fF, CI1 to CO1 takes 247.2 ps with that keeper and 202.4 ps with the split keeper at equal hold strength.
-     - The keeper is a long always-on device from VPWR, whose gate is on VGND, in series with a short device to the node that is gated by the output, both 0.47 um wide. Only the 0.47 x 0.15 um gate loads the output. With the short device at VPWR instead, the node between the two floats while the output is high, and its slow discharge read as leakage failed 7 items of signoff's arcs check. The carry cell grows from 24 to 26 sites, because its split keeper takes 0.34 um more of each rail than the 2.10 um single keeper and the site count must stay even (Sizing of the carry and propagate cells, Keeper).
+     - The keeper is a long always-on device from VPWR, whose gate is on VGND, in series with a short device to the node that is gated by the output, both 0.47 um wide. Only the 0.47 x 0.15 um gate loads the output. With the short device at VPWR instead, the node between the two floats while the output is high, and its slow discharge read as leakage failed 7 items of signoff's arcs check. The carry cell grows from 24 to 26 sites, because its split keeper takes 0.34 um more of each rail than the 2.10 um single keeper and the site count must stay even (Sizing of the domino cells, Keeper).
      - keeper topology study, the committed Liberty (CI1 to CO1), signoff's arcs check on the redrawn cells
      - measured in the keeper study and characterised; checked by signoff on the domino configuration
+   * - R17
+     - medium
+     - With the propagate outputs P[7:0] as met3 pins on each row's right edge, as ``scarp_rows4`` had them, the eight rows did not route. The detailed router stood at 32 violations after five iterations and had not finished after 10 minutes, all of them around the operand and CLK pins in the middle of the carry cells. The carry cell's A pin can take a via on two met2 tracks only, because the cell's own met2 jumps fill the tracks beside it. With A extended back along its lane to six tracks, the router still ended at 5 violations after 20 iterations.
+     - The propagate outputs stay inside the block and feed only the group propagate. Without them the rows route clean in about 20 s. The sum outputs S[7:0] of the full macro are planned on the same edge and layer, so their placement is to be tried on this block before the sum cell is drawn.
+     - signoff's routed check on ``scarp_rows8``
+     - checked by signoff's routed check on ``scarp_rows8``; the S pins wait for the sum cell
+   * - R18
+     - medium
+     - The completion node precharges the two stack nodes under its last inputs through pfets that no keeper follows. The CLK edge lifts them about 0.3 V above VDD, and they return over microseconds: the characteriser's leakage, read 20 ns after CLK, came out at -5.6 nW at tt_027C_1v80 with all inputs low, and still at -0.027 nW at ss_n40C_1v60 after 2 us, so the build stopped on a leakage that was not positive.
+     - Leakage is taken from an operating point in each legal state, with every node of the cell set to where a 20 ns transient in that state left it. The transient decides the branch of each dynamic node, and the operating point gives the settled current.
+     - signoff's arcs check (leakage within a factor of 1.35 in three states), the characteriser's tests
+     - checked by signoff on the domino configuration
+   * - R19
+     - low
+     - By the keeper rule the completion node's keeper is 4.40 um long. Its worst hold state has three inputs on and the last at 0.3 VDD, and that stack leaks so little that at 2.00 um a 0.42 um keeper still holds 0.895 VDD, so the narrowed keeper would pass. The cell is 17 sites wide where 12 would hold the rest, and CLK to X takes 342.6 ps at tt_027C_1v80 and 5 fF through its five series devices.
+     - None to the rule. The cost is written into the cell's area and delay, and the completion tree's timing will be judged by the add bench.
+     - keeper topology study (Sizing of the domino cells, Keeper), the committed Liberty
+     - measured in the keeper study and characterised
 
 Further cases on the plan
 -------------------------

@@ -1,24 +1,27 @@
-Sizing of the carry and propagate cells
-=======================================
+Sizing of the domino cells
+=========================
 
-The keepers of ``scarp__carry_1`` and ``scarp__propagate_1`` are sized on the netlist that ``signoff extract`` writes from the drawn cell, because the keeper row and the keeper_narrow fault are judged there. The other devices were sized by simulating each schematic with an estimate of its layout. Every deck loads the models as the characteriser does, from the corner's section of the kit's combined library with the passive corner swapped in (res and cap high at ss, low at ff).
+The keepers of every domino cell are sized on the netlist that ``signoff extract`` writes from the drawn cell, because the keeper row and the keeper_narrow fault are judged there. The other devices were sized by simulating each schematic with an estimate of its layout. Every deck loads the models as the characteriser does, from the corner's section of the kit's combined library with the passive corner swapped in (res and cap high at ss, low at ff).
 
 Sizes
 -----
 
 Every length is 0.15 um except the long keeper devices. Both rails of the carry cell use the same sizes. The schematic study first chose a 0.74 um foot, a 1.00 um precharge pfet and a 0.74/1.00 um output inverter. The cell rows hold at most 0.70 um n and 0.82 um p in one finger, and a foot wider than the stack cannot share its diffusion, so the foot was set to the stack width and the other three to the row limits.
 
-=============================  ===================  ===================
-Device                         carry (um)           propagate (um)
-=============================  ===================  ===================
-operand inverter n, p          0.42, 0.55           0.42, 0.55
-foot                           0.64                 0.64
-evaluate stack                 0.64                 0.64
-precharge                      0.82                 0.82
-keeper, long (hvt) W / L       0.47 / 2.00          0.47 / 2.15
-keeper, short (hvt) W / L      0.47 / 0.15          0.47 / 0.15
-output inverter n, p           0.70, 0.82           0.70, 0.82
-=============================  ===================  ===================
+=============================  ============  ============  ============  ============
+Device                         carry (um)    propagate     bypass4       done4
+=============================  ============  ============  ============  ============
+operand inverter n, p          0.42, 0.55    0.42, 0.55
+foot                           0.64          0.64          0.64          0.70
+evaluate stack                 0.64          0.64          0.64          0.70
+precharge                      0.82          0.82          0.82          0.82
+stack node precharge                                                     0.42
+keeper, long (hvt) W / L       0.47 / 2.00   0.47 / 2.15   0.47 / 1.95   0.47 / 4.40
+keeper, short (hvt) W / L      0.47 / 0.15   0.47 / 0.15   0.47 / 0.15   0.47 / 0.15
+output inverter n, p           0.70, 0.82    0.70, 0.82    0.70, 0.82    0.70, 0.82
+=============================  ============  ============  ============  ============
+
+The bypass switch and the completion node take the carry cell's sizes for the parts they share with it, and only their keepers were sized by simulation. The completion node discharges through five devices in series, so its stack and foot take the row's 0.70 um. Its stack nodes under C and D (N2 and N3) are precharged by 0.42 um pfets on CLK.
 
 Keeper
 ------
@@ -189,6 +192,43 @@ Choice
 Both split keepers are 17 to 19% faster than the single keeper on the carry's CI1 to CO1 arc, at either load and corner, because the output no longer drives a 0.47 x 2.15 um gate. The cost is two sites in the carry cell, which grows from 24 to 26. Its split keeper takes 0.34 um more of each rail than the single keeper at 2.10 um, which gives 25 sites, and the site count is rounded up to an even number. With an odd count the operand pins and jumps between the two feet fall half a met2 pitch off the tracks that the router uses. A carry cell of 25 sites (the layout script of commit 8f4002d without its even-site rule, long device 1.80 um) took ``make macro`` 645 s and left 5 DRC violations on CLK, where the rows route clean in about 10 s. The propagate cell keeps its 20 sites.
 
 Short at node is chosen for both cells. Short at supply is 2.2 ps faster on the carry's CI1 to CO1 at tt (1%), and 5.3 ps slower on the propagate's CLK to P. While the output is high its short device is off, and the node between its two devices is left to discharge slowly through the long device into the discharged dynamic node. The characteriser reads leakage 20 ns after CLK, while that discharge still draws current, and with the short-at-supply cells of commit 8f4002d characterised, ``signoff run signoff/domino.toml`` failed 7 leakage items of its arcs check, with Liberty 1.4 to 200 times above ngspice's steady state. With the short device at the node, the long device holds the inner node at VPWR in every state.
+
+Bypass switch and completion node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both cells were given the chosen topology, short at node, and their long devices were swept by the same study and rule. The bypass switch's data arc is CI1 to CO1 in the slowest legal state (P = 1, the other inputs low), and the completion node's is D to X with A, B and C high. These figures were made on the sources of commit 9e3eeac by
+
+run: ``tclsh study/sizing/study.tcl topology bypass4 -topologies short_at_node -lengths "1.80 1.85 1.90 1.95 2.00 2.05 2.10 2.15" -input CI1 -output CO1 -load 5``
+
+run: ``tclsh study/sizing/study.tcl topology done4 -topologies short_at_node -lengths "2.00 3.00 4.20 4.30 4.40 4.50 4.60" -input D -output X -load 5``
+
+=========  ======  ============================  =====  ===========================
+Cell       L (um)  Levels, W 0.42 / 0.47 / 0.52  Sites  Rule
+=========  ======  ============================  =====  ===========================
+bypass4    1.80    0.802 / 0.822 / 0.838         16     0.42 passes
+bypass4    1.85    0.797 / 0.817 / 0.835         17     meets, margin 0.003
+bypass4    1.90    0.792 / 0.813 / 0.831         17     meets, margin 0.008
+bypass4    1.95    0.787 / 0.809 / 0.827         17     meets, margin 0.009, chosen
+bypass4    2.00    0.782 / 0.805 / 0.823         17     meets, margin 0.005
+bypass4    2.05    0.778 / 0.801 / 0.820         18     meets, margin 0.001
+bypass4    2.10    0.773 / 0.796 / 0.816         18     0.52 needed
+done4      2.00    0.895 / 0.905 / 0.915         12     0.42 passes
+done4      3.00    0.855 / 0.868 / 0.879         14     0.42 passes
+done4      4.20    0.803 / 0.820 / 0.834         17     0.42 passes
+done4      4.30    0.798 / 0.815 / 0.829         17     meets, margin 0.002
+done4      4.40    0.792 / 0.810 / 0.824         17     meets, margin 0.008, chosen
+done4      4.50    0.787 / 0.805 / 0.820         18     meets, margin 0.005
+done4      4.60    0.781 / 0.800 / 0.815         18     0.52 needed
+=========  ======  ============================  =====  ===========================
+
+The bypass switch's level is lowest on D1 with P high and CI1 and CR1 held 0.3 VDD towards on, the state in which the group propagates and waits for its carry-in. The completion node's is lowest on DN with A, B and C high and D at 0.3 VDD.
+
+=========  ===========  =====================  =====================
+Cell       W / L (um)   tt CLK, data at 5 fF   ss CLK, data at 5 fF
+=========  ===========  =====================  =====================
+bypass4    0.47 / 1.95  208.4, 197.0           321.6, 294.0
+done4      0.47 / 4.40  342.6, 224.9           571.2, 340.9
+=========  ===========  =====================  =====================
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~
