@@ -5,10 +5,7 @@ scarp::use_schematic [file join [file dirname [info script]] scarp__bypass4_1.cd
 
 # Rail 1 lies left of the middle and rail 0 is its mirror image. Both feet share the VGND contact
 # in the middle, and both precharge pfets share the VPWR contact above it.
-set keeper [scarp::keeper 1]
-if {[dict remove [scarp::keeper 0] short long] ne [dict remove $keeper short long]} {
-    scarp::fail "the keepers of the two rails differ"
-}
+set keeper [scarp::rail_keeper]
 if {[dict get $keeper form] ne "split" || [dict get $keeper supply] ne "right"} {
     scarp::fail "this layout draws a split keeper with its long device on VPWR"
 }

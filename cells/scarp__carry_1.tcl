@@ -4,10 +4,7 @@ scarp::read_site $::env(SCARP_TECH_LEF)
 scarp::use_schematic [file join [file dirname [info script]] scarp__carry_1.cdl] scarp__carry_1
 
 # rail 1 runs from the left edge to the operand inverters in the middle, and rail 0 is its mirror image
-set keeper [scarp::keeper 1]
-if {[dict remove [scarp::keeper 0] short long] ne [dict remove $keeper short long]} {
-    scarp::fail "the keepers of the two rails differ"
-}
+set keeper [scarp::rail_keeper]
 set keeper_span [scarp::keeper_span $keeper]
 
 # gates that share a contact sit 0.44 apart, so the generator's contacts coincide

@@ -165,7 +165,7 @@ A second pass over the changed plan raised three more cases. None of their fixes
    * - S2
      - The keeper rows test an easy hold state. With ``scarp__done4_1`` waiting on its last input and the other three at VDD, or with CO0 in the propagate state (A = 1, B = 0, CI1 = 1) and CI0 at 0.3 VDD, the narrowest keeper that passes the present row is too weak.
      - Measure the lowest level over every legal hold state, with on inputs at full rail and off inputs 0.3 VDD towards on.
-     - not built yet, waits for the keeper bench. The keepers of ``scarp__carry_1`` and ``scarp__propagate_1`` are sized for this stricter set of states.
+     - not built yet, waits for the keeper bench. The keepers of the four cells built so far are sized for this stricter set of states.
    * - S3
      - DONE is held behind the sums, but no output load is stated, so the order of S and DONE at the macro's pins depends on loads that nothing fixes.
      - State a maximum load for S and CO and a minimum load for DONE in the macro's port table (scarp-adder architecture, section Ports and handshake), and run the add bench with exactly those loads.

@@ -45,6 +45,15 @@ proc scarp::keeper {suffix} {
         short_length $short_length length $length supply $supply
 }
 
+# the keeper of a dual-rail cell, which both rails must share
+proc scarp::rail_keeper {} {
+    set keeper [keeper 1]
+    if {[dict remove [keeper 0] short long] ne [dict remove $keeper short long]} {
+        fail "the keepers of the two rails differ"
+    }
+    return $keeper
+}
+
 # diffusion length from the left edge to the right edge
 proc scarp::keeper_span {keeper} {
     variable diff_extension

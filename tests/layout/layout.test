@@ -237,6 +237,19 @@ test keeper-series {split devices that share no net are refused} {
     fails {keeper_of apart} "*share no net"
 } refused
 
+proc rail_keeper_of {subckt} {
+    scarp::use_schematic [file join $::cases keepers.cdl] $subckt
+    scarp::rail_keeper
+}
+
+test keeper-rails {two rails with equal keepers give rail 1's} {
+    dict get [rail_keeper_of rails] long
+} XKEEPL1
+
+test keeper-rails-uneven {rails whose long devices differ by 0.05 um are refused} {
+    fails {rail_keeper_of uneven_rails} "*the keepers of the two rails differ"
+} refused
+
 # pads
 test pad-row {a gate pad on an unknown row is refused} {
     fails {scarp::gate_pad 0.72 m} "*must be n or p*"

@@ -42,3 +42,17 @@ XKEEPL D VGND K VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.80
 XKEEPS K Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
 XKEEPL D VGND M VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.80
 .ENDS apart
+
+.SUBCKT rails D1 D0 Y1 Y0 VGND VNB VPB VPWR
+XKEEPS1 D1 Y1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
+XKEEPL1 K1 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.80
+XKEEPS0 D0 Y0 K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
+XKEEPL0 K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.80
+.ENDS rails
+
+.SUBCKT uneven_rails D1 D0 Y1 Y0 VGND VNB VPB VPWR
+XKEEPS1 D1 Y1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
+XKEEPL1 K1 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.80
+XKEEPS0 D0 Y0 K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
+XKEEPL0 K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.85
+.ENDS uneven_rails
