@@ -19,6 +19,12 @@ proc scarp::keeper {suffix} {
 
     lassign [size_of XKEEPS$suffix] width short_length
     lassign [size_of XKEEPL$suffix] long_width length
+    # the generator rounds a gate to 10 nm, so a finer length lands 5 nm off the placement
+    foreach value [list $short_length $length] {
+        if {abs(round($value * 100) - $value * 100) > 1e-6} {
+            fail "keeper $suffix: length $value is not a whole number of 10 nm"
+        }
+    }
     if {abs($width - $long_width) > 1e-9} {
         fail "keeper $suffix: XKEEPS$suffix is $width wide and XKEEPL$suffix $long_width"
     }

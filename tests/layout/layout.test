@@ -237,6 +237,10 @@ test keeper-series {split devices that share no net are refused} {
     fails {keeper_of apart} "*share no net"
 } refused
 
+test keeper-fine {a long device 5 nm off the 10 nm grid is refused} {
+    fails {keeper_of fine} "*length 1.135 is not a whole number of 10 nm"
+} refused
+
 proc rail_keeper_of {subckt} {
     scarp::use_schematic [file join $::cases keepers.cdl] $subckt
     scarp::rail_keeper

@@ -56,3 +56,8 @@ XKEEPL1 K1 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.80
 XKEEPS0 D0 Y0 K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
 XKEEPL0 K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.85
 .ENDS uneven_rails
+
+.SUBCKT fine D Y VGND VNB VPB VPWR
+XKEEPS D Y K VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
+XKEEPL K VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.135
+.ENDS fine
