@@ -24,10 +24,13 @@ proc ::char::ramp_time {slew} {
 }
 
 # the fixed part of every deck: models, supplies, sources, loads and the cell
+proc ::char::deck_start {corner netlist title} {
+    list "* $title" {*}[model_lines $corner] ".temp [dict get $corner temp]" ".include $netlist"
+}
+
 proc ::char::deck_head {cell corner netlist ports title} {
     set vdd [dict get $corner vdd]
-    set lines [list "* $title" {*}[model_lines $corner]]
-    lappend lines ".temp [dict get $corner temp]" ".include $netlist"
+    set lines [deck_start $corner $netlist $title]
     foreach pin [dict get $cell power] {
         lappend lines "v_$pin $pin 0 $vdd"
     }
@@ -44,9 +47,9 @@ proc ::char::deck_head {cell corner netlist ports title} {
     return $lines
 }
 
-proc ::char::supply_power {cell} {
-    set terms [lmap pin [dict get $cell power] {string cat "v($pin)*i(v_$pin)"}]
-    return "let psupply = -([join $terms { + }])"
+proc ::char::supply_power {cell {name psupply} {suffix ""}} {
+    set terms [lmap pin [dict get $cell power] {string cat "v($pin$suffix)*i(v_$pin$suffix)"}]
+    return "let $name = -([join $terms { + }])"
 }
 
 # one transient: sources, loads, the run and its measures, echoed on one line
@@ -227,7 +230,7 @@ proc ::char::static_points {cell corner} {
         set waves [constant_waves $cell $corner $state {}]
         set top [expr {[dict get $state $clock] * $vdd}]
         lappend waves $clock [list 0 0 $precharge_time 0 [expr {$precharge_time + $clock_ramp}] $top]
-        set measures [list leakage "avg psupply from=[ns [expr {$end - $leakage_window}]] to=[ns $end]"]
+        set measures {}
         foreach node [node_names $cell] {
             lappend measures node_$node "find [node_probe $cell $node] at=[ns $end]"
         }
@@ -291,8 +294,7 @@ proc ::char::internal_nodes {netlist name {path netlist}} {
 
 proc ::char::leakage_deck {cell corner netlist ports points title} {
     set vdd [dict get $corner vdd]
-    set lines [list "* $title" {*}[model_lines $corner]]
-    lappend lines ".temp [dict get $corner temp]" ".include $netlist"
+    set lines [deck_start $corner $netlist $title]
     set clock [dict get $cell clock]
     set control {}
     set index 0
@@ -315,8 +317,7 @@ proc ::char::leakage_deck {cell corner netlist ports points title} {
             }
             lappend lines ".nodeset [node_probe $cell $node $suffix]=[dict get $point values node_$node]"
         }
-        set terms [lmap pin [dict get $cell power] {string cat "v($pin$suffix)*i(v_$pin$suffix)"}]
-        lappend control "let leakage$suffix = -([join $terms { + }])" "echo \"R $index \$&leakage$suffix\""
+        lappend control [supply_power $cell leakage$suffix $suffix] "echo \"R $index \$&leakage$suffix\""
         incr index
     }
     lappend lines .control op {*}$control "echo \"END $index\"" quit .endc .end
@@ -342,9 +343,7 @@ proc ::char::settled_leakage {cell corner netlist ports results folder} {
     set levels [read_log [run_ngspice $deck $folder] $probes]
     set settled {}
     foreach point $points level $levels {
-        set values [dict filter [dict get $point values] script {key value} {expr {![string match node_* $key]}}]
-        dict set values leakage [dict get $level values leakage]
-        lappend settled [dict replace $point values $values]
+        lappend settled [dict replace $point values [dict create leakage [dict get $level values leakage]]]
     }
     concat $settled $others
 }

@@ -92,7 +92,7 @@ proc bypass::check_nets {design extraction nets} {
 }
 
 proc bypass::extract {top gds def work} {
-    set design [read_def $def]
+    set design [rails::read_def $def]
     set labels {}
     dict for {net info} [dict get $design nets] {
         if {[llength [dict get $info wires]] == 0} continue
@@ -104,8 +104,6 @@ proc bypass::extract {top gds def work} {
     check_nets $design $extraction [lsort -unique [concat [measured_nets] [dict keys [dict get $design nets]]]]
     return $path
 }
-
-interp alias {} bypass::read_def {} rails::read_def
 
 # deck
 
@@ -246,17 +244,16 @@ proc bypass::leads {results vdd} {
 
 # the least lead of each group over the vectors: vector, lead
 proc bypass::least {table} {
-    set result {}
-    foreach {vector leads} $table {
-        dict for {group info} $leads {
-            set lead [dict get $info lead]
-            if {![dict exists $result $group] || $lead < [lindex [dict get $result $group] 1]} {
-                dict set result $group [list $vector $lead]
-            }
-        }
-    }
-    if {[dict size $result] == 0} {
+    if {[llength $table] == 0} {
         error "no leads"
+    }
+    set result {}
+    foreach group [dict keys [lindex $table 1]] {
+        set pairs {}
+        foreach {vector leads} $table {
+            lappend pairs $vector [dict get $leads $group lead]
+        }
+        dict set result $group [sizing::lowest $pairs]
     }
     return $result
 }
