@@ -309,6 +309,18 @@ proc rails::pin_capacitance {path cell pin} {
     expr {[::liberty::pin_number $path $cell $pin capacitance] * 1e3}
 }
 
+# input pins that a rail drives, each at its own pin's capacitance: the sum in
+# fF and the instance.pin names
+proc rails::pin_load {library masters receivers} {
+    set pins 0.0
+    set names {}
+    foreach {instance pin} $receivers {
+        set pins [expr {$pins + [pin_capacitance $library [dict get $masters $instance] $pin]}]
+        lappend names $instance.$pin
+    }
+    list $pins $names
+}
+
 # command
 
 interp alias {} rails::option {} study::option
@@ -339,12 +351,7 @@ proc rails::main {arguments} {
     set loads {}
     foreach {net routing} $totals {
         set info [dict get $rails $net]
-        set pins 0.0
-        set names {}
-        foreach {instance pin} [dict get $info receivers] {
-            set pins [expr {$pins + [pin_capacitance $library [dict get $masters $instance] $pin]}]
-            lappend names $instance.$pin
-        }
+        lassign [pin_load $library $masters [dict get $info receivers]] pins names
         set total [expr {$routing + $pins}]
         lappend loads $net $total
         dict set parts $net [list $routing $pins]

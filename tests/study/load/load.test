@@ -248,6 +248,29 @@ test pin-no-cell {a library without the cell fails} -body {
     rails::pin_capacitance [case carry.lib] scarp__propagate_1 CI1
 } -returnCodes error -match glob -result {*carry.lib: no cell scarp__propagate_1}
 
+# pin load of a rail
+
+set rail_masters {carry1 scarp__carry_1 carry2 scarp__carry_1 bypass3 scarp__bypass4_1}
+
+test pin-load-rail0 {a rail-0 net takes the CI0 capacitance, not CI1's} -body {
+    lassign [rails::pin_load [case rails.lib] $rail_masters {carry2 CI0}] pins names
+    list [format %.3f $pins] $names
+} -result {0.880 carry2.CI0}
+
+test pin-load-rail1 {a rail-1 net takes the CI1 capacitance, not CI0's} -body {
+    lassign [rails::pin_load [case rails.lib] $rail_masters {carry2 CI1}] pins names
+    list [format %.3f $pins] $names
+} -result {0.843 carry2.CI1}
+
+test pin-load-two {a net into a carry and a bypass adds each receiver's own pin} -body {
+    lassign [rails::pin_load [case rails.lib] $rail_masters {carry2 CI0 bypass3 CR0}] pins names
+    list [format %.3f $pins] $names
+} -result {2.080 {carry2.CI0 bypass3.CR0}}
+
+test pin-load-missing {a receiver whose pin the Liberty lacks fails} -body {
+    rails::pin_load [case carry.lib] $rail_masters {carry2 CI0}
+} -returnCodes error -match glob -result {*carry.lib: scarp__carry_1 has no pin CI0}
+
 # magic
 
 proc with_env {settings script} {
