@@ -30,8 +30,8 @@ namespace eval ::char {
     variable data_delay 1.0
     variable leakage_window 0.3
 
-    # a long keeper returns the clock's kick on the dynamic node to the supply
-    # over some nanoseconds, so leakage is averaged well after the edge
+    # node levels for the leakage operating point are read this long after
+    # CLK, once each dynamic node has taken its branch
     variable leakage_settle 20.0
     variable time_step 5e-12
 }

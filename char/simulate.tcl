@@ -23,7 +23,7 @@ proc ::char::ramp_time {slew} {
     expr {$slew / ($slew_high - $slew_low)}
 }
 
-# the fixed part of every deck: models, supplies, sources, loads and the cell
+# deck head: title, models, temperature and the cell's netlist
 proc ::char::deck_start {corner netlist title} {
     list "* $title" {*}[model_lines $corner] ".temp [dict get $corner temp]" ".include $netlist"
 }
@@ -262,10 +262,7 @@ proc ::char::static_points {cell corner} {
     return $points
 }
 
-# Leakage is taken from an operating point in each state, with every node set
-# to where the transient left it, because a precharged stack node that no
-# keeper holds takes microseconds to settle after CLK's kick. The transient
-# picks the branch of each dynamic node, which the operating point keeps.
+# nodes whose transient levels seed the leakage operating point
 proc ::char::node_names {cell} {
     concat [expr {[dict exists $cell internal] ? [dict get $cell internal] : {}}] [dict get $cell outputs]
 }
@@ -292,6 +289,10 @@ proc ::char::internal_nodes {netlist name {path netlist}} {
     lsort $nodes
 }
 
+# Leakage is the supply power of an operating point in each state, with every
+# node set to where the transient left it, because a precharged stack node that
+# no keeper holds takes microseconds to settle after CLK's kick. The transient
+# picks the branch of each dynamic node, which the operating point keeps.
 proc ::char::leakage_deck {cell corner netlist ports points title} {
     set vdd [dict get $corner vdd]
     set lines [deck_start $corner $netlist $title]
