@@ -19,7 +19,7 @@ Every domino cell is footed, precharges while CLK is low and evaluates while CLK
 | `scarp__delay3_1` | delay cell, X = A after a delay set by S2 S1 S0 | `dlygate4sd3_1` | no |
 | `scarp__delaybuf_4` | delay-line output buffer, X = A, drive 4 | `buf_4` | no |
 
-Of the macro, the eight rows of carries are built so far, as the block `scarp_rows8`: a propagate and a carry cell in every row, and the group propagate and bypass switch of each 4-bit group in rows 3 and 7. It is the routed block of `signoff/domino.toml`. The sum cells, the completion tree, the precharge drivers, the delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/rows.rst` the routed rows and the bypass lead measured on them, and `doc/design_review.rst` the review findings.
+Of the macro, the eight rows of carries are built so far, as the block `scarp_rows8`: a propagate and a carry cell in every row, and the group propagate and bypass switch of each 4-bit group in rows 3 and 7. It is the routed block of `signoff/domino.toml`. The sum cells, the completion tree, the precharge drivers, the delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/adder.rst` the macro's ports, loads and handshake, `doc/rows.rst` the routed rows and the bypass lead measured on them, and `doc/design_review.rst` the review findings.
 
 ## Tools
 
@@ -31,7 +31,10 @@ The following must be installed on the machine.
 | Netgen | LVS |
 | KLayout | merging the macro's GDS, and the kit's DRC deck that signoff runs |
 | Python 3 with the `klayout` module | the GDS merge script, run as `$PYTHON_EXE` or else `python3` |
+| `python3` with docutils | the test that every document parses |
 | ngspice | benches and characterisation |
+| Icarus Verilog (`iverilog`, `vvp`) | the cells' Verilog models with their specify delays, in the tests |
+| Verilator | lint of the cells' Verilog models, in the tests |
 | Yosys | synthesis of the static peer |
 | OpenROAD | placing and routing the macro and the delay line |
 | OpenSTA (`sta`) | timing of the peer and of the delay line |
@@ -53,7 +56,7 @@ On a fresh machine, two commands are needed.
 | `make` | builds every view and block |
 | `make check` | rebuilds everything from source, runs the project's tests and runs `signoff run` on each configuration |
 
-`.ci/run` installs the Debian packages that the build needs, checks that every tool above, `$PDK_ROOT/sky130A` and `$FLOW_HOME/platforms/sky130hs` are present, and then runs `make check` and exits with its status. It must run as root for `apt-get`. The EDA tools and the PDK are not installed by it.
+`.ci/run` installs the Debian packages that the build needs, checks that every tool above, `$PDK_ROOT/sky130A` and `$FLOW_HOME/platforms/sky130hs` are present, and then runs `make check` and exits with its status. It must run as root for `apt-get`. Of the tools it installs only Debian's Icarus Verilog, Verilator and docutils, and a build of Icarus Verilog or Verilator that comes earlier on PATH is the one used. The other EDA tools and the PDK are not installed by it.
 
 ## Repository
 
@@ -68,7 +71,7 @@ On a fresh machine, two commands are needed.
 | `signoff/` | configurations, locked limits and the pending list |
 | `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, and the comparison with the hd cells |
 | `benches/` | benches on the extracted routed rows, run by `make check` |
-| `doc/` | cell reference, sizing, routed rows and design review, with the run that made each figure |
+| `doc/` | cell reference, sizing, the macro's ports, routed rows and design review, with the run that made each figure |
 | `tests/` | the project's own tests, one folder for each source folder, with `tests/cases/` for inputs the project writes |
 
 A cell's description (`cells/NAME.char.tcl`) is the one place for its library, nearest hd cell, ports, functions, legal inputs and dynamic nodes. The characteriser, the sizing study, the Verilog writer, the macro generator and make read it, and a cell joins its library when its description names that library. The corners are read from the locked limits file by the characteriser, the sizing study and make. `signoff/domino.toml` must repeat the cells' ports, legal inputs and corners, and `tests/signoff/config.test` compares them with the descriptions, the CDL and the limits.
