@@ -22,15 +22,15 @@ VPWR and VGND run on the met1 rails and reach four met4 stripes, one over the mi
 Ports
 -----
 
-=============  =========  ===========================  ===============================================
-Port           Direction  Layer and edge               Meaning
-=============  =========  ===========================  ===============================================
-A[7:0], B[7:0] input      met3, left, at each bit's row  operands, static while CLK is high
-CI1, CI0       input      met2, bottom                 dual-rail carry-in C0, both low in precharge
-CLK            input      met3, left, near mid height  high evaluates, low precharges
-CO1, CO0       output     met2, top                    dual-rail carry-out C8, on the columns of CI
-VPWR, VGND     supply     met4                         supplies
-=============  =========  ===========================  ===============================================
+==============  =========  ==============================  ===============================================
+Port            Direction  Layer and edge                  Meaning
+==============  =========  ==============================  ===============================================
+A[7:0], B[7:0]  input      met3, left, at each bit's row   operands, static while CLK is high
+CI1, CI0        input      met2, bottom                    dual-rail carry-in C0, both low in precharge
+CLK             input      met3, left, near mid height     high evaluates, low precharges
+CO1, CO0        output     met2, top                       dual-rail carry-out C8, on the columns of CI
+VPWR, VGND      supply     met4                            supplies
+==============  =========  ==============================  ===============================================
 
 Nets
 ----
@@ -42,7 +42,7 @@ The carry rail loads, from a Magic extraction of the merged GDS with the rails l
 Bypass lead
 -----------
 
-``make bypass-lead`` (``benches/bypass/bypass.tcl``) times the bypass on the extracted rows. Magic extracts the merged GDS hierarchically with every routed net labelled from the DEF, and the bench checks that each net of the extraction reaches the cell pins that the DEF gives it. Each vector drives the operands from time 0, raises CLK at 1 ns and one carry-in rail 2 ns later, after both group propagates are high. The carry-out rails carry 10 fF, the port table's most. A carry is valid when its rising rail crosses half VDD, and its other rail must stay below 0.1 VDD. The lead of a group is its bit-3 ripple carry (C3 or C7) less its carry-out (C4 or C8), both timed from the group's carry-in, and it must be positive. Every vector propagates through all eight bits: A and B are FF and 00, 00 and FF, 0F and F0, and A5 and 5A, each with a carry-in of 1 and of 0.
+``make bypass-lead`` (``benches/bypass/bypass.tcl``) times the bypass on the extracted rows. Magic extracts the merged GDS hierarchically with every routed net labelled from the DEF, and the bench checks that each net of the extraction reaches the cell pins that the DEF gives it. Each vector drives the operands from time 0, raises CLK at 1 ns and one carry-in rail 2 ns later, after both group propagates are high. The carry-out rails carry 10 fF, the most that the adder's port table allows on CO1 and CO0 (The 8-bit adder, section Ports). A carry is valid when its rising rail crosses half VDD, and its other rail must stay below 0.1 VDD. The lead of a group is its bit-3 ripple carry (C3 or C7) less its carry-out (C4 or C8), both timed from the group's carry-in, and it must be positive. Every vector propagates through all eight bits: A and B are FF and 00, 00 and FF, 0F and F0, and A5 and 5A, each with a carry-in of 1 and of 0.
 
 At commit 9e3eeac (``make bypass-lead``, 126 s on 7 ngspice runs):
 

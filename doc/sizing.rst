@@ -1,12 +1,12 @@
 Sizing of the domino cells
-=========================
+==========================
 
 The keepers of every domino cell are sized on the netlist that ``signoff extract`` writes from the drawn cell, because the keeper row and the keeper_narrow fault are judged there. The other devices were sized by simulating each schematic with an estimate of its layout. Every deck loads the models as the characteriser does, from the corner's section of the kit's combined library with the passive corner swapped in (res and cap high at ss, low at ff).
 
 Sizes
 -----
 
-Every length is 0.15 um except the long keeper devices. Both rails of the carry cell use the same sizes. The schematic study first chose a 0.74 um foot, a 1.00 um precharge pfet and a 0.74/1.00 um output inverter. The cell rows hold at most 0.70 um n and 0.82 um p in one finger, and a foot wider than the stack cannot share its diffusion, so the foot was set to the stack width and the other three to the row limits.
+Every length is 0.15 um except the long keeper devices. Both rails of the carry cell use the same sizes. The schematic study first chose a 0.74 um foot, a 1.00 um precharge pfet and a 0.74/1.00 um output inverter, the sizes recorded with its first run at commit 6303ee8. The cell rows hold at most 0.70 um n and 0.82 um p in one finger, and a foot wider than the stack cannot share its diffusion, so the foot was set to the stack width and the other three to the row limits.
 
 =============================  ============  ============  ============  ============
 Device                         carry (um)    propagate     bypass4       done4
@@ -45,7 +45,7 @@ Method
 
 For each topology, long-device length and width of 0.42, 0.47 and 0.52 um, the study writes the cell's schematic with that keeper, draws it with the cell's own layout script, extracts it with ``signoff extract`` and simulates the extracted netlist as it is. The keeper bench is the keeper row's: at ff_125C_1v95, a 1.0 ns precharge and 1 us of evaluation, in every legal hold state of every dynamic node, with inputs that are on at their rail and each off input 0.3 VDD towards on. Its figure is the lowest level of the node over the whole hold. The study runs it at ff_125C_1v95 alone, where the row binds. At the other four corners the schematic study below holds every node at 0.979 VDD or more, with the keeper one step narrower too. The width chosen at a length is the narrowest that holds 0.8 VDD, and the length meets the keeper rule when that width is 0.47 um, so that 0.42 um fails and still simulates. Of the lengths that meet the rule, the one whose nearer margin (the 0.47 um level above the limit or the 0.42 um level below it) is largest is taken.
 
-The delays are taken on the cell at its chosen keeper, at tt_027C_1v80 and ss_125C_1v60, with input transitions of 0.1 ns (20 to 80%) and delays at half VDD, in the slowest legal side state. The loads are 5 fF, the load of the typical table entry, and 5.490 fF, the largest carry rail of the routed rows ``scarp_rows4``: 4.646 fF of routing on C2_0 and the 0.843 fF CI1 pin of the next carry cell. The other rails carry 2.760 to 4.350 fF of routing. The width in sites is read from each variant's LEF.
+The delays are taken on the cell at its chosen keeper, at tt_027C_1v80 and ss_125C_1v60, with input transitions of 0.1 ns (20 to 80%) and delays at half VDD, in the slowest legal side state. The loads are 5 fF, the load of the typical table entry, and 5.490 fF, meant as the largest carry rail of the routed rows ``scarp_rows4``: 4.646 fF of routing on C2_0 and the 0.843 fF CI1 pin of the next carry cell. C2_0 is a rail-0 net and drives that cell's CI0 (0.880 fF), so its load is 5.526 fF. The study's figures at 5.490 fF stand as run, 0.036 fF light. The other rails carry 2.760 to 4.350 fF of routing. The width in sites is read from each variant's LEF.
 
 Every figure of this section was made at commit 3651980 by
 
@@ -58,7 +58,7 @@ and the rail load by ``make rail-load`` on the rows built at the same commit.
 Results
 ~~~~~~~
 
-Lowest level of the held node as a share of VDD at ff_125C_1v95, at the chosen width and one step narrower, and delays in ps. The carry's data arc is CI1 to CO1 (A = 1, B = 0). The propagate's is B falling to P with A = 1, its slowest operand edge.
+Lowest level of the held node as a share of VDD at ff_125C_1v95, at the chosen width and one step narrower, and the study's own delays in ps. The study measures its delays in its own deck. The committed Liberty's figures for the chosen cells are in Domino cells, section Delay. On the arcs that both give at tt they differ from the study's by up to 0.3 ps. The carry's data arc is CI1 to CO1 (A = 1, B = 0). The propagate's is B falling to P with A = 1, its slowest operand edge.
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +189,9 @@ propagate  short at node    2.30    0.774 / 0.799 / 0.818         21     0.52 ne
 Choice
 ~~~~~~
 
-Both split keepers are 17 to 19% faster than the single keeper on the carry's CI1 to CO1 arc, at either load and corner, because the output no longer drives a 0.47 x 2.15 um gate. The cost is two sites in the carry cell, which grows from 24 to 26. Its split keeper takes 0.34 um more of each rail than the single keeper at 2.10 um, which gives 25 sites, and the site count is rounded up to an even number. With an odd count the operand pins and jumps between the two feet fall half a met2 pitch off the tracks that the router uses. A carry cell of 25 sites (the layout script of commit 8f4002d without its even-site rule, long device 1.80 um) took ``make macro`` 645 s and left 5 DRC violations on CLK, where the rows route clean in about 10 s. The propagate cell keeps its 20 sites.
+Both split keepers are 17 to 19% faster than the single keeper on the carry's CI1 to CO1 arc, at either load and corner, because the output no longer drives a 0.47 x 2.15 um gate. The cost is two sites in the carry cell, which grows from 24 to 26. Its split keeper takes 0.34 um more of each rail than the single keeper at 2.10 um, which gives 25 sites, and the site count is rounded up to an even number. With an odd count the operand pins and jumps between the two feet fall half a met2 pitch off the tracks that the router uses. In a trial whose script is not in the tree (the layout script of commit 8f4002d without its even-site rule, long device 1.80 um), a carry cell of 25 sites took ``make macro`` 645 s and left 5 DRC violations on CLK, where the rows route clean in about 10 s. The propagate cell keeps its 20 sites.
 
-Short at node is chosen for both cells. Short at supply is 2.2 ps faster on the carry's CI1 to CO1 at tt (1%), and 5.3 ps slower on the propagate's CLK to P. While the output is high its short device is off, and the node between its two devices is left to discharge slowly through the long device into the discharged dynamic node. The characteriser reads leakage 20 ns after CLK, while that discharge still draws current, and with the short-at-supply cells of commit 8f4002d characterised, ``signoff run signoff/domino.toml`` failed 7 leakage items of its arcs check, with Liberty 1.4 to 200 times above ngspice's steady state. With the short device at the node, the long device holds the inner node at VPWR in every state.
+Short at node is chosen for both cells. Short at supply is 2.2 ps faster on the carry's CI1 to CO1 at tt (1%), and 5.3 ps slower on the propagate's CLK to P. While the output is high its short device is off, and the node between its two devices is left to discharge slowly through the long device into the discharged dynamic node. The characteriser then read leakage 20 ns after CLK, while that discharge still draws current. A build of commit 8f4002d, with the short-at-supply cells characterised, failed 7 leakage items of the arcs check of ``signoff run signoff/domino.toml``, with Liberty 1.4 to 200 times above ngspice's steady state. That Liberty was not committed, and the run's report is not in the tree. With the short device at the node, the long device holds the inner node at VPWR in every state.
 
 Bypass switch and completion node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -223,6 +223,8 @@ done4      4.60    0.781 / 0.800 / 0.815         18     0.52 needed
 
 The bypass switch's level is lowest on D1 with P high and CI1 and CR1 held 0.3 VDD towards on, the state in which the group propagates and waits for its carry-in. The completion node's is lowest on DN with A, B and C high and D at 0.3 VDD.
 
+The study's own delays at the chosen keepers, in ps (the committed Liberty's are in Domino cells, section Delay):
+
 =========  ===========  =====================  =====================
 Cell       W / L (um)   tt CLK, data at 5 fF   ss CLK, data at 5 fF
 =========  ===========  =====================  =====================
@@ -250,7 +252,7 @@ CO1 at 0.9 / 1.1 times (A = 1, B = 0, CI1 = 1)      0.826 / 0.980 VDD
 CO0 at 0.9 / 1.1 times (A = B = 0, CI1 = CI0 = 0)   0.783 / 0.967 VDD
 ==================================================  ============
 
-With the 1.2 ladder and the cells of commit 8f4002d, the Liberty gave 0.2662 ns and the shorter pulse reached 0.959 VDD on CO1 and 0.943 VDD on CO0.
+In a trial with the 1.2 ladder on the cells of commit 8f4002d, whose Liberty and deck state are not in the tree, the width came out at 0.2662 ns and the shorter pulse reached 0.959 VDD on CO1 and 0.943 VDD on CO0. The Liberty committed at 8f4002d, from older cells, gives 0.3195 ns.
 
 Schematic study
 ---------------

@@ -165,7 +165,7 @@ proc bypass::deck {corner vector top ports netlist} {
         }
     }
 
-    # carry-out at the port table's most
+    # carry-out load, the most that The 8-bit adder (Ports) allows on CO1 and CO0
     foreach port $ports {
         if {[regexp {^CO[01]$} $port]} {
             lappend lines "cl[port_node $port] [port_node $port] 0 ${load_ff}f"
