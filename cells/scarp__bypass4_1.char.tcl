@@ -1,6 +1,7 @@
 cell scarp__bypass4_1
 library domino
-nearest sky130_fd_sc_hd__a21o_1
+# one a21o for each rail
+nearest sky130_fd_sc_hd__a21o_1 2
 ports CI0 CI1 CLK CR0 CR1 P VGND VNB VPB VPWR CO0 CO1
 power VPWR VPB
 ground VGND VNB
@@ -29,3 +30,9 @@ arc CR1 CO1
 arc P CO0
 arc CI0 CO0
 arc CR0 CO0
+
+# arcs set beside the nearest hd cell's, with both output edges
+nearest_arc CLK CO1 rise A1 X rise
+nearest_arc CLK CO1 fall A1 X fall
+nearest_arc CI1 CO1 rise A1 X rise
+nearest_arc CR1 CO1 rise B1 X rise

@@ -29,3 +29,9 @@ arc CI1 CO1
 arc A CO0
 arc B CO0
 arc CI0 CO0
+
+# arcs set beside the nearest hd cell's, with both output edges
+nearest_arc CLK CO1 rise A X rise
+nearest_arc CLK CO1 fall A X fall
+nearest_arc CI1 CO1 rise C X rise
+nearest_arc A CO0 rise A X fall

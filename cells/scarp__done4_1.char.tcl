@@ -20,3 +20,8 @@ arc A X
 arc B X
 arc C X
 arc D X
+
+# arcs set beside the nearest hd cell's, with both output edges
+nearest_arc CLK X rise A X rise
+nearest_arc CLK X fall A X fall
+nearest_arc D X rise D X rise

@@ -17,3 +17,8 @@ arc CLK P
 # either operand edge while CLK is high
 arc A P
 arc B P
+
+# arcs set beside the nearest hd cell's, with both output edges
+nearest_arc CLK P rise A X rise
+nearest_arc CLK P fall A X fall
+nearest_arc A P rise A X rise

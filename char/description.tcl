@@ -7,17 +7,18 @@ proc ::char::read_description {path} {
         error "description $text"
     }
 
-    set cell [dict create name "" library "" nearest "" ports {} power {} ground {} clock "" \
-        inputs {} outputs {} functions {} legal 1 precharge "" dynamic {} arcs {} file $path]
+    set cell [dict create name "" library "" nearest "" nearest_count 1 nearest_arcs {} ports {} \
+        power {} ground {} clock "" inputs {} outputs {} functions {} legal 1 precharge "" \
+        dynamic {} arcs {} file $path]
     set interp [interp create -safe]
     $interp alias cell ::char::Describe_value name
-    foreach command {library nearest clock legal precharge} {
+    foreach command {library clock legal precharge} {
         $interp alias $command ::char::Describe_value $command
     }
     foreach command {ports power ground inputs} {
         $interp alias $command ::char::Describe_list $command
     }
-    foreach command {output dynamic arc} {
+    foreach command {nearest nearest_arc output dynamic arc} {
         $interp alias $command ::char::Describe_$command
     }
     set ::char::described $cell
@@ -38,6 +39,18 @@ proc ::char::Describe_value {key value} {
 
 proc ::char::Describe_list {key args} {
     dict set ::char::described $key $args
+}
+
+# a cell that stands for more than one kit cell gives their count
+proc ::char::Describe_nearest {name {count 1}} {
+    dict set ::char::described nearest $name
+    dict set ::char::described nearest_count $count
+}
+
+# own arc FROM to TO with the output's EDGE, set beside the kit cell's arc
+proc ::char::Describe_nearest_arc {from to edge kit_from kit_to kit_edge} {
+    dict lappend ::char::described nearest_arcs [dict create from $from to $to edge $edge \
+        kit_from $kit_from kit_to $kit_to kit_edge $kit_edge]
 }
 
 proc ::char::Describe_output {name function} {
@@ -62,6 +75,10 @@ proc ::char::check_description {cell} {
         if {[dict get $cell $key] eq ""} {
             error "$name: no $key"
         }
+    }
+    set count [dict get $cell nearest_count]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$name: nearest count \"$count\" is no whole number above 0"
     }
     set signals [concat [dict get $cell inputs] [dict get $cell clock]]
     set known [concat $signals [dict get $cell outputs] [dict get $cell power] [dict get $cell ground]]
@@ -99,6 +116,27 @@ proc ::char::check_description {cell} {
         if {[llength [arc_cases $cell $arc]] == 0} {
             error "$name: arc [dict get $arc from] [dict get $arc to] has no side state that raises the output"
         }
+    }
+    set described [lmap arc [dict get $cell arcs] {list [dict get $arc from] [dict get $arc to]}]
+    foreach output [dict get $cell outputs] {
+        lappend described [list [dict get $cell clock] $output]
+    }
+    set compared {}
+    foreach arc [dict get $cell nearest_arcs] {
+        set own [list [dict get $arc from] [dict get $arc to]]
+        if {$own ni $described} {
+            error "$name: nearest_arc [join $own] names no arc of the cell"
+        }
+        foreach key {edge kit_edge} {
+            if {[dict get $arc $key] ni {rise fall}} {
+                error "$name: nearest_arc [join $own] has edge \"[dict get $arc $key]\", neither rise nor fall"
+            }
+        }
+        lappend own [dict get $arc edge]
+        if {$own in $compared} {
+            error "$name: nearest_arc [join $own] is given twice"
+        }
+        lappend compared $own
     }
 }
 

@@ -94,8 +94,28 @@ proc compare::slowest {cell pin related kind slew load} {
     return $worst
 }
 
+# own and kit delays of every nearest_arc of the described cells, in ns
+proc compare::rows {descriptions own kit slew load} {
+    set rows {}
+    foreach description $descriptions {
+        set name [dict get $description name]
+        set kit_name [dict get $description nearest]
+        set own_cell [::liberty::read_cell $own $name]
+        set kit_cell [::liberty::read_cell $kit $kit_name]
+        foreach arc [dict get $description nearest_arcs] {
+            dict with arc {
+                set own_delay [slowest $own_cell $to $from cell_$edge $slew $load]
+                set kit_delay [slowest $kit_cell $kit_to $kit_from cell_$kit_edge $slew $load]
+            }
+            lappend rows [dict create cell $name kit_cell $kit_name arc $arc \
+                own_delay $own_delay kit_delay $kit_delay]
+        }
+    }
+    return $rows
+}
+
 proc compare::main {arguments} {
-    set options [dict create -slew 0.1 -load 0.005 -cells [file join $compare::root cells]]
+    set options [dict create -slew 0.1 -load 0.005 -cells [file join $compare::root cells] -library domino]
     set rest {}
     foreach {name value} $arguments {
         if {[dict exists $options $name]} {
@@ -104,39 +124,24 @@ proc compare::main {arguments} {
             lappend rest $name $value
         }
     }
-    if {[llength $rest] != 4} {
-        error "usage: compare.tcl -own LIB -kit LIB ?-slew NS? ?-load PF? ?-cells FOLDER?"
+    if {[llength $rest] != 4 || ![dict exists $rest -own] || ![dict exists $rest -kit]} {
+        error "usage: compare.tcl -own LIB -kit LIB ?-slew NS? ?-load PF? ?-cells FOLDER? ?-library NAME?"
     }
-    set own [dict get $rest -own]
-    set kit [dict get $rest -kit]
-    set slew [dict get $options -slew]
-    set load [dict get $options -load]
+    set folder [dict get $options -cells]
+    set descriptions [lmap name [::char::library_cells $folder [dict get $options -library]] {
+        ::char::read_description [file join $folder $name.char.tcl]
+    }]
+    set rows [rows $descriptions [dict get $rest -own] [dict get $rest -kit] \
+        [dict get $options -slew] [dict get $options -load]]
 
-    # arcs: own cell, output, input, kind, then the nearest kit cell's output, input, kind
-    set arcs {
-        scarp__carry_1 CO1 CLK cell_rise X A cell_rise
-        scarp__carry_1 CO1 CLK cell_fall X A cell_fall
-        scarp__carry_1 CO1 CI1 cell_rise X C cell_rise
-        scarp__carry_1 CO0 A cell_rise X A cell_fall
-        scarp__propagate_1 P CLK cell_rise X A cell_rise
-        scarp__propagate_1 P CLK cell_fall X A cell_fall
-        scarp__propagate_1 P A cell_rise X A cell_rise
-        scarp__bypass4_1 CO1 CLK cell_rise X A1 cell_rise
-        scarp__bypass4_1 CO1 CLK cell_fall X A1 cell_fall
-        scarp__bypass4_1 CO1 CI1 cell_rise X A1 cell_rise
-        scarp__bypass4_1 CO1 CR1 cell_rise X B1 cell_rise
-        scarp__done4_1 X CLK cell_rise X A cell_rise
-        scarp__done4_1 X CLK cell_fall X A cell_fall
-        scarp__done4_1 X D cell_rise X D cell_rise
-    }
     puts [format "%-20s %-12s %-10s %9s   %-24s %-12s %9s" cell arc edge ps "kit cell" arc ps]
-    foreach {cell output input kind kit_output kit_input kit_kind} $arcs {
-        set description [::char::read_description [file join [dict get $options -cells] $cell.char.tcl]]
-        set kit_cell [dict get $description nearest]
-        set own_delay [slowest [::liberty::read_cell $own $cell] $output $input $kind $slew $load]
-        set kit_delay [slowest [::liberty::read_cell $kit $kit_cell] $kit_output $kit_input $kit_kind $slew $load]
-        puts [format "%-20s %-12s %-10s %9.1f   %-24s %-12s %9.1f" $cell "$input-$output" [string range $kind 5 end] \
-            [expr {$own_delay * 1000}] $kit_cell "$kit_input-$kit_output" [expr {$kit_delay * 1000}]]
+    foreach row $rows {
+        set arc [dict get $row arc]
+        dict with arc {
+            puts [format "%-20s %-12s %-10s %9.1f   %-24s %-12s %9.1f" [dict get $row cell] "$from-$to" $edge \
+                [expr {[dict get $row own_delay] * 1000}] [dict get $row kit_cell] "$kit_from-$kit_to" \
+                [expr {[dict get $row kit_delay] * 1000}]]
+        }
     }
 }
 

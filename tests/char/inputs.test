@@ -85,6 +85,36 @@ test description-unknown {a command the format does not know fails} -body {
     ::char::read_description [variant unknown_command {} {drive 4}]
 } -returnCodes error -match glob -result {*invalid command name "drive"}
 
+test description-nearest-arc {a nearest_arc is kept with both edges} -body {
+    dict get [::char::read_description [variant nearest_arc {} {nearest_arc A X rise B X fall}]] nearest_arcs
+} -result {{from A to X edge rise kit_from B kit_to X kit_edge fall}}
+
+test description-nearest-missing-arc {a nearest_arc that names no arc of the cell fails} -body {
+    ::char::read_description [variant nearest_no_arc {} {nearest_arc X A rise A X rise}]
+} -returnCodes error -match glob -result {*test_buffer: nearest_arc X A names no arc of the cell}
+
+test description-nearest-clock-arc {the clock arc may be compared though it is not described} -body {
+    set cell [::char::read_description [variant nearest_clock_arc {arc CLK X} {nearest_arc CLK X fall A X fall}]]
+    list [dict get $cell arcs] [llength [dict get $cell nearest_arcs]]
+} -result {{{from A to X}} 1}
+
+test description-nearest-edge {a nearest_arc edge other than rise or fall fails} -body {
+    ::char::read_description [variant nearest_edge {} {nearest_arc A X rise A X high}]
+} -returnCodes error -match glob -result {*nearest_arc A X has edge "high", neither rise nor fall}
+
+test description-nearest-twice {a nearest_arc given twice fails} -body {
+    ::char::read_description [variant nearest_twice {} "nearest_arc A X rise A X rise\nnearest_arc A X rise B X rise"]
+} -returnCodes error -match glob -result {*nearest_arc A X rise is given twice}
+
+test description-nearest-count {the nearest kit cell may be counted more than once} -body {
+    set cell [::char::read_description [variant nearest_count {nearest sky130_fd_sc_hd__and2_1} {nearest sky130_fd_sc_hd__and2_1 2}]]
+    list [dict get $cell nearest] [dict get $cell nearest_count]
+} -result {sky130_fd_sc_hd__and2_1 2}
+
+test description-nearest-bad-count {a nearest count that is no whole number above 0 fails} -body {
+    ::char::read_description [variant nearest_bad_count {nearest sky130_fd_sc_hd__and2_1} {nearest sky130_fd_sc_hd__and2_1 0}]
+} -returnCodes error -match glob -result {*nearest count "0" is no whole number above 0}
+
 test library-cells {the cells of a library are the descriptions that name it} -body {
     ::char::library_cells [file join $root cells] domino
 } -result {scarp__bypass4_1 scarp__carry_1 scarp__done4_1 scarp__propagate_1}

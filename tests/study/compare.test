@@ -64,6 +64,33 @@ test missing-file {a missing library is refused} {
     fails {::liberty::read_cell [file join $cases absent.lib] own_1} "*no such file*"
 } refused
 
+# a description of own_1 with one nearest_arc, written to the scratch folder
+proc described {nearest_arc} {
+    set path [file join [temporaryDirectory] compare own_1.char.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join [list "cell own_1" "library study" "nearest own_1" "ports A B CLK Y" "clock CLK" \
+        "inputs A B" "output Y {CLK & A}" "arc A Y" "nearest_arc $nearest_arc"] \n]
+    close $channel
+    ::char::read_description $path
+}
+
+test rows-description {the arcs compared are the description's, the slowest side state on either side} {
+    set row [lindex [compare::rows [list [described "A Y rise A Y rise"]] [file join $cases two_states.lib] \
+        [file join $cases swapped.lib] 0.2 0.002] 0]
+    list [dict get $row cell] [dict get $row kit_cell] [ps [dict get $row own_delay]] [ps [dict get $row kit_delay]]
+} {own_1 own_1 300.0 300.0}
+
+test rows-kit-arc {a kit arc that the kit cell lacks is refused} {
+    fails {compare::rows [list [described "A Y rise C Y rise"]] [file join $cases two_states.lib] \
+        [file join $cases two_states.lib] 0.2 0.002} "*no cell_rise table from C to Y*"
+} refused
+
+test rows-own-edge {an own edge that the library has no table for is refused} {
+    fails {compare::rows [list [described "A Y fall A Y rise"]] [file join $cases two_states.lib] \
+        [file join $cases two_states.lib] 0.2 0.002} "*no cell_fall table from A to Y*"
+} refused
+
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
 set failed $::tcltest::numTests(Failed)
 cleanupTests
