@@ -50,6 +50,11 @@ views: layout lib
 tests:
 	tclsh tests/run.tcl
 
+# cell tables of README.md and doc/tables/, from the descriptions, the committed views and the kit's hd Liberty
+.PHONY: doc
+doc:
+	tclsh study/tables.tcl
+
 # second simulations of figures that signoff does not simulate
 crosscheck: build/extracted/scarp__carry_1.spice build/char/$(CHAR_TYPICAL)/scarp__carry_1.CLK.tcl lib/domino_$(CHAR_TYPICAL).lib
 	tclsh study/crosscheck/keeper.tcl

@@ -94,14 +94,28 @@ proc compare::slowest {cell pin related kind slew load} {
     return $worst
 }
 
+# cell groups already read, since the kit's Liberty is large; a file that
+# changes is read again
+proc compare::cell_group {path name} {
+    variable groups
+    set key [list [file normalize $path] $name]
+    if {[file exists $path]} {
+        lappend key [file mtime $path] [file size $path]
+    }
+    if {![info exists groups] || ![dict exists $groups $key]} {
+        dict set groups $key [::liberty::read_cell $path $name]
+    }
+    dict get $groups $key
+}
+
 # own and kit delays of every nearest_arc of the described cells, in ns
 proc compare::rows {descriptions own kit slew load} {
     set rows {}
     foreach description $descriptions {
         set name [dict get $description name]
         set kit_name [dict get $description nearest]
-        set own_cell [::liberty::read_cell $own $name]
-        set kit_cell [::liberty::read_cell $kit $kit_name]
+        set own_cell [cell_group $own $name]
+        set kit_cell [cell_group $kit $kit_name]
         foreach arc [dict get $description nearest_arcs] {
             dict with arc {
                 set own_delay [slowest $own_cell $to $from cell_$edge $slew $load]
