@@ -10,24 +10,7 @@ Keeper
 
 Every dynamic node has a keeper of two ``pfet_01v8_hvt`` devices of one width in series between VPWR and the node. The long device (XKEEPL) sits at VPWR with its gate tied to VGND, so it is always on and sets the keeper's strength. The short device (XKEEPS, L = 0.15 um) sits at the node and is gated by the output. Only the short gate loads the output, and the node between the two devices stays at VPWR in every state.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Short device W / L (um)
-     - Long device W / L (um)
-   * - ``scarp__carry_1`` (each rail)
-     - 0.47 / 0.15
-     - 0.47 / 2.00
-   * - ``scarp__propagate_1``
-     - 0.47 / 0.15
-     - 0.47 / 2.15
-   * - ``scarp__bypass4_1`` (each rail)
-     - 0.47 / 0.15
-     - 0.47 / 1.95
-   * - ``scarp__done4_1``
-     - 0.47 / 0.15
-     - 0.47 / 4.40
+.. include:: tables/keepers.rst
 
 The width is the narrowest on the grid of 0.42 um plus steps of 0.05 um that meets the keeper row at every corner on the netlist that ``signoff extract`` writes, and the long device's length is chosen so that this width is 0.47 um. One step narrower means both devices of every keeper of the cell 0.05 um narrower at their own lengths (0.42 / 0.15 and 0.42 / 2.00 um in the carry cell, in both rails), in the schematic and in the layout alike. A keeper one step narrower must fail the keeper row. The study behind these sizes is given in Sizing of the domino cells, section Keeper.
 
@@ -36,29 +19,7 @@ The completion node's keeper is more than twice as long as the others. Its worst
 Ports
 -----
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Inputs
-     - Outputs
-     - Function while CLK is high
-   * - ``scarp__carry_1``
-     - A, B, CI1, CI0, CLK
-     - CO1, CO0
-     - CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B)
-   * - ``scarp__propagate_1``
-     - A, B, CLK
-     - P
-     - P = A ^ B
-   * - ``scarp__bypass4_1``
-     - P, CI1, CI0, CR1, CR0, CLK
-     - CO1, CO0
-     - CO1 = CR1 + P CI1, CO0 = CR0 + P CI0
-   * - ``scarp__done4_1``
-     - A, B, C, D, CLK
-     - X
-     - X = A B C D
+.. include:: tables/ports.rst
 
 A and B of the carry and propagate cells are static and must be stable 0.2 ns before CLK rises. CI1 and CI0 are never high together, nor are CR1 and CR0, and each input of the bypass switch and the completion node rises at most once while CLK is high, as the output of an earlier domino stage does. Every cell also has VPWR, VGND, VPB and VNB. Signal pins are met1 segments on the cell's internal lanes, reached by via1 from met2.
 
@@ -69,39 +30,7 @@ Area
 
 Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 9e3eeac. The hd areas are the kit's Liberty values at tt 25 C.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Sites
-     - Size (um)
-     - Area (um2)
-     - Nearest hd cell
-     - hd area (um2)
-   * - ``scarp__carry_1``
-     - 26
-     - 12.48 x 3.33
-     - 41.56
-     - ``sky130_fd_sc_hd__maj3_1``
-     - 10.01
-   * - ``scarp__propagate_1``
-     - 20
-     - 9.60 x 3.33
-     - 31.97
-     - ``sky130_fd_sc_hd__xor2_1``
-     - 8.76
-   * - ``scarp__bypass4_1``
-     - 17
-     - 8.16 x 3.33
-     - 27.17
-     - ``sky130_fd_sc_hd__a21o_1``, twice
-     - 15.01
-   * - ``scarp__done4_1``
-     - 17
-     - 8.16 x 3.33
-     - 27.17
-     - ``sky130_fd_sc_hd__and4_1``
-     - 8.76
+.. include:: tables/area.rst
 
 The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each rail's keeper takes about 3.0 um of the p row, and the cell's site count is kept even so that its middle pins stay on the router's met2 tracks (design review, finding R16). The bypass switch holds two rails of an a21o each, with their keepers, in 17 sites. Most of the completion node's p row is its 4.40 um keeper (design review, finding R19).
 
@@ -110,84 +39,7 @@ Delay
 
 Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from ``lib/domino_tt_027C_1v80.lib`` at commit 9e3eeac and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty by ``tclsh study/compare.tcl -own lib/domino_tt_027C_1v80.lib -kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Each figure is the slowest side state of the arc, interpolated in its table. Signoff re-simulates every table of the own library within 5% or 2 ps.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Arc
-     - Delay (ps)
-     - hd cell and arc
-     - hd delay (ps)
-   * - ``scarp__carry_1``
-     - CLK rise to CO1 rise (evaluation)
-     - 224.1
-     - ``maj3_1`` A to X rise
-     - 178.6
-   * - ``scarp__carry_1``
-     - CLK fall to CO1 fall (precharge)
-     - 183.2
-     - ``maj3_1`` A to X fall
-     - 377.0
-   * - ``scarp__carry_1``
-     - CI1 rise to CO1 rise
-     - 202.2
-     - ``maj3_1`` C to X rise
-     - 187.3
-   * - ``scarp__carry_1``
-     - A fall to CO0 rise
-     - 292.8
-     - ``maj3_1`` A to X fall
-     - 377.0
-   * - ``scarp__propagate_1``
-     - CLK rise to P rise
-     - 209.6
-     - ``xor2_1`` A to X rise
-     - 194.2
-   * - ``scarp__propagate_1``
-     - CLK fall to P fall
-     - 157.5
-     - ``xor2_1`` A to X fall
-     - 186.1
-   * - ``scarp__propagate_1``
-     - A to P rise
-     - 257.1
-     - ``xor2_1`` A to X rise
-     - 194.2
-   * - ``scarp__bypass4_1``
-     - CLK rise to CO1 rise (evaluation)
-     - 208.4
-     - ``a21o_1`` A1 to X rise
-     - 129.9
-   * - ``scarp__bypass4_1``
-     - CLK fall to CO1 fall (precharge)
-     - 164.8
-     - ``a21o_1`` A1 to X fall
-     - 183.3
-   * - ``scarp__bypass4_1``
-     - CI1 rise to CO1 rise
-     - 196.7
-     - ``a21o_1`` A1 to X rise
-     - 129.9
-   * - ``scarp__bypass4_1``
-     - CR1 rise to CO1 rise
-     - 176.9
-     - ``a21o_1`` B1 to X rise
-     - 104.4
-   * - ``scarp__done4_1``
-     - CLK rise to X rise (evaluation)
-     - 342.5
-     - ``and4_1`` A to X rise
-     - 193.8
-   * - ``scarp__done4_1``
-     - CLK fall to X fall (precharge)
-     - 146.6
-     - ``and4_1`` A to X fall
-     - 178.5
-   * - ``scarp__done4_1``
-     - D rise to X rise
-     - 224.6
-     - ``and4_1`` D to X rise
-     - 212.4
+.. include:: tables/delay.rst
 
 The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output it was 245.5 ps at commit 5c8880a. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter. The bypass switch's carry-in arc (196.7 ps) is what the bypass saves against three ripple stages of about 200 ps each. The completion node's evaluation from CLK is slow because five devices in series discharge its node, but in the macro its last input arrives well after CLK, and D to X is 224.6 ps.
 

@@ -1,0 +1,82 @@
+.. written by tclsh study/tables.tcl (make doc); do not edit
+
+Delays are read from the committed ``lib/domino_tt_027C_1v80.lib`` and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib`` at a 0.1 ns input transition and a 5 fF load. Each is the slowest side state of its arc, interpolated in its table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Delay (ps)
+     - hd cell and arc
+     - hd delay (ps)
+   * - ``scarp__bypass4_1``
+     - CLK rise to CO1 rise (evaluation)
+     - 208.4
+     - ``a21o_1`` A1 rise to X rise
+     - 129.9
+   * - ``scarp__bypass4_1``
+     - CLK fall to CO1 fall (precharge)
+     - 164.8
+     - ``a21o_1`` A1 fall to X fall
+     - 183.3
+   * - ``scarp__bypass4_1``
+     - CI1 rise to CO1 rise
+     - 196.7
+     - ``a21o_1`` A1 rise to X rise
+     - 129.9
+   * - ``scarp__bypass4_1``
+     - CR1 rise to CO1 rise
+     - 176.9
+     - ``a21o_1`` B1 rise to X rise
+     - 104.4
+   * - ``scarp__carry_1``
+     - CLK rise to CO1 rise (evaluation)
+     - 224.1
+     - ``maj3_1`` A rise to X rise
+     - 178.6
+   * - ``scarp__carry_1``
+     - CLK fall to CO1 fall (precharge)
+     - 183.2
+     - ``maj3_1`` A fall to X fall
+     - 377.0
+   * - ``scarp__carry_1``
+     - CI1 rise to CO1 rise
+     - 202.2
+     - ``maj3_1`` C rise to X rise
+     - 187.3
+   * - ``scarp__carry_1``
+     - A fall to CO0 rise
+     - 292.8
+     - ``maj3_1`` A fall to X fall
+     - 377.0
+   * - ``scarp__done4_1``
+     - CLK rise to X rise (evaluation)
+     - 342.5
+     - ``and4_1`` A rise to X rise
+     - 193.8
+   * - ``scarp__done4_1``
+     - CLK fall to X fall (precharge)
+     - 146.6
+     - ``and4_1`` A fall to X fall
+     - 178.5
+   * - ``scarp__done4_1``
+     - D rise to X rise
+     - 224.6
+     - ``and4_1`` D rise to X rise
+     - 212.4
+   * - ``scarp__propagate_1``
+     - CLK rise to P rise (evaluation)
+     - 209.6
+     - ``xor2_1`` A to X rise
+     - 194.2
+   * - ``scarp__propagate_1``
+     - CLK fall to P fall (precharge)
+     - 157.5
+     - ``xor2_1`` A to X fall
+     - 186.1
+   * - ``scarp__propagate_1``
+     - A to P rise
+     - 257.1
+     - ``xor2_1`` A to X rise
+     - 194.2

@@ -1,0 +1,27 @@
+.. written by tclsh study/tables.tcl (make doc); do not edit
+
+Ports and functions are those of the cell descriptions (``cells/NAME.char.tcl``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Outputs
+     - Function during evaluation
+   * - ``scarp__bypass4_1``
+     - CI0, CI1, CR0, CR1, P, CLK
+     - CO1, CO0
+     - CO1 = CR1 + P CI1, CO0 = CR0 + P CI0
+   * - ``scarp__carry_1``
+     - A, B, CI0, CI1, CLK
+     - CO1, CO0
+     - CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B)
+   * - ``scarp__done4_1``
+     - A, B, C, D, CLK
+     - X
+     - X = A B C D
+   * - ``scarp__propagate_1``
+     - A, B, CLK
+     - P
+     - P = A ^ B

@@ -6,18 +6,28 @@ scarp-adder is a standard-cell library for SKY130 made of dual-rail domino cells
 
 Every domino cell is footed, precharges while CLK is low and evaluates while CLK is high. Its outputs are low during precharge and rise at most once during evaluation.
 
-| Cell | Function | Nearest sky130_fd_sc_hd cell | Built |
-|---|---|---|---|
-| `scarp__carry_1` | dual-rail carry, CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B) | `maj3_1` | yes |
-| `scarp__sum_1` | sum, S = CI0 (A ^ B) + CI1 !(A ^ B) | `xor3_1` | no |
-| `scarp__propagate_1` | propagate, P = A ^ B | `xor2_1` | yes |
-| `scarp__bypass4_1` | 4-bit bypass switch, CO1 = CR1 + P CI1, CO0 = CR0 + P CI0 | `a21o_1` (twice) | yes |
-| `scarp__done2_1` | 2-input completion node, X = (A1 + A0)(B1 + B0) | `o22a_1` | no |
-| `scarp__done4_1` | 4-input completion node and group propagate, X = A B C D | `and4_1` | yes |
-| `scarp__precharge_4` | CLK driver, X = A, drive 4 | `buf_4` | no |
-| `scarp__precharge_8` | CLK driver, X = A, drive 8 | `buf_8` | no |
-| `scarp__delay3_1` | delay cell, X = A after a delay set by S2 S1 S0 | `dlygate4sd3_1` | no |
-| `scarp__delaybuf_4` | delay-line output buffer, X = A, drive 4 | `buf_4` | no |
+<!-- cell table written by tclsh study/tables.tcl (make doc); do not edit -->
+
+| Cell | Function | Nearest sky130_fd_sc_hd cell | Sites | Area (um2) |
+|---|---|---|---|---|
+| `scarp__bypass4_1` | CO1 = CR1 + P CI1, CO0 = CR0 + P CI0 | `a21o_1` (twice) | 17 | 27.17 |
+| `scarp__carry_1` | CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B) | `maj3_1` | 26 | 41.56 |
+| `scarp__done4_1` | X = A B C D | `and4_1` | 17 | 27.17 |
+| `scarp__propagate_1` | P = A ^ B | `xor2_1` | 20 | 31.97 |
+
+Sites and areas are read from the committed `lef/NAME.lef`.
+The following cells are not built yet, as `signoff/pending` lists them.
+
+| Cell | Reason |
+|---|---|
+| `scarp__delay3_1` | The 3-bit delay cell is not built yet |
+| `scarp__delaybuf_4` | The delay-line output buffer is not built yet |
+| `scarp__done2_1` | The 2-input completion node is not built yet |
+| `scarp__precharge_4` | The x4 precharge driver is not built yet |
+| `scarp__precharge_8` | The x8 precharge driver is not built yet |
+| `scarp__sum_1` | The domino sum cell is not built yet |
+
+<!-- end of the cell table -->
 
 Of the macro, the eight rows of carries are built so far, as the block `scarp_rows8`: a propagate and a carry cell in every row, and the group propagate and bypass switch of each 4-bit group in rows 3 and 7. It is the routed block of `signoff/domino.toml`. The sum cells, the completion tree, the precharge drivers, the delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/rows.rst` the routed rows and the bypass lead measured on them, and `doc/design_review.rst` the review findings.
 
