@@ -496,7 +496,7 @@ proc tables::stale {files} {
             lappend found [shown $path]
         }
     }
-    return $found
+    lsort $found
 }
 
 proc tables::write {files} {
