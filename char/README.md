@@ -1,12 +1,13 @@
 # Characteriser
 
-`char/` writes the NLDM Liberty of the domino library from the extracted netlists. Each cell has one description, `cells/NAME.char.tcl`, which is run in a safe Tcl interpreter and holds the cell's library, nearest hd cell, pins, the function of each output, the legal inputs, its dynamic nodes and the arcs. The sizing study, the Verilog writer, the macro generator and the make rules read the same file. The side states of an arc are not listed. They are derived from the functions, and every legal side state under which the input edge raises the output is simulated. A clock arc has one table, whose entry at each grid point is that of the slowest side state. A data arc has a table for each side state, selected by `when`, because the slowest state changes across the grid.
+`char/` writes the NLDM Liberty of the domino library from the extracted netlists. Each cell has one description, `cells/NAME.char.tcl`, which is run in a safe Tcl interpreter and holds the cell's library, nearest hd cell, pins, the function of each output, the legal inputs, its dynamic nodes and the arcs. The sizing study, the Verilog writer, the macro generator, the comparison with the hd cells, the table generator and the make rules read the same file. The side states of an arc are not listed. They are derived from the functions, and every legal side state under which the input edge raises the output is simulated. A clock arc has one table, whose entry at each grid point is that of the slowest side state. A data arc has a table for each side state, selected by `when`, because the slowest state changes across the grid.
 
 | Command | Purpose |
 |---|---|
 | `cell NAME` | subckt name in the netlist |
 | `library NAME` | the library, and so the configuration, that the cell belongs to |
-| `nearest NAME` | nearest sky130_fd_sc_hd cell, for comparison |
+| `nearest NAME ?COUNT?` | nearest sky130_fd_sc_hd cell, for comparison, and how many of them the cell stands for (default 1) |
+| `nearest_arc FROM TO EDGE HD_FROM HD_TO HD_EDGE` | the arc FROM to TO with the output's EDGE (`rise` or `fall`) is compared with the hd cell's HD_FROM to HD_TO with HD_EDGE, and it must be an `arc` of the cell or the clock arc |
 | `ports P...` | ports in the netlist's order |
 | `power P...`, `ground P...` | supplies, primary first, then the well |
 | `clock P` | the precharge clock, high for evaluation |
