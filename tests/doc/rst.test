@@ -4,10 +4,8 @@ configure -verbose e
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set scratch [makeDirectory rst_scratch]
+# the python3 on PATH, which CI checks for docutils; PYTHON_EXE is the klayout one and may lack it
 set python python3
-if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-    set python $::env(PYTHON_EXE)
-}
 
 # docutils messages at warning level and above, written as FILE:LINE: (LEVEL/N) TEXT;
 # the last line counts the files parsed, so that a run cut short is noticed
