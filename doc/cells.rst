@@ -14,7 +14,7 @@ Every dynamic node has a keeper of two ``pfet_01v8_hvt`` devices of one width in
 
 The width is the narrowest on the grid of 0.42 um plus steps of 0.05 um that meets the keeper row at every corner on the netlist that ``signoff extract`` writes, and the long device's length is chosen so that this width is 0.47 um. One step narrower means both devices of every keeper of the cell 0.05 um narrower at their own lengths (0.42 / 0.15 and 0.42 / 2.00 um in the carry cell, in both rails), in the schematic and in the layout alike. A keeper one step narrower must fail the keeper row. The study behind these sizes is given in Sizing of the domino cells, section Keeper.
 
-The completion node's keeper is more than twice as long as the others. Its worst hold state (A = B = C = 1, D held 0.3 VDD towards on) leaks through one partly open device at the top of a stack whose other devices are fully on, and a 0.42 um keeper of 2.00 um still holds 0.895 VDD there, so the rule's narrower keeper does not fail until the length reaches 4.30 um (Sizing of the domino cells, section Keeper).
+The completion node's keeper is more than twice as long as the others. Its worst hold state (A = B = C = 1, D held 0.3 VDD towards on) leaks through one partly open device at the top of a stack whose other devices are fully on, and in the keeper study a 0.42 um keeper of 2.00 um still held 0.895 VDD there, so the rule's narrower keeper does not fail until the length reaches 4.30 um (Sizing of the domino cells, section Keeper).
 
 Ports
 -----
@@ -28,8 +28,6 @@ In each rail of the bypass switch the group propagate P is nearest the foot and 
 Area
 ----
 
-Areas are signoff's figures from ``signoff run signoff/domino.toml`` at commit 9e3eeac. The hd areas are the kit's Liberty values at tt 25 C.
-
 .. include:: tables/area.rst
 
 The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each rail's keeper takes about 3.0 um of the p row, and the cell's site count is kept even so that its middle pins stay on the router's met2 tracks (design review, finding R16). The bypass switch holds two rails of an a21o each, with their keepers, in 17 sites. Most of the completion node's p row is its 4.40 um keeper (design review, finding R19).
@@ -37,11 +35,23 @@ The carry cell holds both rails, their keepers and its own operand inverters, so
 Delay
 -----
 
-Delays at tt_027C_1v80 with a 0.1 ns input transition and a 5 fF load, read from ``lib/domino_tt_027C_1v80.lib`` at commit 9e3eeac and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty by ``tclsh study/compare.tcl -own lib/domino_tt_027C_1v80.lib -kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Each figure is the slowest side state of the arc, interpolated in its table. Signoff re-simulates every table of the own library within 5% or 2 ps.
-
 .. include:: tables/delay.rst
 
-The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output it was 245.5 ps at commit 5c8880a. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter. The bypass switch's carry-in arc (196.7 ps) is what the bypass saves against three ripple stages of about 200 ps each. The completion node's evaluation from CLK is slow because five devices in series discharge its node, but in the macro its last input arrives well after CLK, and D to X is 224.6 ps.
+Signoff's arcs check re-simulates every table of the library and holds it within 5% or 2 ps.
+
+The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output, the Liberty committed at 5c8880a gives 245.5 ps, read the same way. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter. The bypass switch's carry-in arc is what the bypass saves against three ripple stages of the carry cell. The completion node's evaluation from CLK is slow because five devices in series discharge its node, but in the macro its last input arrives well after CLK, and its D to X arc is the one that counts.
+
+LEF
+---
+
+Each cell's LEF is written by Magic from the layout, on the ``unit`` site, with CLASS CORE. VPWR and VGND are the met1 rails, and a signal pin holds its net's li1, met1 and met2 shapes. VPB and VNB are pins on the n-well and the p-well with no metal. They stay there because signoff's lef check holds a well pin to its well, and a met1 VPB on the rail would sit off its own net and join VPB to VPWR, which the schematic keeps apart.
+
+The sky130hs technology LEF has no well layers, so OpenROAD warns once for each well of each cell LEF and loads VPB and VNB as pins with no shape::
+
+   [WARNING ODB-0176] error: undefined layer (pwell) referenced
+   [WARNING ODB-0176] error: undefined layer (nwell) referenced
+
+This is expected. A block connects them with ``add_global_connection`` (VPB to VPWR, VNB to VGND), as ``macro/route.tcl`` does, and the wells are tied by the platform's tap cells. OpenROAD also notes ODB-0220 for the NOWIREEXTENSIONATPIN statement that Magic writes, which it ignores.
 
 Characterisation
 ----------------

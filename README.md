@@ -66,6 +66,8 @@ On a fresh machine, two commands are needed.
 | `make` | builds every view and block |
 | `make check` | rebuilds everything from source, runs the project's tests and runs `signoff run` on each configuration |
 
+`make doc` writes the cell table above and the tables of `doc/cells.rst` again from the descriptions, the committed LEF and Liberty and the kit's hd Liberty, after a change to a cell's views. A test fails when the committed tables differ from a fresh run.
+
 `.ci/run` installs the Debian packages that the build needs, checks that every tool above, `$PDK_ROOT/sky130A` and `$FLOW_HOME/platforms/sky130hs` are present, and then runs `make check` and exits with its status. It must run as root for `apt-get`. Of the tools it installs only Debian's Icarus Verilog, Verilator and docutils, and a build of Icarus Verilog or Verilator that comes earlier on PATH is the one used. The other EDA tools and the PDK are not installed by it.
 
 ## Repository
@@ -79,11 +81,11 @@ On a fresh machine, two commands are needed.
 | `char/` | characteriser, and the reader of the cell descriptions |
 | `macro/` | netlist generator, floorplan and OpenROAD script of the macro's rows |
 | `signoff/` | configurations, locked limits and the pending list |
-| `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, and the comparison with the hd cells |
+| `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, the comparison with the hd cells, and the generator of the cell tables in this README and `doc/tables/` (`make doc`) |
 | `benches/` | benches on the extracted routed rows, run by `make check` |
 | `doc/` | cell reference, sizing, the macro's ports, routed rows and design review, with the run that made each figure |
 | `tests/` | the project's own tests, one folder for each source folder, with `tests/cases/` for inputs the project writes |
 
-A cell's description (`cells/NAME.char.tcl`) is the one place for its library, nearest hd cell, ports, functions, legal inputs and dynamic nodes. The characteriser, the sizing study, the Verilog writer, the macro generator and make read it, and a cell joins its library when its description names that library. The corners are read from the locked limits file by the characteriser, the sizing study and make. `signoff/domino.toml` must repeat the cells' ports, legal inputs and corners, and `tests/signoff/config.test` compares them with the descriptions, the CDL and the limits.
+A cell's description (`cells/NAME.char.tcl`) is the one place for its library, nearest hd cell and the hd arcs it is set beside, ports, functions, legal inputs and dynamic nodes. The characteriser, the sizing study, the Verilog writer, the macro generator, the table generator and make read it, and a cell joins its library when its description names that library. The corners are read from the locked limits file by the characteriser, the sizing study and make. `signoff/domino.toml` must repeat the cells' ports, legal inputs and corners, and `tests/signoff/config.test` compares them with the descriptions, the CDL and the limits.
 
 `make tests` (`tclsh tests/run.tcl`) runs every `*.test` file below `tests/`, each in its own tclsh, and ends with the total `N passed, N failed`.
