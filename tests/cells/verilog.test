@@ -1,0 +1,305 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root char verilog.tcl]
+
+set scratch [file join [temporaryDirectory] cells]
+file mkdir $scratch
+array set tool {verilator verilator iverilog iverilog vvp vvp}
+set bench_seconds 60
+
+proc finish {} {
+    set passed $::tcltest::numTests(Passed)
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# a damaged copy keeps the model's file name, which verilator checks
+proc variant {folder model text} {
+    write_text [file join $::scratch $folder [file tail $model]] $text
+}
+
+proc description {model} {
+    ::char::read_description [file join [file dirname $model] "[file rootname [file tail $model]].char.tcl"]
+}
+
+# output and exit status of one command; a tool that can't be started is a failure
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output]
+    list $status $output
+}
+
+# every complaint of both tools, with and without the supply pins
+proc lint {model} {
+    set problems {}
+    foreach define {{} -DUSE_POWER_PINS} {
+        set compiled [file join $::scratch lint.vvp]
+        foreach command [list \
+            [list $::tool(verilator) --lint-only -Wall --quiet-stats {*}$define $model] \
+            [list $::tool(iverilog) -g2012 -gspecify {*}$define -o $compiled $model]] {
+            lassign [run {*}$command] status output
+            if {$status || [string trim $output] ne ""} {
+                lappend problems "[join $command] (status $status): $output"
+            }
+        }
+    }
+    return $problems
+}
+
+# expected outputs of every legal state with the clock high; the same inputs
+# with the clock low precharge
+proc cycles {cell} {
+    set clock [dict get $cell clock]
+    set cycles {}
+    foreach values [::char::legal_states $cell] {
+        if {[dict get $values $clock] != 1} continue
+        set expected [lmap output [dict get $cell outputs] {
+            ::char::evaluate [dict get $cell functions $output] $values
+        }]
+        lappend cycles [dict remove $values $clock] $expected
+    }
+    if {[llength $cycles] == 0} {
+        error "[dict get $cell name] has no legal state with the clock high"
+    }
+    return $cycles
+}
+
+proc greatest_delay {model} {
+    set delays {}
+    foreach {- entries} [regexp -all -inline {\([A-Za-z0-9_]+ => [A-Za-z0-9_]+\) = \(([^)]*)\);} [read_text $model]] {
+        lappend delays {*}[lmap value [split $entries ,] {string trim $value}]
+    }
+    if {[llength $delays] == 0} {
+        error "$model has no specify delay"
+    }
+    tcl::mathfunc::max {*}$delays
+}
+
+proc bench_text {cell wait supplied} {
+    set name [dict get $cell name]
+    set clock [dict get $cell clock]
+    set inputs [dict get $cell inputs]
+    set outputs [dict get $cell outputs]
+    set supplies [concat [dict get $cell power] [dict get $cell ground]]
+
+    set lines [list "`timescale 1ns / 1ps" "" "module bench;"]
+    foreach pin [concat $inputs [list $clock]] {
+        lappend lines "  reg $pin;"
+    }
+    # unsupplied, the first power pin (VPWR) is held at 0
+    foreach pin $supplies {
+        set level [expr {$pin in [dict get $cell power]}]
+        if {$pin eq [lindex [dict get $cell power] 0] && !$supplied} {
+            set level 0
+        }
+        lappend lines "  reg $pin = 1'b$level;"
+    }
+    foreach pin $outputs {
+        lappend lines "  wire $pin;"
+    }
+    lappend lines "  integer checked = 0;" "  integer mismatches = 0;" ""
+    set connections [lmap pin [concat $inputs [list $clock] $outputs $supplies] {string cat ".$pin\($pin\)"}]
+    lappend lines "  $name under_test ([join $connections {, }]);" "" "  initial begin"
+
+    foreach {values expected} [cycles $cell] {
+        set state [join [lmap {pin value} $values {string cat $pin = $value}]]
+        lappend lines "    [join [lmap {pin value} $values {string cat "$pin = 1'b$value;"}]] $clock = 1'b0;" "    #$wait;"
+        foreach pin $outputs {
+            set want [expr {$supplied ? 0 : "x"}]
+            lappend lines "    if ($pin !== 1'b$want) begin \$display(\"mismatch precharge $state $pin %b want $want\", $pin); mismatches = mismatches + 1; end" \
+                "    checked = checked + 1;"
+        }
+        lappend lines "    $clock = 1'b1;" "    #$wait;"
+        foreach pin $outputs value $expected {
+            set want [expr {$supplied ? $value : "x"}]
+            lappend lines "    if ($pin !== 1'b$want) begin \$display(\"mismatch evaluate $state $pin %b want $want\", $pin); mismatches = mismatches + 1; end" \
+                "    checked = checked + 1;"
+        }
+    }
+
+    lappend lines "    \$display(\"checked %0d mismatches %0d\", checked, mismatches);" "    \$finish(0);" \
+        "  end" "endmodule"
+    join $lines \n
+}
+
+# each step waits a nanosecond past the model's greatest path delay
+proc bench_file {cell model supplied} {
+    set wait [expr {int(ceil([greatest_delay $model])) + 1}]
+    write_text [file join $::scratch benches [dict get $cell name].[expr {$supplied ? "on" : "off"}].v] \
+        [bench_text $cell $wait $supplied]
+}
+
+# compiled with the model, then run under a time limit; any output of the
+# compiler counts against the model
+proc run_bench {bench model} {
+    set compiled [file rootname $bench].vvp
+    file delete $compiled
+    set command [list $::tool(iverilog) -g2012 -gspecify -DUSE_POWER_PINS -o $compiled $bench $model]
+    lassign [run {*}$command] status output
+    if {$status || [string trim $output] ne ""} {
+        error "[join $command] (status $status): $output"
+    }
+    set command [list timeout $::bench_seconds $::tool(vvp) -n $compiled]
+    lassign [run {*}$command] status output
+    if {$status} {
+        error "[join $command] (status $status): $output"
+    }
+    return $output
+}
+
+# the mismatch lines, once the closing count agrees with them and with the
+# number of checks expected
+proc bench_result {output expected} {
+    set lines [split [string trimright $output \n] \n]
+    set mismatches [lrange $lines 0 end-1]
+    if {![regexp {^checked (\d+) mismatches (\d+)$} [lindex $lines end] - checked counted]} {
+        error "testbench printed no closing count: \"[lindex $lines end]\""
+    }
+    foreach line $mismatches {
+        if {![string match "mismatch *" $line]} {
+            error "testbench printed \"$line\""
+        }
+    }
+    if {$checked != $expected || $counted != [llength $mismatches]} {
+        error "testbench checked $checked of $expected and counted $counted mismatches in [llength $mismatches] lines"
+    }
+    return $mismatches
+}
+
+proc simulate {cell model supplied} {
+    set states [expr {[llength [cycles $cell]] / 2}]
+    set checks [expr {2 * $states * [llength [dict get $cell outputs]]}]
+    bench_result [run_bench [bench_file $cell $model $supplied] $model] $checks
+}
+
+set models [lsort [glob -nocomplain -directory [file join $root cells] *.v]]
+
+test verilog-models {every committed model has its description} -body {
+    if {[llength $models] == 0} {
+        error "no model in cells"
+    }
+    lmap model $models {
+        dict get [description $model] name
+    }
+} -result [lmap model $models {file rootname [file tail $model]}]
+
+foreach model $models {
+    set name [file rootname [file tail $model]]
+
+    test verilog-lint-$name "$name is clean in verilator and icarus, with and without supply pins" -body {
+        lint $model
+    } -result {}
+
+    test verilog-cycles-$name "$name precharges to 0 and evaluates its function in every legal state" -body {
+        simulate [description $model] $model 1
+    } -result {}
+
+    test verilog-unpowered-$name "$name outputs read X with VPWR at 0" -body {
+        simulate [description $model] $model 0
+    } -result {}
+
+    if {[catch {
+        set cell [description $model]
+        set states [expr {[llength [cycles $cell]] / 2}]
+        set checks [expr {2 * $states * [llength [dict get $cell outputs]]}]
+    } message]} {
+        set states "no count: $message"
+        set checks $states
+    }
+
+    test verilog-ignored-supplies-$name "$name with outputs that ignore the supplies fails the testbench with VPWR at 0" -body {
+        if {![regsub {wire powered = [^;]*;} [read_text $model] "wire powered = 1'b1;" text]} {
+            error "$model has no powered wire"
+        }
+        llength [simulate [description $model] [variant ignored $model $text] 0]
+    } -result $checks
+
+    test verilog-wrong-function-$name "$name with one output inverted while evaluating fails the testbench" -body {
+        set cell [description $model]
+        set output [lindex [dict get $cell outputs] 0]
+        set text [read_text $model]
+        if {![regsub "assign $output = powered \\? \\(" $text "assign $output = powered ? [dict get $cell clock] \\& ~(" text]} {
+            error "$model has no assign of $output"
+        }
+        set mismatches [simulate $cell [variant wrong $model $text] 1]
+        list [llength $mismatches] [llength [lsearch -all -glob $mismatches "mismatch evaluate * $output *"]]
+    } -result [list $states $states]
+
+    test verilog-no-pragma-$name "$name without the lint pragma fails verilator alone" -body {
+        set text [regsub -all -line {^ *// verilator lint_(off|on) SPECIFYIGN\n} [read_text $model] ""]
+        set problems [lint [variant bare $model $text]]
+        list [llength $problems] [llength [lsearch -all -glob $problems "*--lint-only*Warning-SPECIFYIGN*"]]
+    } -result {2 2}
+}
+
+set model [lindex $models 0]
+
+foreach missing {verilator iverilog} {
+    test verilog-lint-no-$missing "lint fails without $missing" -body {
+        set tool($missing) no-such-$missing
+        set problems [lint $model]
+        list [llength $problems] [llength [lsearch -all -glob $problems "no-such-$missing *"]]
+    } -cleanup {
+        set tool($missing) $missing
+    } -result {2 2}
+}
+
+foreach missing {iverilog vvp timeout} {
+    test verilog-bench-no-$missing "the testbench fails without $missing" -setup {
+        set path $env(PATH)
+        set folder [file join $scratch path-without-$missing]
+        file delete -force $folder
+        file mkdir $folder
+        foreach command {iverilog vvp timeout} {
+            if {$command ne $missing} {
+                file link -symbolic [file join $folder $command] [lindex [auto_execok $command] 0]
+            }
+        }
+        set env(PATH) $folder
+    } -body {
+        simulate [description $model] $model 1
+    } -cleanup {
+        set env(PATH) $path
+    } -returnCodes error -match regexp -result "couldn't execute \"$missing\"|failed to run command .$missing.: No such file"
+}
+
+test verilog-bench-hangs {a testbench that runs past its time limit fails} -body {
+    set cell [description $model]
+    set text [string map [list "\$finish(0);" "forever #1 checked = checked + 0;"] [bench_text $cell 2 1]]
+    set bench_seconds 2
+    run_bench [write_text [file join $scratch benches hang.v] $text] $model
+} -cleanup {
+    set bench_seconds 60
+} -returnCodes error -match glob -result {*status 1*}
+
+test verilog-bench-silent {a testbench that prints nothing fails} -body {
+    bench_result "" 4
+} -returnCodes error -result {testbench printed no closing count: ""}
+
+test verilog-bench-short {a testbench that stops before its last check fails} -body {
+    bench_result "checked 3 mismatches 0\n" 4
+} -returnCodes error -result {testbench checked 3 of 4 and counted 0 mismatches in 0 lines}
+
+test verilog-bench-stray {a line that is neither a mismatch nor the count fails} -body {
+    bench_result "VCD warning\nchecked 4 mismatches 0\n" 4
+} -returnCodes error -result {testbench printed "VCD warning"}
+
+finish
