@@ -53,6 +53,13 @@ The sky130hs technology LEF has no well layers, so OpenROAD warns once for each 
 
 This is expected. A block connects them with ``add_global_connection`` (VPB to VPWR, VNB to VGND), as ``macro/route.tcl`` does, and the wells are tied by the platform's tap cells. OpenROAD also notes ODB-0220 for the NOWIREEXTENSIONATPIN statement that Magic writes, which it ignores.
 
+Verilog
+-------
+
+Each model (``cells/NAME.v``) is written by ``char/verilog.tcl`` from the cell's description and the committed ``lib/domino_tt_027C_1v80.lib``. Each specify delay is the middle entry of its table, the greatest over the side states. VPWR, VGND, VPB and VNB are ports under ``USE_POWER_PINS``, after the signal ports and in the kit's order, and supply nets otherwise. An output follows the cell's function while VPWR and VPB are 1 and VGND and VNB are 0, and is X otherwise. Verilator keeps no path delays, so a ``verilator lint_off SPECIFYIGN`` pair surrounds the specify block and no warning is turned off for the whole file.
+
+``iverilog -g2012 -gspecify`` and ``verilator --lint-only -Wall`` are clean on every model, with and without ``USE_POWER_PINS``. A testbench written from the description drives each model in Icarus, with the supplies connected, through one precharge and evaluate cycle in every legal input state and compares each output with the description's function. These run in ``make check`` (``tests/cells/verilog.test``).
+
 Characterisation
 ----------------
 
