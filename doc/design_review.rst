@@ -5,7 +5,7 @@ The plan (scarp-adder architecture) was examined before any design work by worki
 
 The figures of R1 to R11 are hand estimates made in the plan's review. No deck or script for them is in the tree, and the benches that will measure them are named in the Covered by column. The figures of R12 to R19 name the run that made them, or say that they come from a trial whose script is not in the tree.
 
-Where a status gives signoff's verdict, the run is ``make check`` at commit bc27f5b, which ends with ``signoff run signoff/domino.toml``: SIGNOFF OPEN, with every check passed but spec, whose rows all stand in ``signoff/pending``.
+Where a status gives signoff's verdict, the run is ``.ci/run`` on a clean clone of commit 5cc8ab4, whose ``make check`` ends with ``signoff run signoff/domino.toml``: SIGNOFF OPEN, with 12 checks passed and spec open, whose 19 rows all stand in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -61,13 +61,13 @@ Findings on the plan
      - The kit's combined models bin ``nfet_01v8`` only from W = 0.42 um, and ngspice stops at 0.36 um with "could not find a valid modelname". The generator's plain nfet at 0.36 um fails Magic's diff/tap.2. The kit's own 0.36 um devices are ``sky130_fd_pr__special_nfet_01v8``.
      - Narrow nfets are drawn with Magic's ``scnfet`` gate type and named ``sky130_fd_pr__special_nfet_01v8`` in the schematic.
      - signoff's lvs, drc and logic checks on ``scarp__carry_1`` and ``scarp__propagate_1`` in the domino configuration
-     - lvs, drc and logic pass on the four cells at bc27f5b. Every nfet drawn so far is ``scnfet`` of at least 0.42 um, which Magic names ``nfet_01v8``, so the narrow case itself is not built until a cell needs it
+     - lvs, drc and logic pass on the four cells at 5cc8ab4. Every nfet drawn so far is ``scnfet`` of at least 0.42 um, which Magic names ``nfet_01v8``, so the narrow case itself is not built until a cell needs it
    * - R8
      - medium
      - A single Liberty per corner holding every cell breaks signoff's rule that every cell in a configuration's libraries belongs to that configuration.
      - One library is written for each configuration and corner.
      - signoff's liberty check on the domino configuration, and later on the delay-line configuration
-     - liberty passes on the domino configuration at bc27f5b; the delay-line configuration is not built
+     - liberty passes on the domino configuration at 5cc8ab4; the delay-line configuration is not built
    * - R9
      - medium
      - The CI budget did not fit. The hs subset on the kit's grids at three corners needs about 85,000 transients, the project's cells about 15,000 and the charge-sharing search about 4,800. At 0.1 s each this is about 22 minutes on 8 cores before any flow or signoff run, and 88 minutes on 2.
@@ -111,13 +111,13 @@ Findings while building
      - With the lanes that the cells route on, a 3.33 um row holds at most 0.70 um of n and 0.82 um of p diffusion in one finger, and devices of different widths cannot share a contact. The sizing study asked for a 0.74 um foot, a 1.00 um precharge pfet and a 0.74/1.00 um output inverter.
      - The foot takes the stack's 0.64 um so that it shares the stack's diffusion, and the precharge pfet and output inverter take the row limits. With those sizes the precharge fall of the carry cell was 298 ps at ss_125C_1v60 in the schematic study at commit 6303ee8.
      - layout tests (device-too-wide), sizing rerun at the final sizes
-     - measured by the sizing study; the layout tests pass in ``make check`` at bc27f5b
+     - measured by the sizing study; the layout tests pass in ``make check`` at 5cc8ab4
    * - R14
      - low
      - The plan draws each carry output at the mirror column of its input, so that the carry rails of alternating rows meet on one met2 track. In the carry cell each rail's input and output sit at the same end of the cell, beside that rail's network, and a mirror column would carry CO across the whole cell.
      - The pins stay beside their networks. OpenROAD routes each carry rail between rows with a short jog, and the block's C0 and C4 pins are placed on the columns of row 0's carry-in pins.
      - signoff's routed check on the routed rows (DRC and LVS)
-     - routed passes on ``scarp_rows8`` at bc27f5b, where C4 leaves the bypass switch of row 3 for the carry cell of row 4 and the bypass switch of row 7
+     - routed passes on ``scarp_rows8`` at 5cc8ab4, where C4 leaves the bypass switch of row 3 for the carry cell of row 4 and the bypass switch of row 7
    * - R15
      - medium
      - Keepers sized on the schematic with estimated parasitics are not sized on what the keeper row and the keeper_narrow fault judge. A trial deck on the extracted propagate cell, whose script is not in the tree, read 0.801 VDD at ff_125C_1v95 for the 0.42 um keeper at L = 2.28 um, where the schematic study had 0.793, so the narrowed keeper would have passed. Rerun on the extracted cells with the keeper row's own measure, the lowest level over the hold (the keeper topology study at commit 3651980), that keeper reads 0.794 and the carry cell's 0.42 um keeper at L = 2.10 um reads 0.794. Those levels are within 0.001 of the schematic study. The higher figures agree with the level late in the hold, which lies above the lowest level of the hold (``make crosscheck`` at 3651980: 0.8138 by operating point against 0.8099 lowest, for the chosen carry keeper). By the row's measure the narrower keeper of the old sizing fails by only 0.006 VDD in both cells.
@@ -129,19 +129,19 @@ Findings while building
      - A single long keeper gated by the output loads that output with its whole gate, 0.47 x 2.15 um in the carry cell as the rule sizes it on the extracted cell. The largest carry rail of the routed rows ``scarp_rows4``, C2_0, carries 4.646 fF of routing and the next row's CI0 pin, 5.526 fF in all (the keeper study ran at 5.490 fF, with the CI1 pin's capacitance). At tt_027C_1v80 and 5 fF, CI1 to CO1 takes 247.2 ps with that keeper and 202.4 ps with the split keeper at equal hold strength, in the keeper topology study's own deck at commit 3651980.
      - The keeper is a long always-on device from VPWR, whose gate is on VGND, in series with a short device to the node that is gated by the output, both 0.47 um wide. Only the 0.47 x 0.15 um gate loads the output. With the short device at VPWR instead, the node between the two floats while the output is high, and its slow discharge read as leakage failed 7 items of signoff's arcs check on a build of commit 8f4002d, whose Liberty was not committed. The carry cell grows from 24 to 26 sites, because its split keeper takes 0.34 um more of each rail than the 2.10 um single keeper and the site count must stay even (Sizing of the domino cells, Keeper).
      - keeper topology study, the committed Liberty (CI1 to CO1), signoff's arcs check on the redrawn cells
-     - measured in the keeper study and characterised; arcs passes at bc27f5b
+     - measured in the keeper study and characterised; arcs passes at 5cc8ab4
    * - R17
      - medium
      - With the propagate outputs P[7:0] as met3 pins on each row's right edge, as ``scarp_rows4`` had them, the eight rows did not route. In that trial, whose floorplan is not in the tree, the detailed router stood at 32 violations after five iterations and had not finished after 10 minutes, all of them around the operand and CLK pins in the middle of the carry cells. The carry cell's A pin can take a via on two met2 tracks only, because the cell's own met2 jumps fill the tracks beside it. In a second trial, also not in the tree, with A extended back along its lane to six tracks, the router still ended at 5 violations after 20 iterations.
      - The propagate outputs stay inside the block and feed only the group propagate. Without them the rows route clean in about 20 s (``make macro`` at 9e3eeac). The sum outputs S[7:0] of the full macro are planned on the same edge and layer, so their placement is to be tried on this block before the sum cell is drawn.
      - signoff's routed check on ``scarp_rows8``
-     - routed passes on ``scarp_rows8`` at bc27f5b; the S pins wait for the sum cell
+     - routed passes on ``scarp_rows8`` at 5cc8ab4; the S pins wait for the sum cell
    * - R18
      - medium
      - The completion node precharges the two stack nodes under its last inputs through pfets that no keeper follows. The CLK edge lifts them about 0.3 V above VDD, and they return over microseconds. In trials of the characteriser on the drawn completion node before commit 9e3eeac, whose scripts are not in the tree, the leakage read 20 ns after CLK came out at -5.6 nW at tt_027C_1v80 with all inputs low, and still at -0.027 nW at ss_n40C_1v60 after 2 us, so the build stopped on a leakage that was not positive.
      - Leakage is taken from an operating point in each legal state, with every node of the cell set to where a 20 ns transient in that state left it. The transient decides the branch of each dynamic node, and the operating point gives the settled current.
      - signoff's arcs check (leakage within a factor of 1.35 in three states), the characteriser's tests
-     - arcs passes at bc27f5b, and the characteriser's tests pass in ``make check``
+     - arcs passes at 5cc8ab4, and the characteriser's tests pass in ``make check``
    * - R19
      - low
      - By the keeper rule the completion node's keeper is 4.40 um long. Its worst hold state has three inputs on and the last at 0.3 VDD, and that stack leaks so little that at 2.00 um a 0.42 um keeper still holds 0.895 VDD, so the narrowed keeper would pass (keeper topology study at 9e3eeac). The cell is 17 sites wide where 12 would hold the rest, and CLK to X takes 342.5 ps at tt_027C_1v80 and 5 fF through its five series devices (committed Liberty).
