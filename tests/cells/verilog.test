@@ -117,7 +117,12 @@ proc bench_text {cell wait supplied} {
     }
     lappend lines "  integer checked = 0;" "  integer mismatches = 0;" ""
     set connections [lmap pin [concat $inputs [list $clock] $outputs $supplies] {string cat ".$pin\($pin\)"}]
-    lappend lines "  $name under_test ([join $connections {, }]);" "" "  initial begin"
+    lappend lines "  $name under_test ([join $connections {, }]);" ""
+
+    # watchdog on simulated time: every step and one more, then stop without the closing count
+    set steps [expr {[llength [cycles $cell]] + 1}]
+    lappend lines "  initial begin" "    #[expr {$steps * $wait}];" "    \$display(\"watchdog at %0t\", \$time);" \
+        "    \$finish(0);" "  end" "" "  initial begin"
 
     foreach {values expected} [cycles $cell] {
         set state [join [lmap {pin value} $values {string cat $pin = $value}]]
@@ -147,8 +152,9 @@ proc bench_file {cell model supplied} {
         [bench_text $cell $wait $supplied]
 }
 
-# compiled with the model, then run under a time limit; any output of the
-# compiler counts against the model
+# compiled with the model; any output of the compiler counts against the model.
+# The testbench's own watchdog bounds simulated time, and the wall-clock limit
+# is there only for a loop that holds time still, which fails when reached.
 proc run_bench {bench model} {
     set compiled [file rootname $bench].vvp
     file delete $compiled
@@ -281,9 +287,17 @@ foreach missing {iverilog vvp timeout} {
     } -returnCodes error -match regexp -result "couldn't execute \"$missing\"|failed to run command .$missing.: No such file"
 }
 
-test verilog-bench-hangs {a testbench that runs past its time limit fails} -body {
+test verilog-bench-runs-on {a testbench that never reaches its closing count is stopped by its watchdog and fails} -body {
     set cell [description $model]
-    set text [string map [list "\$finish(0);" "forever #1 checked = checked + 0;"] [bench_text $cell 2 1]]
+    set text [string map [list "\$display(\"checked" "forever #1 checked = checked + 0; \$display(\"checked"] \
+        [bench_text $cell 2 1]]
+    bench_result [run_bench [write_text [file join $scratch benches runs_on.v] $text] $model] 4
+} -returnCodes error -match glob -result {testbench printed no closing count: "watchdog at *"}
+
+test verilog-bench-hangs {a testbench whose loop holds time still fails at the wall-clock limit} -body {
+    set cell [description $model]
+    set text [string map [list "\$display(\"checked" "forever checked = checked + 0; \$display(\"checked"] \
+        [bench_text $cell 2 1]]
     set bench_seconds 2
     run_bench [write_text [file join $scratch benches hang.v] $text] $model
 } -cleanup {
