@@ -217,3 +217,19 @@ proc ::lef::area {lef name {path LEF}} {
     set macro [macro $lef $name $path]
     expr {[dict get $macro width] * [dict get $macro height]}
 }
+
+# a cell's width in sites of the tech LEF, from the SITE that its MACRO names
+proc ::lef::sites {lef_path tech_path name} {
+    set macro [macro [read $lef_path] $name $lef_path]
+    set site [dict get $macro site]
+    if {$site eq ""} {
+        error "$lef_path: MACRO $name names no SITE"
+    }
+    set site_width [lindex [site [read $tech_path] $site $tech_path] 0]
+    set width [dict get $macro width]
+    set count [expr {round($width / $site_width)}]
+    if {abs($count * $site_width - $width) > 1e-6} {
+        error "$lef_path: $name is $width um wide, not a whole number of $site_width um sites"
+    }
+    return $count
+}

@@ -1,7 +1,6 @@
 namespace eval tables {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable command "tclsh study/tables.tcl"
-    variable site_width 0.48
     variable keeper_model sky130_fd_pr__pfet_01v8_hvt
     variable kit_prefix sky130_fd_sc_hd__
     variable begin_marker "<!-- cell table written by tclsh study/tables.tcl (make doc); do not edit -->"
@@ -209,12 +208,16 @@ proc tables::options {arguments} {
     if {[info exists ::env(PDK_ROOT)]} {
         set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
     }
+    set tech ""
+    if {[info exists ::env(FLOW_HOME)]} {
+        set tech [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
+    }
     set options [dict create -cells [file join $root cells] -schematics [file join $root cells] \
-        -lef [file join $root lef] -own [file join $root lib domino_tt_027C_1v80.lib] -kit $kit \
+        -lef [file join $root lef] -tech $tech -own [file join $root lib domino_tt_027C_1v80.lib] -kit $kit \
         -pending [file join $root signoff pending] -readme [file join $root README.md] \
         -doc [file join $root doc tables] -library domino -slew 0.1 -load 0.005]
     if {[llength $arguments] % 2} {
-        error "usage: tables.tcl ?-cells FOLDER? ?-schematics FOLDER? ?-lef FOLDER? ?-own LIB? ?-kit LIB?\
+        error "usage: tables.tcl ?-cells FOLDER? ?-schematics FOLDER? ?-lef FOLDER? ?-tech LEF? ?-own LIB? ?-kit LIB?\
             ?-pending FILE? ?-readme FILE? ?-doc FOLDER? ?-library NAME? ?-slew NS? ?-load PF?"
     }
     foreach {name value} $arguments {
@@ -225,6 +228,9 @@ proc tables::options {arguments} {
     }
     if {[dict get $options -kit] eq ""} {
         error "no kit Liberty: give -kit or set PDK_ROOT"
+    }
+    if {[dict get $options -tech] eq ""} {
+        error "no technology LEF: give -tech or set FLOW_HOME"
     }
     return $options
 }
@@ -246,7 +252,6 @@ proc tables::pending_cells {path} {
 }
 
 proc tables::gather {options} {
-    variable site_width
     set folder [dict get $options -cells]
     set names [::char::library_cells $folder [dict get $options -library]]
     foreach path [lsort [glob -nocomplain -directory [dict get $options -lef] *.lef]] {
@@ -266,12 +271,9 @@ proc tables::gather {options} {
         set description [::char::read_description [file join $folder $name.char.tcl]]
 
         set path [file join [dict get $options -lef] $name.lef]
-        set macro [::lef::macro [::lef::read $path] $name $path]
-        set width [dict get $macro width]
-        set sites [expr {round($width / $site_width)}]
-        if {abs($sites * $site_width - $width) > 1e-6} {
-            error "$path: width $width of $name is no whole number of $site_width um sites"
-        }
+        set lef [::lef::read $path]
+        set macro [::lef::macro $lef $name $path]
+        set sites [::lef::sites $path [dict get $options -tech] $name]
 
         set kit_name [dict get $description nearest]
         set kit_area [::liberty::attribute [::compare::cell_group $kit $kit_name] area]
@@ -279,8 +281,8 @@ proc tables::gather {options} {
             error "$kit: $kit_name has no numeric area"
         }
 
-        dict set cells $name [dict create description $description sites $sites width $width \
-            height [dict get $macro height] area [expr {$width * [dict get $macro height]}] \
+        dict set cells $name [dict create description $description sites $sites width [dict get $macro width] \
+            height [dict get $macro height] area [::lef::area $lef $name $path] \
             kit_area [expr {$kit_area * [dict get $description nearest_count]}] \
             keepers [keepers $description [file join [dict get $options -schematics] $name.cdl]]]
     }

@@ -204,22 +204,6 @@ proc topology::check_keepers {extracted topology width length count} {
     }
 }
 
-# cell width in sites of the tech LEF
-proc topology::sites {lef_path tech_path name} {
-    set macro [::lef::macro [::lef::read $lef_path] $name $lef_path]
-    set site [dict get $macro site]
-    if {$site eq ""} {
-        error "$lef_path: MACRO $name names no SITE"
-    }
-    set site_width [lindex [::lef::site [::lef::read $tech_path] $site $tech_path] 0]
-    set width [dict get $macro width]
-    set count [expr {round($width / $site_width)}]
-    if {abs($count * $site_width - $width) > 1e-6} {
-        error "$lef_path: $name is $width um wide, not a whole number of $site_width um sites"
-    }
-    return $count
-}
-
 # length pick
 
 # sweep: length, then width and lowest level pairs. A length meets the rule when
@@ -503,7 +487,7 @@ proc topology::study {cell topologies lengths loads inputs output work} {
                 set variant [variant_name $cell $topology $length $width]
                 dict set variants $topology $length $width [dict create name $variant \
                     text [subckt_text $extracted $variant] \
-                    sites [sites $lef [dict get $tools tech_lef] $name]]
+                    sites [::lef::sites $lef [dict get $tools tech_lef] $name]]
             }
         }
     }

@@ -109,7 +109,7 @@ test nearest-arc-kit {a nearest_arc that names an arc the kit cell lacks fails} 
 
 test fractional-site {a LEF width that is no whole number of sites fails} -body {
     render -lef [copies site lef *.lef scarp__carry_1.lef {"SIZE 12.480 BY" "SIZE 12.500 BY"}]
-} -returnCodes error -match glob -result {*/scarp__carry_1.lef: width 12.500 of scarp__carry_1 is no whole number of 0.48 um sites}
+} -returnCodes error -match glob -result {*/scarp__carry_1.lef: scarp__carry_1 is 12.500 um wide, not a whole number of 0.48 um sites}
 
 test stray-keeper {an hvt device outside every keeper fails} -body {
     render -schematics [copies stray cells *.cdl scarp__propagate_1.cdl \

@@ -213,30 +213,30 @@ test keepers-count {one keeper where two nodes were drawn fails} -body {
     topology::check_keepers [read_stack [case extracted_stack.spice]] single 0.42 1.00 2
 } -returnCodes error -match glob -result {*keepers (W L) {{0.420 1.000}} where*}
 
-# width in sites
+# width in sites, as the variants take it from the LEF reader
 
 test sites-good {the macro's width over the site width} -body {
-    topology::sites [case stack.lef] [case site.lef] scarp__stack_1
+    ::lef::sites [case stack.lef] [case site.lef] scarp__stack_1
 } -result 10
 
 test sites-garbled {a LEF whose macro is never ended fails} -body {
-    topology::sites [altered stack.lef {"END scarp__stack_1\n" ""}] [case site.lef] scarp__stack_1
+    ::lef::sites [altered stack.lef {"END scarp__stack_1\n" ""}] [case site.lef] scarp__stack_1
 } -returnCodes error -match glob -result {*stack.lef:*}
 
 test sites-garbled-size {a SIZE without BY fails} -body {
-    topology::sites [altered stack.lef {"4.800 BY 3.330" "4.800 3.330"}] [case site.lef] scarp__stack_1
+    ::lef::sites [altered stack.lef {"4.800 BY 3.330" "4.800 3.330"}] [case site.lef] scarp__stack_1
 } -returnCodes error -match glob -result {*SIZE is not "w BY h"}
 
 test sites-fraction {a width that is no whole number of sites fails} -body {
-    topology::sites [altered stack.lef {"4.800 BY" "4.810 BY"}] [case site.lef] scarp__stack_1
+    ::lef::sites [altered stack.lef {"4.800 BY" "4.810 BY"}] [case site.lef] scarp__stack_1
 } -returnCodes error -match glob -result {*is 4.810 um wide, not a whole number of 0.48 um sites}
 
 test sites-no-site {a macro on a site the tech LEF lacks fails} -body {
-    topology::sites [altered stack.lef {"SITE unit" "SITE nokit"}] [case site.lef] scarp__stack_1
+    ::lef::sites [altered stack.lef {"SITE unit" "SITE nokit"}] [case site.lef] scarp__stack_1
 } -returnCodes error -match glob -result {*site.lef: no SITE nokit}
 
 test sites-missing {a missing LEF fails} -body {
-    topology::sites [file join $scratch none.lef] [case site.lef] scarp__stack_1
+    ::lef::sites [file join $scratch none.lef] [case site.lef] scarp__stack_1
 } -returnCodes error -match glob -result {*none.lef: no such file}
 
 # length pick

@@ -5,7 +5,7 @@ Every file format that the project reads has one reader here, in plain Tcl 8.6, 
 | File | Reads | Returns |
 |---|---|---|
 | `cdl.tcl` | CDL schematics and the SPICE netlists that `signoff extract` writes | `cdl::read PATH`: subcircuit name to `{ports devices line}`, each device `{nodes model params line}` with lower-case parameter keys; `cdl::ports`, `cdl::subckt`, `cdl::size` |
-| `lef.tcl` | technology and cell LEF | `lef::read PATH`: `{sites macros}`, each macro with class, size, site, symmetry and its pins in file order; `lef::site`, `lef::macro`, `lef::area` |
+| `lef.tcl` | technology and cell LEF | `lef::read PATH`: `{sites macros}`, each macro with class, size, site, symmetry and its pins in file order; `lef::site`, `lef::macro`, `lef::area`, and `lef::sites LEF TECH CELL`, a cell's width in sites of the tech LEF |
 | `liberty.tcl` | Liberty | `liberty::read PATH`: the library group as `{name arguments attributes groups}`; `liberty::read_cell` takes one cell out of a large library without parsing the rest; `liberty::attribute`, `liberty::groups`; `liberty::pin_number PATH CELL PIN NAME` gives one numeric pin attribute and fails when it is missing or no number |
 | `toml.tcl` | the signoff configurations and locked limits | `toml::read PATH`: a table is a dict, an array of tables a list of dicts, an array a list |
 
