@@ -15,7 +15,7 @@ MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
 
-.PHONY: all layout extract views check tests crosscheck rail-load bypass-lead signoff pending clean
+.PHONY: all layout extract views check tests crosscheck crosscheck-line rail-load bypass-lead signoff pending clean
 
 all: layout lib macro build/verilog
 
@@ -59,6 +59,10 @@ doc:
 crosscheck: build/extracted/scarp__carry_1.spice build/char/$(CHAR_TYPICAL)/scarp__carry_1.CLK.tcl lib/domino_$(CHAR_TYPICAL).lib
 	tclsh study/crosscheck/keeper.tcl
 	tclsh study/crosscheck/pulse.tcl
+
+# delay-line delay at one code, OpenSTA on the tt Liberty against ngspice on the extracted block
+crosscheck-line: build/delayline/scarp_delayline.v build/extracted/scarp_delayline.spice lib/delayline_$(CHAR_TYPICAL).lib
+	tclsh study/crosscheck/line.tcl
 
 # wiring load of the carry rails between the routed rows
 rail-load: $(MACRO_BASE).gds $(MACRO_BASE).def
