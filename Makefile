@@ -15,7 +15,7 @@ MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
 
-.PHONY: all layout extract views check tests crosscheck rail-load bypass-lead signoff pending clean
+.PHONY: all layout extract views check tests crosscheck rail-load bypass-lead estimate signoff pending clean
 
 all: layout lib macro build/verilog
 
@@ -67,6 +67,10 @@ rail-load: $(MACRO_BASE).gds $(MACRO_BASE).def
 # bypass lead over the ripple carry, on the extracted routed rows
 bypass-lead: $(MACRO_BASE).gds $(MACRO_BASE).def
 	tclsh benches/bypass/bypass.tcl -top $(MACRO_NAME) -gds $(MACRO_BASE).gds -def $(MACRO_BASE).def -jobs $(JOBS)
+
+# first estimate of the peer's register-to-register path, to size the delay line
+estimate:
+	tclsh study/estimate/run.tcl
 
 signoff: $(CONFIGS:%=signoff-%)
 

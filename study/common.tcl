@@ -52,3 +52,13 @@ proc study::echoed {text keyword names} {
     }
     return $found
 }
+
+# the same from an ngspice log, which must hold no error
+proc study::spice_results {text keyword names} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|Timestep too small|simulation\(s\) aborted|no such command|Unable to open|could not find|[Nn]o convergence} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+    echoed $text $keyword $names
+}

@@ -120,12 +120,7 @@ proc crosscheck::run {deck folder} {
 
 # figure lines that a deck echoes, each name once and a number
 proc crosscheck::figures {text names} {
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|Timestep too small|simulation\(s\) aborted|no such command|Unable to open|could not find|[Nn]o convergence} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    study::echoed $text figure $names
+    study::spice_results $text figure $names
 }
 
 # judging

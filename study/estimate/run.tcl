@@ -1,0 +1,7 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] estimate.tcl]
+
+if {[catch {estimate::main $argv} message]} {
+    puts stderr "estimate: $message"
+    exit 1
+}
