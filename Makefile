@@ -1,16 +1,26 @@
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
-# the domino library is every cell whose description names it
+# a library is every cell whose description names it
 DOMINO_CELLS := $(shell tclsh char/char.tcl cells cells domino)
 $(if $(DOMINO_CELLS),,$(error no domino cells, from tclsh char/char.tcl cells cells domino))
+DELAYLINE_CELLS := $(shell tclsh char/char.tcl cells cells delayline)
+$(if $(DELAYLINE_CELLS),,$(error no delayline cells, from tclsh char/char.tcl cells cells delayline))
 CONFIGS := domino
+
+# cells whose layout source exists
+drawn = $(foreach cell,$(1),$(if $(wildcard cells/$(cell).tcl),$(cell)))
+DRAWN_CELLS := $(call drawn,$(DOMINO_CELLS) $(DELAYLINE_CELLS))
 
 TECH_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-CHAR_CELLS := $(DOMINO_CELLS)
+CHAR_LIBRARY_NAMES := domino delayline
+CHAR_CELLS_domino := $(DOMINO_CELLS)
+CHAR_LIMITS_domino := signoff/domino.limits.toml
+CHAR_CELLS_delayline := $(DELAYLINE_CELLS)
+CHAR_LIMITS_delayline := signoff/delayline.limits.toml
 MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
@@ -20,7 +30,7 @@ include macro/rules.mk
 all: layout lib macro build/verilog
 
 # layout: magic draws each cell from its Tcl source into build/gds and build/lef
-layout: $(DOMINO_CELLS:%=build/gds/%.gds)
+layout: $(DRAWN_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds build/lef/%.lef &: cells/%.tcl cells/%.cdl $(wildcard layout/*.tcl) $(wildcard formats/*.tcl)
 	@mkdir -p build/gds build/lef build/layout
@@ -28,22 +38,23 @@ build/gds/%.gds build/lef/%.lef &: cells/%.tcl cells/%.cdl $(wildcard layout/*.t
 		</dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 
 # extraction: the netlist that signoff simulates, and that the characteriser uses
-extract: $(DOMINO_CELLS:%=build/extracted/%.spice)
+extract: $(DRAWN_CELLS:%=build/extracted/%.spice)
 
-# one signoff call for all cells, since parallel calls share signoff's work folder
-$(DOMINO_CELLS:%=build/extracted/%.spice) &: $(DOMINO_CELLS:%=build/gds/%.gds) $(DOMINO_CELLS:%=cells/%.cdl) signoff/domino.toml
-	signoff extract signoff/domino.toml $(DOMINO_CELLS)
+# one signoff call for the drawn cells of each configuration, since parallel
+# calls on one configuration share signoff's work folder
+define extract_rule
+$(2:%=build/extracted/%.spice) &: $(2:%=build/gds/%.gds) $(2:%=cells/%.cdl) signoff/$(1).toml
+	signoff extract signoff/$(1).toml $(2)
+endef
+$(if $(call drawn,$(DOMINO_CELLS)),$(eval $(call extract_rule,domino,$(call drawn,$(DOMINO_CELLS)))))
+$(if $(call drawn,$(DELAYLINE_CELLS)),$(eval $(call extract_rule,delayline,$(call drawn,$(DELAYLINE_CELLS)))))
 
 # generated verilog, built from the committed typical library for the rebuilt check
-build/verilog: $(DOMINO_CELLS:%=build/verilog/%.v)
-
-build/verilog/%.v: cells/%.char.tcl lib/domino_$(CHAR_TYPICAL).lib $(CHAR_VERILOG_SOURCES)
-	@mkdir -p build/verilog
-	tclsh char/verilog.tcl $< lib/domino_$(CHAR_TYPICAL).lib $@
+build/verilog: $(CHAR_MODELS:%=build/verilog/%.v)
 
 # copy freshly built views over the committed ones, after a change to a cell
 views: layout lib
-	cp $(DOMINO_CELLS:%=build/lef/%.lef) lef/
+	cp $(DRAWN_CELLS:%=build/lef/%.lef) lef/
 	cp $(CHAR_LIBRARIES) lib/
 	$(MAKE) verilog
 

@@ -25,6 +25,9 @@ proc ::char::check_results {cell corner results} {
                 }
             }
         }
+        if {[dict get $point kind] eq "combinational"} {
+            Check_edges $where $point $low $high
+        }
         if {[dict get $point kind] eq "clock"} {
             if {[dict get $values bottom] >= $low} {
                 error "$where: [dict get $point output] fell only to [dict get $values bottom] V"
@@ -40,6 +43,27 @@ proc ::char::check_results {cell corner results} {
         }
     }
     return $results
+}
+
+# both output edges of a static arc, each settled before the leakage at the
+# end of its window is taken
+proc ::char::Check_edges {where point low high} {
+    set values [dict get $point values]
+    set output [dict get $point output]
+    if {[dict get $values pre] >= $low} {
+        error "$where: $output reached [dict get $values pre] V before its edge"
+    }
+    if {[dict get $values top] < $high} {
+        error "$where: $output was only at [dict get $values top] V when the rise window's leakage was taken, so the window is too short"
+    }
+    if {[dict get $values bottom] >= $low} {
+        error "$where: $output was still at [dict get $values bottom] V when the fall window's leakage was taken, so the window is too short"
+    }
+    foreach field {rise_delay rise_slew fall_delay fall_slew} {
+        if {[dict get $values $field] <= 0} {
+            error "$where: $field [dict get $values $field] is not positive"
+        }
+    }
 }
 
 proc ::char::Describe_point {point} {

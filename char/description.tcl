@@ -92,8 +92,11 @@ proc ::char::check_description {cell} {
             error "$name: $pin is not among the ports"
         }
     }
+    # a cell without a clock is static
     if {[dict get $cell clock] eq ""} {
-        error "$name: no clock pin"
+        if {[dict size [dict get $cell dynamic]] > 0 || [dict get $cell precharge] ne ""} {
+            error "$name: dynamic nodes or a precharge need a clock pin"
+        }
     }
     if {[llength [dict get $cell outputs]] == 0} {
         error "$name: no output"
@@ -118,8 +121,10 @@ proc ::char::check_description {cell} {
         }
     }
     set described [lmap arc [dict get $cell arcs] {list [dict get $arc from] [dict get $arc to]}]
-    foreach output [dict get $cell outputs] {
-        lappend described [list [dict get $cell clock] $output]
+    if {[dict get $cell clock] ne ""} {
+        foreach output [dict get $cell outputs] {
+            lappend described [list [dict get $cell clock] $output]
+        }
     }
     set compared {}
     foreach arc [dict get $cell nearest_arcs] {

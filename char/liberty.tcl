@@ -96,6 +96,23 @@ proc ::char::when_text {state} {
     join [lmap {name value} $state {expr {$value ? $name : "!$name"}}] " & "
 }
 
+# a code's condition, most significant pin first (S2 S1 S0)
+proc ::char::code_text {state} {
+    set reversed {}
+    foreach {name value} $state {
+        set reversed [linsert $reversed 0 $name $value]
+    }
+    when_text $reversed
+}
+
+# delay and transition tables of one output edge, from the chosen points
+proc ::char::edge_tables {chosen edge} {
+    set delay [grid_rows $chosen "expr {\[dict get \$point values ${edge}_delay\] * 1e9}"]
+    set slew [grid_rows $chosen "expr {\[dict get \$point values ${edge}_slew\] * 1e9}"]
+    concat [indent [table_text cell_$edge delay_template $delay] 1] \
+        [indent [table_text ${edge}_transition delay_template $slew] 1]
+}
+
 proc ::char::number {value} {
     format %.6g $value
 }
@@ -164,10 +181,15 @@ proc ::char::cell_lines {cell corner} {
             }
             lappend lines "    min_pulse_width_high : [number $high];" "    min_pulse_width_low : [number $low];"
         }
-        lappend lines "    internal_power () \{" \
-            "      rise_power (scalar) \{ values (\"[format %.6f $rise_energy]\"); \}" \
-            "      fall_power (scalar) \{ values (\"[format %.6f $fall_energy]\"); \}" \
-            "    \}" "  \}"
+        # the supply energy of an input that moves a static cell's output
+        # belongs to the arc's internal_power, so the pin has none of its own
+        if {![is_static $cell] || ![moves_output $cell $pin]} {
+            lappend lines "    internal_power () \{" \
+                "      rise_power (scalar) \{ values (\"[format %.6f $rise_energy]\"); \}" \
+                "      fall_power (scalar) \{ values (\"[format %.6f $fall_energy]\"); \}" \
+                "    \}"
+        }
+        lappend lines "  \}"
     }
 
     # outputs
@@ -183,23 +205,21 @@ proc ::char::cell_lines {cell corner} {
             if {[dict get $arc to] ne $output} continue
             set from [dict get $arc from]
             set points [dict get $results $from]
+            if {[is_static $cell]} {
+                lassign [static_arc_lines $cell $arc $points $vdd] arc_timing arc_energy
+                lappend timing {*}$arc_timing
+                lappend energy {*}$arc_energy
+                continue
+            }
             set rise [slowest_by_point $points $output rise_delay]
-            set rise_delay [grid_rows $rise {expr {[dict get $point values rise_delay] * 1e9}}]
-            set rise_slew [grid_rows $rise {expr {[dict get $point values rise_slew] * 1e9}}]
             set rise_power [grid_rows $rise "::char::rise_energy $vdd \$point \$load"]
             set sense [arc_sense [arc_cases $cell $arc]]
             lappend timing "timing () \{" "  related_pin : \"$from\";" "  timing_sense : $sense;"
             if {$from eq $clock} {
                 set fall [slowest_by_point $points $output fall_delay]
-                set fall_delay [grid_rows $fall {expr {[dict get $point values fall_delay] * 1e9}}]
-                set fall_slew [grid_rows $fall {expr {[dict get $point values fall_slew] * 1e9}}]
-                set fall_power [grid_rows $fall {expr {([dict get $point values fall_energy]
-                    - [dict get $point values low_leakage] * [dict get $point windows fall] * 1e-9) * 1e12}}]
+                set fall_power [grid_rows $fall {::char::fall_energy $point}]
                 lappend timing "  timing_type : combinational;" \
-                    {*}[indent [table_text cell_rise delay_template $rise_delay] 1] \
-                    {*}[indent [table_text rise_transition delay_template $rise_slew] 1] \
-                    {*}[indent [table_text cell_fall delay_template $fall_delay] 1] \
-                    {*}[indent [table_text fall_transition delay_template $fall_slew] 1]
+                    {*}[edge_tables $rise rise] {*}[edge_tables $fall fall]
                 lappend energy "internal_power () \{" "  related_pin : \"$from\";" \
                     {*}[indent [table_text rise_power energy_template $rise_power] 1] \
                     {*}[indent [table_text fall_power energy_template $fall_power] 1] "\}"
@@ -211,8 +231,6 @@ proc ::char::cell_lines {cell corner} {
                 foreach case [arc_cases $cell $arc] {
                     lassign $case edge state
                     set chosen [state_points $points $output $edge $state]
-                    set rise_delay [grid_rows $chosen {expr {[dict get $point values rise_delay] * 1e9}}]
-                    set rise_slew [grid_rows $chosen {expr {[dict get $point values rise_slew] * 1e9}}]
                     set rise_power [grid_rows $chosen "::char::rise_energy $vdd \$point \$load"]
                     set condition [when_text [dict merge [list $clock 1] $state]]
                     if {!$first} {
@@ -224,9 +242,7 @@ proc ::char::cell_lines {cell corner} {
                     }
                     set first 0
                     lappend timing "  timing_type : combinational_rise;" "  when : \"$condition\";" \
-                        "  sdf_cond : \"[string map {! ~ & &&} $condition]\";" \
-                        {*}[indent [table_text cell_rise delay_template $rise_delay] 1] \
-                        {*}[indent [table_text rise_transition delay_template $rise_slew] 1]
+                        "  sdf_cond : \"[sdf_condition $condition]\";" {*}[edge_tables $chosen rise]
                     lappend energy "internal_power () \{" "  related_pin : \"$from\";" \
                         "  when : \"$condition\";" \
                         {*}[indent [table_text rise_power energy_template $rise_power] 1] "\}"
@@ -238,6 +254,51 @@ proc ::char::cell_lines {cell corner} {
     }
     lappend lines "\}"
     return $lines
+}
+
+# one timing and one internal_power group for each side state of a static
+# cell's arc, in order of the state's code
+proc ::char::static_arc_lines {cell arc points vdd} {
+    set from [dict get $arc from]
+    set output [dict get $arc to]
+    set timing {}
+    set energy {}
+    foreach case [coded_cases $cell $arc] {
+        lassign $case edge state
+        set chosen [state_points $points $output $edge $state]
+        set condition [code_text $state]
+        if {[dict size $chosen] == 0} {
+            error "[dict get $cell name]: no points of $from to $output for \"$condition\""
+        }
+        set sense [expr {$edge eq "rise" ? "positive_unate" : "negative_unate"}]
+        set rise_power [grid_rows $chosen "::char::rise_energy $vdd \$point \$load"]
+        set fall_power [grid_rows $chosen {::char::fall_energy $point}]
+        set selected {}
+        if {$condition ne ""} {
+            set selected [list "  when : \"$condition\";" "  sdf_cond : \"[sdf_condition $condition]\";"]
+        }
+        lappend timing "timing () \{" "  related_pin : \"$from\";" "  timing_sense : $sense;" \
+            "  timing_type : combinational;" {*}$selected \
+            {*}[edge_tables $chosen rise] {*}[edge_tables $chosen fall] "\}"
+        lappend energy "internal_power () \{" "  related_pin : \"$from\";" {*}[lrange $selected 0 0] \
+            {*}[indent [table_text rise_power energy_template $rise_power] 1] \
+            {*}[indent [table_text fall_power energy_template $fall_power] 1] "\}"
+    }
+    list $timing $energy
+}
+
+proc ::char::moves_output {cell pin} {
+    expr {$pin in [lmap arc [dict get $cell arcs] {dict get $arc from}]}
+}
+
+proc ::char::sdf_condition {condition} {
+    string map {! ~ & &&} $condition
+}
+
+# energy of a falling output less leakage, pJ
+proc ::char::fall_energy {point} {
+    expr {([dict get $point values fall_energy]
+        - [dict get $point values low_leakage] * [dict get $point windows fall] * 1e-9) * 1e12}
 }
 
 # energy of a rising output less leakage and the load's C V^2, pJ

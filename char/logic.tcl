@@ -63,6 +63,7 @@ proc ::char::legal_states {cell} {
 
 # the input edges and side states under which the output rises: for the
 # clock its rising edge, for a data input either edge while the clock is high
+# (always, in a static cell)
 proc ::char::arc_cases {cell arc} {
     set from [dict get $arc from]
     set to [dict get $arc to]
@@ -75,7 +76,7 @@ proc ::char::arc_cases {cell arc} {
         set before [expr {$edge eq "rise" ? 0 : 1}]
         foreach values [legal_states $cell] {
             if {[dict get $values $from] != $before} continue
-            if {$from ne $clock && [dict get $values $clock] != 1} continue
+            if {$clock ne "" && $from ne $clock && [dict get $values $clock] != 1} continue
             set after [dict replace $values $from [expr {1 - $before}]]
             if {![evaluate $legal $after]} continue
             if {[evaluate $function $values] == 0 && [evaluate $function $after] == 1} {
@@ -95,4 +96,27 @@ proc ::char::arc_sense {cases} {
         {fall rise} {return non_unate}
     }
     error "no input edge raises the output"
+}
+
+proc ::char::is_static {cell} {
+    expr {[dict get $cell clock] eq ""}
+}
+
+# side state as a code, the last pin of the state the most significant, as
+# in S0 S1 S2
+proc ::char::state_code {state} {
+    set code 0
+    set bit 0
+    foreach {pin value} $state {
+        incr code [expr {$value << $bit}]
+        incr bit
+    }
+    return $code
+}
+
+# the cases of an arc in order of their side state's code
+proc ::char::coded_cases {cell arc} {
+    lsort -command [list apply {{first second} {
+        expr {[::char::state_code [lindex $first 1]] - [::char::state_code [lindex $second 1]]}
+    }}] [arc_cases $cell $arc]
 }

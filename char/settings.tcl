@@ -30,6 +30,10 @@ namespace eval ::char {
     variable data_delay 1.0
     variable leakage_window 0.3
 
+    # each edge of a static cell's arc, after the input's ramp; the output
+    # must have settled by the leakage window at its end
+    variable static_window 6.0
+
     # node levels for the leakage operating point are read this long after
     # CLK, once each dynamic node has taken its branch
     variable leakage_settle 20.0

@@ -88,6 +88,31 @@ proc ::char::constant_waves {cell corner state skip} {
     return $waves
 }
 
+# measures of an output that rises on the input's first edge (at rise) and
+# falls on its second (at fall); top and bottom measure its settled levels
+proc ::char::edge_measures {corner input edges y rise fall end ramp top bottom} {
+    variable leakage_window
+    variable delay_level
+    variable slew_low
+    variable slew_high
+    set half [level $corner $delay_level]
+    set low [level $corner $slew_low]
+    set high [level $corner $slew_high]
+    lassign $edges first second
+    list \
+        pre "max $y from=0 to=[ns [expr {$rise + $ramp / 2}]]" \
+        rise_delay "trig $input val=$half $first=1 targ $y val=$half rise=1" \
+        rise_slew "trig $y val=$low rise=1 targ $y val=$high rise=1" \
+        top $top \
+        high_leakage "avg psupply from=[ns [expr {$fall - $leakage_window}]] to=[ns $fall]" \
+        rise_energy "integ psupply from=[ns $rise] to=[ns $fall]" \
+        fall_delay "trig $input val=$half $second=1 targ $y val=$half fall=1" \
+        fall_slew "trig $y val=$high fall=1 targ $y val=$low fall=1" \
+        bottom $bottom \
+        low_leakage "avg psupply from=[ns [expr {$end - $leakage_window}]] to=[ns $end]" \
+        fall_energy "integ psupply from=[ns $fall] to=[ns $end]"
+}
+
 # group CLK: evaluation and precharge of each output in each side state
 proc ::char::clock_points {cell corner} {
     variable slews
@@ -96,15 +121,8 @@ proc ::char::clock_points {cell corner} {
     variable evaluate_time
     variable reset_time
     variable leakage_window
-    variable delay_level
-    variable slew_low
-    variable slew_high
-    variable settled
     set vdd [dict get $corner vdd]
     set clock [dict get $cell clock]
-    set half [level $corner $delay_level]
-    set low [level $corner $slew_low]
-    set high [level $corner $slew_high]
 
     set points {}
     foreach arc [dict get $cell arcs] {
@@ -122,18 +140,9 @@ proc ::char::clock_points {cell corner} {
                 lappend waves $clock [list 0 0 $rise 0 [expr {$rise + $ramp}] $vdd \
                     $fall $vdd [expr {$fall + $ramp}] 0]
                 for {set j 0} {$j < [llength $loads]} {incr j} {
-                    set measures [list \
-                        pre "max $y from=0 to=[ns [expr {$rise + $ramp / 2}]]" \
-                        rise_delay "trig v($clock) val=$half rise=1 targ $y val=$half rise=1" \
-                        rise_slew "trig $y val=$low rise=1 targ $y val=$high rise=1" \
-                        top "max $y from=[ns $rise] to=[ns $fall]" \
-                        high_leakage "avg psupply from=[ns [expr {$fall - $leakage_window}]] to=[ns $fall]" \
-                        rise_energy "integ psupply from=[ns $rise] to=[ns $fall]" \
-                        fall_delay "trig v($clock) val=$half fall=1 targ $y val=$half fall=1" \
-                        fall_slew "trig $y val=$high fall=1 targ $y val=$low fall=1" \
-                        bottom "max $y from=[ns [expr {$end - $leakage_window}]] to=[ns $end]" \
-                        low_leakage "avg psupply from=[ns [expr {$end - $leakage_window}]] to=[ns $end]" \
-                        fall_energy "integ psupply from=[ns $fall] to=[ns $end]"]
+                    set measures [edge_measures $corner "v($clock)" {rise fall} $y $rise $fall $end $ramp \
+                        "max $y from=[ns $rise] to=[ns $fall]" \
+                        "max $y from=[ns [expr {$end - $leakage_window}]] to=[ns $end]"]
                     lappend points [dict create kind clock output $output edge rise state $state \
                         slew $i load $j waves $waves end $end \
                         measures $measures windows [list rise [expr {$fall - $rise}] \
@@ -198,11 +207,53 @@ proc ::char::data_points {cell corner input} {
     return $points
 }
 
+# group of an input of a static cell: in each side state, the input's edge
+# that raises the output, then its return
+proc ::char::combinational_points {cell corner input} {
+    variable slews
+    variable loads
+    variable precharge_time
+    variable static_window
+    variable leakage_window
+    set vdd [dict get $corner vdd]
+
+    set points {}
+    foreach arc [dict get $cell arcs] {
+        if {[dict get $arc from] ne $input} continue
+        set output [dict get $arc to]
+        set y "v($output)"
+        foreach case [coded_cases $cell $arc] {
+            lassign $case edge state
+            set back [expr {$edge eq "rise" ? "fall" : "rise"}]
+            set from [expr {$edge eq "rise" ? 0 : $vdd}]
+            set to [expr {$vdd - $from}]
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set ramp [ramp_time [lindex $slews $i]]
+                set rise $precharge_time
+                set fall [expr {$rise + $ramp + $static_window}]
+                set end [expr {$fall + $ramp + $static_window}]
+                set waves [constant_waves $cell $corner $state [list $input]]
+                lappend waves $input [list 0 $from $rise $from [expr {$rise + $ramp}] $to \
+                    $fall $to [expr {$fall + $ramp}] $from]
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    set measures [edge_measures $corner "v($input)" [list $edge $back] $y $rise $fall $end $ramp \
+                        "find $y at=[ns [expr {$fall - $leakage_window}]]" \
+                        "find $y at=[ns [expr {$end - $leakage_window}]]"]
+                    lappend points [dict create kind combinational output $output edge $edge state $state \
+                        slew $i load $j waves $waves end $end \
+                        measures $measures windows [list rise [expr {$fall - $rise}] fall [expr {$end - $fall}]]]
+                }
+            }
+        }
+    }
+    return $points
+}
+
 # the first legal state, clock at the given level, in which no output is high
 proc ::char::quiet_state {cell clock_level} {
     set clock [dict get $cell clock]
     foreach values [legal_states $cell] {
-        if {[dict get $values $clock] != $clock_level} continue
+        if {$clock ne "" && [dict get $values $clock] != $clock_level} continue
         set quiet 1
         foreach output [dict get $cell outputs] {
             if {[evaluate [dict get $cell functions $output] $values]} {set quiet 0}
@@ -213,7 +264,8 @@ proc ::char::quiet_state {cell clock_level} {
 }
 
 # group static: leakage in every legal state, then each input's charge and
-# energy with no output moving
+# energy with every output low. An input of a static cell's arc moves its
+# output, which is taken in the first state, the fastest code of a delay cell.
 proc ::char::static_points {cell corner} {
     variable precharge_time
     variable reset_time
@@ -228,8 +280,10 @@ proc ::char::static_points {cell corner} {
     foreach state [legal_states $cell] {
         set end [expr {$precharge_time + $clock_ramp + $leakage_settle}]
         set waves [constant_waves $cell $corner $state {}]
-        set top [expr {[dict get $state $clock] * $vdd}]
-        lappend waves $clock [list 0 0 $precharge_time 0 [expr {$precharge_time + $clock_ramp}] $top]
+        if {$clock ne ""} {
+            set top [expr {[dict get $state $clock] * $vdd}]
+            lappend waves $clock [list 0 0 $precharge_time 0 [expr {$precharge_time + $clock_ramp}] $top]
+        }
         set measures {}
         foreach node [node_names $cell] {
             lappend measures node_$node "find [node_probe $cell $node] at=[ns $end]"
@@ -244,7 +298,7 @@ proc ::char::static_points {cell corner} {
         set fall [expr {$rise + $clock_ramp + $reset_time}]
         set end [expr {$fall + $clock_ramp + $reset_time}]
         set waves [constant_waves $cell $corner $state [list $pin]]
-        if {$pin ne $clock} {
+        if {$clock ne "" && $pin ne $clock} {
             lappend waves $clock [list 0 0 1 0]
         }
         lappend waves $pin [list 0 0 $rise 0 [expr {$rise + $clock_ramp}] $vdd \
@@ -424,28 +478,37 @@ proc ::char::slowest_state {results output i j field} {
 }
 
 proc ::char::group_points {cell corner group clock_results} {
-    set clock [dict get $cell clock]
+    if {$group ni [groups $cell]} {
+        error "[dict get $cell name]: no group $group"
+    }
     switch -- $group {
         static {return [static_points $cell $corner]}
         pulse {return [pulse_points $cell $corner $clock_results]}
     }
-    if {$group eq $clock} {
+    if {$group eq [dict get $cell clock]} {
         return [clock_points $cell $corner]
     }
-    if {$group in [dict get $cell inputs]} {
-        return [data_points $cell $corner $group]
+    if {[is_static $cell]} {
+        return [combinational_points $cell $corner $group]
     }
-    error "[dict get $cell name]: no group $group"
+    return [data_points $cell $corner $group]
 }
 
-# the groups of a cell, each one ngspice run; pulse needs the clock group
+# the groups of a cell, each one ngspice run; pulse needs the clock group,
+# and a static cell has neither
 proc ::char::groups {cell} {
-    set groups [list static [dict get $cell clock]]
+    set groups [list static]
+    if {![is_static $cell]} {
+        lappend groups [dict get $cell clock]
+    }
     foreach arc [dict get $cell arcs] {
         set from [dict get $arc from]
         if {$from ni $groups} {lappend groups $from}
     }
-    lappend groups pulse
+    if {![is_static $cell]} {
+        lappend groups pulse
+    }
+    return $groups
 }
 
 proc ::char::write_deck {cell corner netlist ports points title} {
@@ -539,6 +602,18 @@ proc ::char::read_results_file {path} {
     set text [::formats::text $path]
     if {[catch {dict size $text}] || ![dict exists $text points]} {
         error "results $path: not a results file"
+    }
+    set index 0
+    foreach point [dict get $text points] {
+        if {[catch {dict get $point values} values] || [catch {dict size $values}]} {
+            error "results $path: point $index has no values"
+        }
+        dict for {name value} $values {
+            if {![string is double -strict $value]} {
+                error "results $path: point $index: $name = \"$value\" is no number"
+            }
+        }
+        incr index
     }
     return $text
 }
