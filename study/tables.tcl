@@ -137,11 +137,17 @@ proc tables::evaluated {expression clock what} {
     written [linsert $rest 0 and]
 }
 
+# a domino cell's functions while the clock is high, a static cell's as they are
 proc tables::functions {description} {
     set name [dict get $description name]
+    set clock [dict get $description clock]
     join [lmap output [dict get $description outputs] {
         set function [dict get $description functions $output]
-        string cat "$output = " [evaluated $function [dict get $description clock] "$name $output"]
+        if {$clock eq ""} {
+            string cat "$output = " [written [parse_function $function "$name $output"]]
+        } else {
+            string cat "$output = " [evaluated $function $clock "$name $output"]
+        }
     }] ", "
 }
 
@@ -254,10 +260,12 @@ proc tables::pending_cells {path} {
 proc tables::gather {options} {
     set folder [dict get $options -cells]
     set names [::char::library_cells $folder [dict get $options -library]]
+    # a LEF of another library's cell is passed over
     foreach path [lsort [glob -nocomplain -directory [dict get $options -lef] *.lef]] {
         set name [file rootname [file tail $path]]
-        if {$name ni $names} {
-            error "[shown $path] has no description [shown [file join $folder $name.char.tcl]]"
+        set description [file join $folder $name.char.tcl]
+        if {![file exists $description]} {
+            error "[shown $path] has no description [shown $description]"
         }
     }
 

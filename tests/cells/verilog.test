@@ -38,7 +38,7 @@ proc variant {folder model text} {
 }
 
 proc description {model} {
-    ::char::read_description [file join [file dirname $model] "[file rootname [file tail $model]].char.tcl"]
+    ::char::read_description [file join $::root cells "[file rootname [file tail $model]].char.tcl"]
 }
 
 # output and exit status of one command; a tool that can't be started is a failure
@@ -93,15 +93,16 @@ proc greatest_delay {model} {
     tcl::mathfunc::max {*}$delays
 }
 
-proc bench_text {cell wait supplied} {
+# declarations, the cell under test and a watchdog on simulated time: every
+# step and one more, then stop without the closing count
+proc bench_head {cell steps wait supplied} {
     set name [dict get $cell name]
-    set clock [dict get $cell clock]
-    set inputs [dict get $cell inputs]
+    set inputs [concat [dict get $cell inputs] [dict get $cell clock]]
     set outputs [dict get $cell outputs]
     set supplies [concat [dict get $cell power] [dict get $cell ground]]
 
     set lines [list "`timescale 1ns / 1ps" "" "module bench;"]
-    foreach pin [concat $inputs [list $clock]] {
+    foreach pin $inputs {
         lappend lines "  reg $pin;"
     }
     # unsupplied, the first power pin (VPWR) is held at 0
@@ -116,40 +117,109 @@ proc bench_text {cell wait supplied} {
         lappend lines "  wire $pin;"
     }
     lappend lines "  integer checked = 0;" "  integer mismatches = 0;" ""
-    set connections [lmap pin [concat $inputs [list $clock] $outputs $supplies] {string cat ".$pin\($pin\)"}]
+    set connections [lmap pin [concat $inputs $outputs $supplies] {string cat ".$pin\($pin\)"}]
     lappend lines "  $name under_test ([join $connections {, }]);" ""
 
-    # watchdog on simulated time: every step and one more, then stop without the closing count
-    set steps [expr {[llength [cycles $cell]] + 1}]
     lappend lines "  initial begin" "    #[expr {$steps * $wait}];" "    \$display(\"watchdog at %0t\", \$time);" \
         "    \$finish(0);" "  end" "" "  initial begin"
+}
 
-    foreach {values expected} [cycles $cell] {
-        set state [join [lmap {pin value} $values {string cat $pin = $value}]]
-        lappend lines "    [join [lmap {pin value} $values {string cat "$pin = 1'b$value;"}]] $clock = 1'b0;" "    #$wait;"
-        foreach pin $outputs {
-            set want [expr {$supplied ? 0 : "x"}]
-            lappend lines "    if ($pin !== 1'b$want) begin \$display(\"mismatch precharge $state $pin %b want $want\", $pin); mismatches = mismatches + 1; end" \
-                "    checked = checked + 1;"
-        }
-        lappend lines "    $clock = 1'b1;" "    #$wait;"
-        foreach pin $outputs value $expected {
-            set want [expr {$supplied ? $value : "x"}]
-            lappend lines "    if ($pin !== 1'b$want) begin \$display(\"mismatch evaluate $state $pin %b want $want\", $pin); mismatches = mismatches + 1; end" \
-                "    checked = checked + 1;"
-        }
-    }
+proc bench_check {pin want what} {
+    list "    if ($pin !== 1'b$want) begin \$display(\"mismatch $what $pin %b want $want\", $pin); mismatches = mismatches + 1; end" \
+        "    checked = checked + 1;"
+}
 
+proc bench_end {lines} {
     lappend lines "    \$display(\"checked %0d mismatches %0d\", checked, mismatches);" "    \$finish(0);" \
         "  end" "endmodule"
     join $lines \n
 }
 
-# each step waits a nanosecond past the model's greatest path delay
+proc bench_text {cell wait supplied} {
+    set clock [dict get $cell clock]
+    set outputs [dict get $cell outputs]
+    set lines [bench_head $cell [expr {[llength [cycles $cell]] + 1}] $wait $supplied]
+
+    foreach {values expected} [cycles $cell] {
+        set state [join [lmap {pin value} $values {string cat $pin = $value}]]
+        lappend lines "    [join [lmap {pin value} $values {string cat "$pin = 1'b$value;"}]] $clock = 1'b0;" "    #$wait;"
+        foreach pin $outputs {
+            lappend lines {*}[bench_check $pin [expr {$supplied ? 0 : "x"}] "precharge $state"]
+        }
+        lappend lines "    $clock = 1'b1;" "    #$wait;"
+        foreach pin $outputs value $expected {
+            lappend lines {*}[bench_check $pin [expr {$supplied ? $value : "x"}] "evaluate $state"]
+        }
+    }
+    bench_end $lines
+}
+
+# static cells
+
+# condition, rise and fall delay of each conditional path of a model, in its order
+proc coded_paths {model} {
+    set paths {}
+    foreach {- condition rise fall} [regexp -all -inline \
+            {if \(([^)]*)\) \([A-Za-z0-9_]+ => [A-Za-z0-9_]+\) = \(([^,)]+), ([^,)]+)\);} [read_text $model]] {
+        lappend paths [list $condition [string trim $rise] [string trim $fall]]
+    }
+    if {[llength $paths] == 0} {
+        error "$model has no conditional path"
+    }
+    return $paths
+}
+
+# pin levels of a condition such as !S2 && S1 && !S0
+proc condition_levels {condition} {
+    set levels {}
+    foreach term [split [string map {&& &} $condition] &] {
+        if {![regexp {^\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*$} $term - negated pin]} {
+            error "condition \"$condition\" is no conjunction of pins"
+        }
+        lappend levels $pin [expr {$negated eq ""}]
+    }
+    return $levels
+}
+
+# for each code, the input rises and falls; the output must keep its level
+# 5 ps before the code's delay and hold the new one 5 ps after it
+proc static_bench_text {cell paths wait supplied} {
+    set arc [lindex [dict get $cell arcs] 0]
+    set input [dict get $arc from]
+    set output [dict get $arc to]
+    set function [dict get $cell functions $output]
+    set lines [bench_head $cell [expr {4 * [llength $paths] + 1}] $wait $supplied]
+
+    foreach path $paths {
+        lassign $path condition rise fall
+        set levels [condition_levels $condition]
+        lappend lines "    [join [lmap {pin value} $levels {string cat "$pin = 1'b$value;"}]] $input = 1'b0;" "    #$wait;"
+        set before [::char::evaluate $function [dict merge $levels [list $input 0]]]
+        lappend lines {*}[bench_check $output [expr {$supplied ? $before : "x"}] "$condition $input=0"]
+        foreach level {1 0} {
+            set after [::char::evaluate $function [dict merge $levels [list $input $level]]]
+            set delay [expr {$after ? $rise : $fall}]
+            lappend lines "    $input = 1'b$level;" "    #[format %.3f [expr {$delay - 0.005}]];"
+            lappend lines {*}[bench_check $output [expr {$supplied ? $before : "x"}] "$condition $input=$level early"]
+            lappend lines "    #0.010;"
+            lappend lines {*}[bench_check $output [expr {$supplied ? $after : "x"}] "$condition $input=$level late"]
+            lappend lines "    #$wait;"
+            set before $after
+        }
+    }
+    bench_end $lines
+}
+
+# each step waits a nanosecond past the model's greatest path delay; a static
+# cell's testbench expects the delays of the model given
 proc bench_file {cell model supplied} {
     set wait [expr {int(ceil([greatest_delay $model])) + 1}]
-    write_text [file join $::scratch benches [dict get $cell name].[expr {$supplied ? "on" : "off"}].v] \
-        [bench_text $cell $wait $supplied]
+    if {[::char::is_static $cell]} {
+        set text [static_bench_text $cell [coded_paths $model] $wait $supplied]
+    } else {
+        set text [bench_text $cell $wait $supplied]
+    }
+    write_text [file join $::scratch benches [dict get $cell name].[expr {$supplied ? "on" : "off"}].v] $text
 }
 
 # compiled with the model; any output of the compiler counts against the model.
@@ -190,10 +260,21 @@ proc bench_result {output expected} {
     return $mismatches
 }
 
-proc simulate {cell model supplied} {
-    set states [expr {[llength [cycles $cell]] / 2}]
-    set checks [expr {2 * $states * [llength [dict get $cell outputs]]}]
-    bench_result [run_bench [bench_file $cell $model $supplied] $model] $checks
+# checks of a testbench: each output after precharge and evaluation in each
+# state, or five for each code of a static cell
+proc check_count {cell model} {
+    if {[::char::is_static $cell]} {
+        return [expr {5 * [llength [coded_paths $model]]}]
+    }
+    expr {[llength [cycles $cell]] * [llength [dict get $cell outputs]]}
+}
+
+# the testbench of the model, or of another whose delays it should have, run on the model
+proc simulate {cell model supplied {expected ""}} {
+    if {$expected eq ""} {
+        set expected $model
+    }
+    bench_result [run_bench [bench_file $cell $expected $supplied] $model] [check_count $cell $expected]
 }
 
 set models [lsort [glob -nocomplain -directory [file join $root cells] *.v]]
@@ -207,53 +288,106 @@ test verilog-models {every committed model has its description} -body {
     }
 } -result [lmap model $models {file rootname [file tail $model]}]
 
+# a static cell's model, written from its description and a made-up typical Liberty
+set generated [file join $scratch generated scarp__delay3_1.v]
+file delete $generated
+
+test verilog-generate-static {the writer makes the delay cell's model from a Liberty with a table for each code} -body {
+    file mkdir [file dirname $generated]
+    exec [info nameofexecutable] [file join $root char verilog.tcl] [file join $root cells scarp__delay3_1.char.tcl] \
+        [file join $root tests cases cells scarp__delay3_1.lib] $generated
+    llength [coded_paths $generated]
+} -result 8
+
+set under_test {}
 foreach model $models {
-    set name [file rootname [file tail $model]]
+    dict set under_test [file rootname [file tail $model]] $model
+}
+dict set under_test generated_scarp__delay3_1 $generated
 
-    test verilog-lint-$name "$name is clean in verilator and icarus, with and without supply pins" -body {
-        lint $model
-    } -result {}
-
-    test verilog-cycles-$name "$name precharges to 0 and evaluates its function in every legal state" -body {
-        simulate [description $model] $model 1
-    } -result {}
-
-    test verilog-unpowered-$name "$name outputs read X with VPWR at 0" -body {
-        simulate [description $model] $model 0
-    } -result {}
-
+dict for {label model} $under_test {
     if {[catch {
         set cell [description $model]
-        set states [expr {[llength [cycles $cell]] / 2}]
-        set checks [expr {2 * $states * [llength [dict get $cell outputs]]}]
+        set static [::char::is_static $cell]
+        set checks [check_count $cell $model]
+        set states [expr {$static ? [llength [coded_paths $model]] : $checks / (2 * [llength [dict get $cell outputs]])}]
     } message]} {
+        set static 0
         set states "no count: $message"
         set checks $states
     }
 
-    test verilog-ignored-supplies-$name "$name with outputs that ignore the supplies fails the testbench with VPWR at 0" -body {
+    test verilog-lint-$label "$label is clean in verilator and icarus, with and without supply pins" -body {
+        lint $model
+    } -result {}
+
+    test verilog-cycles-$label "$label follows its function in every legal state, after its delays" -body {
+        simulate [description $model] $model 1
+    } -result {}
+
+    test verilog-unpowered-$label "$label outputs read X with VPWR at 0" -body {
+        simulate [description $model] $model 0
+    } -result {}
+
+    test verilog-ignored-supplies-$label "$label with outputs that ignore the supplies fails the testbench with VPWR at 0" -body {
         if {![regsub {wire powered = [^;]*;} [read_text $model] "wire powered = 1'b1;" text]} {
             error "$model has no powered wire"
         }
         llength [simulate [description $model] [variant ignored $model $text] 0]
     } -result $checks
 
-    test verilog-wrong-function-$name "$name with one output inverted while evaluating fails the testbench" -body {
+    test verilog-wrong-function-$label "$label with one output inverted fails the testbench in every state" -body {
         set cell [description $model]
         set output [lindex [dict get $cell outputs] 0]
+        set inverted [expr {$static ? "~(" : "[dict get $cell clock] \\& ~("}]
         set text [read_text $model]
-        if {![regsub "assign $output = powered \\? \\(" $text "assign $output = powered ? [dict get $cell clock] \\& ~(" text]} {
+        if {![regsub "assign $output = powered \\? \\(" $text "assign $output = powered ? $inverted" text]} {
             error "$model has no assign of $output"
         }
         set mismatches [simulate $cell [variant wrong $model $text] 1]
-        list [llength $mismatches] [llength [lsearch -all -glob $mismatches "mismatch evaluate * $output *"]]
-    } -result [list $states $states]
+        if {$static} {
+            llength [lsort -unique [lmap line $mismatches {regexp -inline {!?S2 && !?S1 && !?S0} $line}]]
+        } else {
+            list [llength $mismatches] [llength [lsearch -all -glob $mismatches "mismatch evaluate * $output *"]]
+        }
+    } -result [expr {$static ? $states : [list $states $states]}]
 
-    test verilog-no-pragma-$name "$name without the lint pragma fails verilator alone" -body {
+    test verilog-no-pragma-$label "$label without the lint pragma fails verilator alone" -body {
         set text [regsub -all -line {^ *// verilator lint_(off|on) SPECIFYIGN\n} [read_text $model] ""]
         set problems [lint [variant bare $model $text]]
         list [llength $problems] [llength [lsearch -all -glob $problems "*--lint-only*Warning-SPECIFYIGN*"]]
     } -result {2 2}
+
+    if {!$static} continue
+
+    test verilog-codes-$label "$label has a path for each code in order, each slower on both edges than the one before" -body {
+        set cell [description $model]
+        set found {}
+        set last {}
+        foreach case [::char::coded_cases $cell [lindex [dict get $cell arcs] 0]] path [coded_paths $model] {
+            lassign $path condition rise fall
+            set levels [condition_levels $condition]
+            foreach {pin value} [lindex $case 1] {
+                if {![dict exists $levels $pin] || [dict get $levels $pin] != $value} {
+                    lappend found "\"$condition\" is not the state [lindex $case 1]"
+                }
+            }
+            if {$last ne "" && ($rise <= [lindex $last 0] || $fall <= [lindex $last 1])} {
+                lappend found "\"$condition\" ($rise, $fall) is no slower than the code before ([join $last {, }])"
+            }
+            set last [list $rise $fall]
+        }
+        set found
+    } -result {}
+
+    test verilog-one-delay-$label "$label with the first code's delays on every path fails the testbench in every other code" -body {
+        set paths [coded_paths $model]
+        lassign [lindex $paths 0] first rise fall
+        set text [regsub -all {(=> [A-Za-z0-9_]+\) = )\([^)]*\)} [read_text $model] "\\1($rise, $fall)"]
+        set mismatches [simulate [description $model] [variant one_delay $model $text] 1 $model]
+        list [llength $mismatches] [llength [lsearch -all -glob $mismatches "*$first *"]] \
+            [llength [lsort -unique [lmap line $mismatches {regexp -inline {!?S2 && !?S1 && !?S0} $line}]]]
+    } -result [list [expr {2 * ($states - 1)}] 0 [expr {$states - 1}]]
 }
 
 set model [lindex $models 0]

@@ -65,6 +65,18 @@ test changed-function {a description with one function changed gives another por
         [string match "*CO1 = A B + CI1 (A ^ B),*" [dict get $files [file join $root doc tables ports.rst]]]
 } -result {{README.md doc/tables/ports.rst} 1}
 
+test static-function {a static cell's function is written as it is, with no clock taken out} -body {
+    tables::functions [::char::read_description [file join $root cells scarp__delay3_1.char.tcl]]
+} -result {X = A}
+
+test other-library-lef {a LEF of a cell described in another library is passed over} -body {
+    set lef [copies other_lef lef *.lef]
+    set before [render -lef $lef]
+    write [file join $lef scarp__delay3_1.lef] [string map {scarp__done4_1 scarp__delay3_1} \
+        [read_text [file join $root lef scarp__done4_1.lef]]]
+    expr {[render -lef $lef] eq $before}
+} -result 1
+
 test generated-header {every generated rst opens with a comment that forbids editing} -body {
     lmap path [lsort [glob -directory [file join $root doc tables] *.rst]] {
         string match ".. written by tclsh study/tables.tcl (make doc); do not edit\n\n*" [read_text $path]
