@@ -153,6 +153,34 @@ proc scarp::device {name kind w l x {fingers 1}} {
     return [list [snap [expr {$dleft + $dx}]] [snap [expr {$dbottom + $dy}]] [snap [expr {$dright + $dx}]] [snap [expr {$dtop + $dy}]]]
 }
 
+# Gates of the given lengths along one diffusion from its left edge, each contact shared by
+# the gates beside it. Returns the contact and gate centres, left to right, and the right edge.
+proc scarp::chain {left lengths} {
+    variable diff_extension
+    variable contact_inset
+    check_grid $left
+    if {[llength $lengths] == 0} {
+        fail "a chain needs at least one gate"
+    }
+    set contacts [list [snap [expr {$left + $contact_inset}]]]
+    set gates {}
+    set edge $left
+    foreach length $lengths {
+        if {![string is double -strict $length] || $length <= 0} {
+            fail "gate length '$length' is not a positive number"
+        }
+        # the generator rounds a gate to 10 nm
+        if {abs(round($length * 100) - $length * 100) > 1e-6} {
+            fail "gate length $length is not a whole number of 10 nm"
+        }
+        set edge [expr {$edge + $diff_extension}]
+        lappend gates [snap [expr {$edge + $length / 2.0}]]
+        set edge [expr {$edge + $length}]
+        lappend contacts [snap [expr {$edge + $contact_inset}]]
+    }
+    dict create contacts $contacts gates $gates right [snap [expr {$edge + $diff_extension}]]
+}
+
 # schematic sizes drive the layout
 proc scarp::use_schematic {cdl_path subckt} {
     variable sizes

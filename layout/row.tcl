@@ -111,6 +111,49 @@ proc scarp::lane {name} {
     return [dict get $lanes $name]
 }
 
+# met2 tracks, on the site centres, whose via1 landings fit along a met1 span
+proc scarp::tracks_within {x1 x2} {
+    variable site_width
+    variable via1_metal_half_length
+    check_grid $x1 $x2
+    set tracks {}
+    set index [expr {max(0, int(floor(($x1 + $via1_metal_half_length) / $site_width - 0.5)))}]
+    for {} {1} {incr index} {
+        set x [snap [expr {$site_width * ($index + 0.5)}]]
+        if {$x + $via1_metal_half_length > $x2 + 1e-9} {
+            break
+        }
+        if {$x - $via1_metal_half_length >= $x1 - 1e-9} {
+            lappend tracks $x
+        }
+    }
+    return $tracks
+}
+
+# met2 tracks of a pin, refused when they are fewer than least
+proc scarp::pin_tracks {name x1 x2 least} {
+    set tracks [tracks_within $x1 $x2]
+    if {[llength $tracks] < $least} {
+        fail "pin $name reaches [llength $tracks] met2 tracks, fewer than $least"
+    }
+    return $tracks
+}
+
+# the met2 track at or to one side of x
+proc scarp::track_beside {x side} {
+    variable site_width
+    check_grid $x
+    set index [expr {$x / $site_width - 0.5}]
+    if {$side eq "left"} {
+        set index [expr {floor($index + 1e-9)}]
+    } elseif {$side eq "right"} {
+        set index [expr {ceil($index - 1e-9)}]
+    } else {
+        fail "track side must be left or right, not '$side'"
+    }
+    snap [expr {$site_width * ($index + 0.5)}]
+}
+
 # pin label on a metal rectangle
 proc scarp::pin {name layer x1 y1 x2 y2 {direction input} {use signal}} {
     box_um $x1 $y1 $x2 $y2

@@ -23,6 +23,8 @@ namespace eval scarp {
 
     # poly
     variable poly_width 0.15
+    variable poly_space 0.21
+    variable poly_diff_space 0.075
     variable gate_half [expr {$poly_width / 2.0}]
     # poly pad around a licon, 0.27 by 0.33
     variable pad_half_width 0.135

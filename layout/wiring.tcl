@@ -85,15 +85,19 @@ proc scarp::pad_centre {row} {
 
 # poly pad with contact on the n or p pad lane
 proc scarp::pad {x row} {
+    pad_at $x [pad_centre $row]
+}
+
+proc scarp::pad_at {x y} {
     variable pad_half_width
     variable pad_half_height
     variable cut_half
     variable li_half
     variable li_contact_half_length
-    set centre [pad_centre $row]
-    centred poly $x $centre $pad_half_width $pad_half_height
-    centred pc $x $centre $cut_half $cut_half
-    centred locali $x $centre $li_half $li_contact_half_length
+    check_grid $x $y
+    centred poly $x $y $pad_half_width $pad_half_height
+    centred pc $x $y $cut_half $cut_half
+    centred locali $x $y $li_half $li_contact_half_length
 }
 
 # pad for the gate at x, reached by a strip of the gate's own length
@@ -135,12 +139,13 @@ proc scarp::keeper_pad {x} {
         [snap [expr {$x + $pad_half_width}]] $p_bottom
 }
 
-# n gate joined to the p gate above it by poly
-proc scarp::gate_join {x} {
+# n gate joined to the p gate above it by poly, as wide as the gate
+proc scarp::gate_join {x {length ""}} {
     variable n_top
     variable p_bottom
     variable gate_half
-    poly [snap [expr {$x - $gate_half}]] $n_top [snap [expr {$x + $gate_half}]] $p_bottom
+    set half [expr {$length eq "" ? $gate_half : max($gate_half, $length / 2.0)}]
+    poly [snap [expr {$x - $half}]] $n_top [snap [expr {$x + $half}]] $p_bottom
 }
 
 # gate at x carried to a pad at pad_x by a minimum poly strip along the lower edge of the pad lane
@@ -193,4 +198,21 @@ proc scarp::rail_tie {x row} {
     } else {
         li [snap [expr {$x - $li_half}]] [snap [expr {$p_bottom + $contact_reach}]] [snap [expr {$x + $li_half}]] $site_height
     }
+}
+
+# li1 column from the n contacts at x to the p contacts above them
+proc scarp::drain_column {x} {
+    variable n_top
+    variable p_bottom
+    variable li_half
+    variable contact_reach
+    li [snap [expr {$x - $li_half}]] [snap [expr {$n_top - $contact_reach}]] \
+        [snap [expr {$x + $li_half}]] [snap [expr {$p_bottom + $contact_reach}]]
+}
+
+# minimum li1 strip along y between two x positions
+proc scarp::li_strip {y x1 x2} {
+    variable li_half
+    li [snap [expr {min($x1, $x2) - $li_half}]] [snap [expr {$y - $li_half}]] \
+        [snap [expr {max($x1, $x2) + $li_half}]] [snap [expr {$y + $li_half}]]
 }

@@ -254,7 +254,62 @@ test keeper-rails-uneven {rails whose long devices differ by 0.05 um are refused
     fails {rail_keeper_of uneven_rails} "*the keepers of the two rails differ"
 } refused
 
+# gates along one diffusion
+test chain-shared {two gates of 0.35 share the middle contact} {
+    set chain [scarp::chain 0.135 {0.35 0.35}]
+    list [microns [dict get $chain contacts]] [microns [dict get $chain gates]] [microns [dict get $chain right]]
+} {{0.280 0.920 1.560} {0.600 1.240} 1.705}
+
+test chain-mixed {gates of unequal length sit half their lengths and a contact apart} {
+    microns [dict get [scarp::chain 0 {0.15 0.51}] gates]
+} {0.365 0.985}
+
+test chain-fine {a length 5 nm off the 10 nm grid is refused and the next whole step passes} {
+    list [fails {scarp::chain 0 {0.35 0.155}} "*length 0.155 is not a whole number of 10 nm"] \
+        [microns [dict get [scarp::chain 0 {0.16}] right]]
+} {refused 0.740}
+
+test chain-empty {a chain of no gates is refused} {
+    fails {scarp::chain 0 {}} "*at least one gate"
+} refused
+
+test chain-garbled {a length that is not a number and a left edge off the grid are refused} {
+    list [fails {scarp::chain 0 {0.35 0.3x}} "*'0.3x' is not a positive number"] \
+        [fails {scarp::chain 0.1325 {0.35}} "*off the 5 nm grid*"]
+} {refused refused}
+
+# met2 tracks
+test tracks-within {a span from 0.08 to 1.84 takes landings on four tracks} {
+    microns [scarp::tracks_within 0.08 1.84]
+} {0.240 0.720 1.200 1.680}
+
+test tracks-within-limits {a span 5 nm shorter at either end loses that end's track} {
+    list [microns [scarp::tracks_within 0.085 1.84]] [microns [scarp::tracks_within 0.08 1.835]]
+} {{0.720 1.200 1.680} {0.240 0.720 1.200}}
+
+test tracks-garbled {a span that is not a number is refused} {
+    fails {scarp::tracks_within 0.08 x} "*not a number*"
+} refused
+
+test pin-tracks-limit {a pin on exactly three tracks passes and one 5 nm shorter is refused} {
+    list [llength [scarp::pin_tracks A 0.08 1.36 3]] [fails {scarp::pin_tracks A 0.08 1.355 3} "*A reaches 2 met2 tracks, fewer than 3"]
+} {3 refused}
+
+test track-beside {the track at or beside a point, on a track and 5 nm past it} {
+    microns [list [scarp::track_beside 3.56 left] [scarp::track_beside 5.14 right] \
+        [scarp::track_beside 3.60 left] [scarp::track_beside 3.60 right] \
+        [scarp::track_beside 3.605 left] [scarp::track_beside 3.605 right]]
+} {3.120 5.520 3.600 3.600 3.600 4.080}
+
+test track-beside-garbled {an unknown side and a point that is not a number are refused} {
+    list [fails {scarp::track_beside 3.6 up} "*left or right*"] [fails {scarp::track_beside 3.6x left} "*not a number*"]
+} {refused refused}
+
 # pads
+test pad-off-grid {a pad centre off the 5 nm grid is refused} {
+    fails {scarp::pad_at 0.72 1.6025} "*off the 5 nm grid*"
+} refused
+
 test pad-row {a gate pad on an unknown row is refused} {
     fails {scarp::gate_pad 0.72 m} "*must be n or p*"
 } refused
