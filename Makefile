@@ -9,15 +9,18 @@ CONFIGS := domino
 TECH_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
+PYTHON_EXE := $(or $(strip $(PYTHON_EXE)),python3)
 
 CHAR_CELLS := $(DOMINO_CELLS)
 MACRO_CELLS := $(DOMINO_CELLS)
 include char/rules.mk
 include macro/rules.mk
+include delayline/rules.mk
 
 .PHONY: all layout extract views check tests crosscheck rail-load bypass-lead signoff pending clean
 
-all: layout lib macro build/verilog
+# the delay line joins once its cell has a layout source
+all: layout lib macro build/verilog $(if $(wildcard cells/$(DELAYLINE_CELL).tcl),delayline)
 
 # layout: magic draws each cell from its Tcl source into build/gds and build/lef
 layout: $(DOMINO_CELLS:%=build/gds/%.gds)

@@ -10,3 +10,10 @@ proc ::formats::text {path} {
     close $channel
     return $text
 }
+
+proc ::formats::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -10,6 +10,7 @@ source [file join $netlist::root formats lef.tcl]
 source [file join $netlist::root char logic.tcl]
 source [file join $netlist::root char description.tcl]
 source [file join $netlist::root macro floorplan.tcl]
+source [file join $netlist::root blocks options.tcl]
 
 proc netlist::check_bits {bits} {
     variable max_bits
@@ -213,21 +214,8 @@ proc netlist::cdl {name bits instances views} {
     append text ".ENDS $name\n"
 }
 
-proc netlist::write {path text} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
 proc netlist::main {arguments} {
-    set options [dict create -bits 8 -name "" -lef lef -cells cells -out build/macro]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (known: [dict keys $options])"
-        }
-        dict set options $key $value
-    }
+    set options [block::options {-bits 8 -name "" -lef lef -cells cells -out build/macro} $arguments]
     set bits [check_bits [dict get $options -bits]]
     set name [dict get $options -name]
     if {$name eq ""} {
@@ -243,8 +231,8 @@ proc netlist::main {arguments} {
     check $instances $views
 
     set out [dict get $options -out]
-    write [file join $out $name.netlist.v] [verilog $name $bits $instances]
-    write [file join $out $name.cdl] [cdl $name $bits $instances $views]
+    ::formats::write [file join $out $name.netlist.v] [verilog $name $bits $instances]
+    ::formats::write [file join $out $name.cdl] [cdl $name $bits $instances $views]
     return $name
 }
 

@@ -3,7 +3,6 @@ MACRO_BITS ?= 8
 MACRO_LEF_DIR ?= lef
 MACRO_GDS_DIR ?= build/gds
 MACRO_DIR ?= build/macro
-PYTHON_EXE := $(or $(strip $(PYTHON_EXE)),python3)
 
 # the including Makefile names the cells, from their descriptions
 ifeq ($(strip $(MACRO_CELLS)),)
@@ -21,11 +20,11 @@ macro: $(MACRO_BASE).gds
 
 macro-netlist: $(MACRO_BASE).netlist.v
 
-$(MACRO_BASE).netlist.v $(MACRO_BASE).cdl &: macro/netlist.tcl macro/floorplan.tcl $(wildcard formats/*.tcl) \
+$(MACRO_BASE).netlist.v $(MACRO_BASE).cdl &: macro/netlist.tcl macro/floorplan.tcl blocks/floorplan.tcl blocks/options.tcl $(wildcard formats/*.tcl) \
 		char/description.tcl char/logic.tcl $(MACRO_LEFS) $(MACRO_CELLS:%=cells/%.char.tcl)
 	tclsh macro/netlist.tcl -bits $(MACRO_BITS) -name $(MACRO_NAME) -lef $(MACRO_LEF_DIR) -cells cells -out $(MACRO_DIR)
 
-$(MACRO_BASE).odb $(MACRO_BASE).def $(MACRO_BASE).v &: $(MACRO_BASE).netlist.v macro/route.tcl macro/floorplan.tcl \
+$(MACRO_BASE).odb $(MACRO_BASE).def $(MACRO_BASE).v &: $(MACRO_BASE).netlist.v macro/route.tcl macro/floorplan.tcl $(wildcard blocks/*.tcl) \
 		$(wildcard formats/*.tcl) $(MACRO_TECH_LEF) $(MACRO_LEFS)
 	MACRO_NAME=$(MACRO_NAME) MACRO_BITS=$(MACRO_BITS) MACRO_OUT=$(MACRO_DIR) \
 	MACRO_NETLIST=$(MACRO_BASE).netlist.v MACRO_LEFS="$(MACRO_LEFS)" \
@@ -33,8 +32,8 @@ $(MACRO_BASE).odb $(MACRO_BASE).def $(MACRO_BASE).v &: $(MACRO_BASE).netlist.v m
 		|| { tail -n 20 $(MACRO_BASE).log; exit 1; }
 	@grep '^macro ' $(MACRO_BASE).log
 
-$(MACRO_BASE).gds: $(MACRO_BASE).def macro/merge_gds.py $(MACRO_CELLS:%=$(MACRO_GDS_DIR)/%.gds)
-	$(PYTHON_EXE) macro/merge_gds.py --def $< --top $(MACRO_NAME) \
+$(MACRO_BASE).gds: $(MACRO_BASE).def blocks/merge_gds.py $(MACRO_CELLS:%=$(MACRO_GDS_DIR)/%.gds)
+	$(PYTHON_EXE) blocks/merge_gds.py --def $< --top $(MACRO_NAME) \
 		--tech $(MACRO_PLATFORM)/sky130hs.lyt \
 		--lef $(MACRO_TECH_LEF) $(MACRO_PLATFORM)/lef/sky130_fd_sc_hs_merged.lef $(MACRO_LEFS) \
 		--gds $(MACRO_PLATFORM)/gds/sky130_fd_sc_hs.gds $(MACRO_CELLS:%=$(MACRO_GDS_DIR)/%.gds) \

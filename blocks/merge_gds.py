@@ -51,6 +51,23 @@ def main():
     if top is None:
         fail(f"{args.def_path} has no design {args.top}")
 
+    # The DEF's pins land on the pin purpose alone, which would leave their
+    # labels on no drawn metal, so every pin shape of the top cell is drawn too.
+    purposes = {}
+    for line in config.layer_map.to_string().splitlines():
+        name, _, target = line.partition(" : ")
+        layer, _, purpose = name.strip().partition(".")
+        purposes.setdefault(layer, {})[purpose] = db.LayerInfo.from_string(target.strip())
+    for layer, mapped in purposes.items():
+        if "pin" not in mapped:
+            continue
+        pin = layout.find_layer(mapped["pin"])
+        if pin is None or top.shapes(pin).is_empty():
+            continue
+        if "drawing" not in mapped:
+            fail(f"pins on {layer} have no drawing layer to go on")
+        top.shapes(layout.layer(mapped["drawing"])).insert(top.shapes(pin), db.Shapes.SAll & ~db.Shapes.STexts)
+
     # drop the LEF abstracts so that the GDS cells of the same names fill them
     for cell in layout.each_cell():
         if cell.cell_index() != top.cell_index() and not cell.name.startswith("VIA_"):

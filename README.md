@@ -80,6 +80,8 @@ On a fresh machine, two commands are needed.
 | `lef/`, `lib/` | committed LEF and Liberty |
 | `char/` | characteriser, and the reader of the cell descriptions |
 | `macro/` | netlist generator, floorplan and OpenROAD script of the macro's rows |
+| `delayline/` | netlist generator, floorplan and OpenROAD script of the delay line block (`make delayline`) |
+| `blocks/` | what the routed blocks share: the row and tap floorplan, the OpenROAD steps and the GDS merge |
 | `signoff/` | configurations, locked limits and the pending list |
 | `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, the comparison with the hd cells, and the generator of the cell tables in this README and `doc/tables/` (`make doc`) |
 | `benches/` | benches on the extracted routed rows, run by `make check` |
