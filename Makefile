@@ -6,7 +6,7 @@ DOMINO_CELLS := $(shell tclsh char/char.tcl cells cells domino)
 $(if $(DOMINO_CELLS),,$(error no domino cells, from tclsh char/char.tcl cells cells domino))
 DELAYLINE_CELLS := $(shell tclsh char/char.tcl cells cells delayline)
 $(if $(DELAYLINE_CELLS),,$(error no delayline cells, from tclsh char/char.tcl cells cells delayline))
-CONFIGS := domino
+CONFIGS := domino delayline
 
 # cells whose layout source exists
 drawn = $(foreach cell,$(1),$(if $(wildcard cells/$(cell).tcl),$(cell)))
@@ -51,6 +51,11 @@ $(2:%=build/extracted/%.spice) &: $(2:%=build/gds/%.gds) $(2:%=cells/%.cdl) sign
 endef
 $(if $(call drawn,$(DOMINO_CELLS)),$(eval $(call extract_rule,domino,$(call drawn,$(DOMINO_CELLS)))))
 $(if $(call drawn,$(DELAYLINE_CELLS)),$(eval $(call extract_rule,delayline,$(call drawn,$(DELAYLINE_CELLS)))))
+
+# the delay line after its cells, so that the two extractions never share signoff's folder at once
+build/extracted/$(DELAYLINE_NAME).spice: $(DELAYLINE_BASE).gds $(DELAYLINE_BASE).cdl signoff/delayline.toml \
+		$(patsubst %,build/extracted/%.spice,$(call drawn,$(DELAYLINE_CELLS)))
+	signoff extract signoff/delayline.toml $(DELAYLINE_NAME)
 
 # generated verilog, built from the committed typical library for the rebuilt check
 build/verilog: $(CHAR_MODELS:%=build/verilog/%.v)
@@ -104,7 +109,7 @@ check:
 	rm -rf build
 	@start=$$(date +%s) && $(MAKE) tests && echo "== step tests: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) -j$(JOBS) all && echo "== step build: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s) && $(MAKE) crosscheck rail-load && echo "== step crosscheck: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(MAKE) crosscheck crosscheck-line rail-load && echo "== step crosscheck: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) bypass-lead && echo "== step benches: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(MAKE) signoff && echo "== step signoff: $$(( $$(date +%s) - start )) s"
 
