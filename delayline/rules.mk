@@ -10,7 +10,7 @@ DELAYLINE_BASE = $(DELAYLINE_DIR)/$(DELAYLINE_NAME)
 
 .PHONY: delayline delayline-netlist delayline-length
 
-delayline: $(DELAYLINE_BASE).gds $(DELAYLINE_BASE).lef
+delayline: $(DELAYLINE_BASE).gds $(DELAYLINE_BASE).lef $(DELAYLINE_BASE).model.v
 
 delayline-netlist: $(DELAYLINE_BASE).netlist.v
 
@@ -37,3 +37,7 @@ $(DELAYLINE_BASE).gds: $(DELAYLINE_BASE).def blocks/merge_gds.py $(DELAYLINE_CEL
 		--lef $(TECH_LEF) $(DELAYLINE_PLATFORM)/lef/sky130_fd_sc_hs_merged.lef $(DELAYLINE_CELL_LEF) \
 		--gds $(DELAYLINE_PLATFORM)/gds/sky130_fd_sc_hs.gds $(DELAYLINE_CELL_GDS) \
 		--out $@
+
+# the line's model for signoff's logic check: the cell's model, then the structural netlist
+$(DELAYLINE_BASE).model.v: cells/$(DELAYLINE_CELL).v $(DELAYLINE_BASE).netlist.v
+	cat $^ > $@
