@@ -54,7 +54,9 @@ proc differences {config cells corners} {
             lappend found "$name: precharge \"$precharge\" differs from the description's \"[dict get $cell precharge]\""
         }
     }
+    # a block (row = false) has a schematic but no description
     dict for {name entry} $entries {
+        if {[dict exists $entry row] && ![dict get $entry row]} continue
         if {![dict exists $cells $name]} {lappend found "\[\[cell\]\] $name is not described"}
     }
 
@@ -159,6 +161,13 @@ test corner-extra {a corner that the limits lack fails} -body {
 test corner-missing {a limits corner without Liberty fails} -body {
     differences [dict replace $config corner [lrange [dict get $config corner] 1 end]] $cells $corners
 } -result {{limits corner tt_027C_1v80 has no Liberty in the configuration}}
+
+test block-entry {a [[cell]] with row = false needs no description, and one without it does} -body {
+    set entries [dict get $config cell]
+    set block [dict create name scarp_delayline row false ports {A S0 S1 S2 VGND VPWR X}]
+    list [differences [dict replace $config cell [concat $entries [list $block]]] $cells $corners] \
+        [differences [dict replace $config cell [concat $entries [list [dict remove $block row]]]] $cells $corners]
+} -result {{} {{[[cell]] scarp_delayline is not described}}}
 
 test precharge-differs {a precharge condition that differs fails} -body {
     differences [changed $config library precharge CLK] $cells $corners
