@@ -1,5 +1,6 @@
 cell scarp__delay3_1
 library delayline
+summary {X = A after a delay set by S2 S1 S0}
 nearest sky130_fd_sc_hd__dlygate4sd3_1
 ports A S0 S1 S2 VGND VNB VPB VPWR X
 power VPWR VPB

@@ -7,12 +7,12 @@ proc ::char::read_description {path} {
         error "description $text"
     }
 
-    set cell [dict create name "" library "" nearest "" nearest_count 1 nearest_arcs {} ports {} \
+    set cell [dict create name "" library "" summary "" nearest "" nearest_count 1 nearest_arcs {} ports {} \
         power {} ground {} clock "" inputs {} outputs {} functions {} legal 1 precharge "" \
         dynamic {} arcs {} file $path]
     set interp [interp create -safe]
     $interp alias cell ::char::Describe_value name
-    foreach command {library clock legal precharge} {
+    foreach command {library summary clock legal precharge} {
         $interp alias $command ::char::Describe_value $command
     }
     foreach command {ports power ground inputs} {
@@ -75,6 +75,9 @@ proc ::char::check_description {cell} {
         if {[dict get $cell $key] eq ""} {
             error "$name: no $key"
         }
+    }
+    if {[string first \n [dict get $cell summary]] >= 0} {
+        error "$name: the summary runs over more than one line"
     }
     set count [dict get $cell nearest_count]
     if {![string is integer -strict $count] || $count < 1} {
@@ -143,6 +146,17 @@ proc ::char::check_description {cell} {
         }
         lappend compared $own
     }
+}
+
+# libraries named by the descriptions in a folder
+proc ::char::libraries {folder} {
+    set libraries [lmap path [glob -nocomplain -directory $folder *.char.tcl] {
+        dict get [read_description $path] library
+    }]
+    if {[llength $libraries] == 0} {
+        error "no description in $folder"
+    }
+    lsort -unique $libraries
 }
 
 # described cells of one library, by name, from the descriptions in a folder

@@ -5,6 +5,8 @@ Every cell is one row of the sky130hs ``unit`` site (0.48 x 3.33 um) with 0.49 u
 
 Each domino cell is footed. It precharges while CLK is low, and its outputs are low then. While CLK is high it evaluates, and each output rises at most once. The output inverter is skewed for a fast rise.
 
+The port, area and delay tables also list the static delay cell ``scarp__delay3_1`` of the delay-line library, whose design is given in Delay line. It has no clock and no keeper.
+
 Keeper
 ------
 

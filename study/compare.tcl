@@ -29,15 +29,25 @@ proc compare::table_of {group label} {
     return [list $first $second $values]
 }
 
-proc compare::table {cell pin related kind {when ""}} {
+# timing groups of one arc
+proc compare::timings {cell pin related} {
+    set found {}
     foreach pin_group [::liberty::groups $cell pin] {
         if {[lindex $pin_group 1] ne $pin} continue
         foreach timing [::liberty::groups $pin_group timing] {
-            if {[::liberty::attribute $timing related_pin] ne $related} continue
-            if {$when ne "" && [::liberty::attribute $timing when] ne $when} continue
-            foreach group [::liberty::groups $timing $kind] {
-                return [table_of $group "$kind of $related to $pin"]
+            if {[::liberty::attribute $timing related_pin] eq $related} {
+                lappend found $timing
             }
+        }
+    }
+    return $found
+}
+
+proc compare::table {cell pin related kind {when ""}} {
+    foreach timing [timings $cell $pin $related] {
+        if {$when ne "" && [::liberty::attribute $timing when] ne $when} continue
+        foreach group [::liberty::groups $timing $kind] {
+            return [table_of $group "$kind of $related to $pin"]
         }
     }
     error "no $kind table from $related to $pin"
@@ -76,15 +86,11 @@ proc compare::lookup {table slew load} {
 # the slowest table of an arc over its side states
 proc compare::slowest {cell pin related kind slew load} {
     set worst ""
-    foreach pin_group [::liberty::groups $cell pin] {
-        if {[lindex $pin_group 1] ne $pin} continue
-        foreach timing [::liberty::groups $pin_group timing] {
-            if {[::liberty::attribute $timing related_pin] ne $related} continue
-            foreach group [::liberty::groups $timing $kind] {
-                set delay [lookup [table_of $group "$kind of $related to $pin"] $slew $load]
-                if {$worst eq "" || $delay > $worst} {
-                    set worst $delay
-                }
+    foreach timing [timings $cell $pin $related] {
+        foreach group [::liberty::groups $timing $kind] {
+            set delay [lookup [table_of $group "$kind of $related to $pin"] $slew $load]
+            if {$worst eq "" || $delay > $worst} {
+                set worst $delay
             }
         }
     }
@@ -92,6 +98,36 @@ proc compare::slowest {cell pin related kind slew load} {
         error "no $kind table from $related to $pin"
     }
     return $worst
+}
+
+# the table of an arc whose when holds in one side state, a dict of pins and values
+proc compare::selected {cell pin related kind state slew load} {
+    set delays {}
+    foreach timing [timings $cell $pin $related] {
+        set when [::liberty::attribute $timing when]
+        if {$when eq "" || ![::char::evaluate $when $state]} continue
+        foreach group [::liberty::groups $timing $kind] {
+            lappend delays [lookup [table_of $group "$kind of $related to $pin"] $slew $load]
+        }
+    }
+    if {[llength $delays] != 1} {
+        error "[llength $delays] $kind tables from $related to $pin at code [::char::state_code $state]\
+            of [join [lreverse [dict keys $state]]], not one"
+    }
+    lindex $delays 0
+}
+
+# side states of a static cell's arc at its lowest and highest code, none for
+# a domino cell or an arc without side inputs
+proc compare::end_codes {description arc} {
+    if {![::char::is_static $description]} {
+        return {}
+    }
+    set states [lmap case [::char::coded_cases $description $arc] {lindex $case 1}]
+    if {[llength $states] == 0 || [dict size [lindex $states 0]] == 0} {
+        return {}
+    }
+    lsort -unique [list [lindex $states 0] [lindex $states end]]
 }
 
 # cell groups already read, since the kit's Liberty is large; a file that
@@ -108,7 +144,8 @@ proc compare::cell_group {path name} {
     dict get $groups $key
 }
 
-# own and kit delays of every nearest_arc of the described cells, in ns
+# own and kit delays of every nearest_arc of the described cells, in ns; a
+# static cell's arc under a code gives a row at its lowest and highest code
 proc compare::rows {descriptions own kit slew load} {
     set rows {}
     foreach description $descriptions {
@@ -118,11 +155,20 @@ proc compare::rows {descriptions own kit slew load} {
         set kit_cell [cell_group $kit $kit_name]
         foreach arc [dict get $description nearest_arcs] {
             dict with arc {
-                set own_delay [slowest $own_cell $to $from cell_$edge $slew $load]
                 set kit_delay [slowest $kit_cell $kit_to $kit_from cell_$kit_edge $slew $load]
+                set states [end_codes $description $arc]
+                if {[llength $states] == 0} {
+                    set delays [list "" [slowest $own_cell $to $from cell_$edge $slew $load]]
+                } else {
+                    set delays [concat {*}[lmap state $states {
+                        list $state [selected $own_cell $to $from cell_$edge $state $slew $load]
+                    }]]
+                }
             }
-            lappend rows [dict create cell $name kit_cell $kit_name arc $arc \
-                own_delay $own_delay kit_delay $kit_delay]
+            foreach {state own_delay} $delays {
+                lappend rows [dict create cell $name kit_cell $kit_name arc $arc state $state \
+                    own_delay $own_delay kit_delay $kit_delay]
+            }
         }
     }
     return $rows
@@ -151,7 +197,11 @@ proc compare::main {arguments} {
     puts [format "%-20s %-12s %-10s %9s   %-24s %-12s %9s" cell arc edge ps "kit cell" arc ps]
     foreach row $rows {
         set arc [dict get $row arc]
+        set state [dict get $row state]
         dict with arc {
+            if {$state ne ""} {
+                append edge " code [::char::state_code $state]"
+            }
             puts [format "%-20s %-12s %-10s %9.1f   %-24s %-12s %9.1f" [dict get $row cell] "$from-$to" $edge \
                 [expr {[dict get $row own_delay] * 1000}] [dict get $row kit_cell] "$kit_from-$kit_to" \
                 [expr {[dict get $row kit_delay] * 1000}]]

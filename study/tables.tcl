@@ -3,6 +3,7 @@ namespace eval tables {
     variable command "tclsh study/tables.tcl"
     variable keeper_model sky130_fd_pr__pfet_01v8_hvt
     variable kit_prefix sky130_fd_sc_hd__
+    variable typical tt_027C_1v80
     variable begin_marker "<!-- cell table written by tclsh study/tables.tcl (make doc); do not edit -->"
     variable end_marker "<!-- end of the cell table -->"
 }
@@ -137,8 +138,12 @@ proc tables::evaluated {expression clock what} {
     written [linsert $rest 0 and]
 }
 
-# a domino cell's functions while the clock is high, a static cell's as they are
+# a description's summary if it has one, else a domino cell's functions while
+# the clock is high and a static cell's as they are
 proc tables::functions {description} {
+    if {[dict get $description summary] ne ""} {
+        return [dict get $description summary]
+    }
     set name [dict get $description name]
     set clock [dict get $description clock]
     join [lmap output [dict get $description outputs] {
@@ -219,12 +224,12 @@ proc tables::options {arguments} {
         set tech [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
     }
     set options [dict create -cells [file join $root cells] -schematics [file join $root cells] \
-        -lef [file join $root lef] -tech $tech -own [file join $root lib domino_tt_027C_1v80.lib] -kit $kit \
+        -lef [file join $root lef] -tech $tech -lib [file join $root lib] -kit $kit \
         -pending [file join $root signoff pending] -readme [file join $root README.md] \
-        -doc [file join $root doc tables] -library domino -slew 0.1 -load 0.005]
+        -doc [file join $root doc tables] -slew 0.1 -load 0.005]
     if {[llength $arguments] % 2} {
-        error "usage: tables.tcl ?-cells FOLDER? ?-schematics FOLDER? ?-lef FOLDER? ?-tech LEF? ?-own LIB? ?-kit LIB?\
-            ?-pending FILE? ?-readme FILE? ?-doc FOLDER? ?-library NAME? ?-slew NS? ?-load PF?"
+        error "usage: tables.tcl ?-cells FOLDER? ?-schematics FOLDER? ?-lef FOLDER? ?-tech LEF? ?-lib FOLDER? ?-kit LIB?\
+            ?-pending FILE? ?-readme FILE? ?-doc FOLDER? ?-slew NS? ?-load PF?"
     }
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
@@ -257,10 +262,27 @@ proc tables::pending_cells {path} {
     return $cells
 }
 
+# the typical Liberty of a library
+proc tables::own_liberty {options library} {
+    variable typical
+    file join [dict get $options -lib] ${library}_$typical.lib
+}
+
 proc tables::gather {options} {
     set folder [dict get $options -cells]
-    set names [::char::library_cells $folder [dict get $options -library]]
-    # a LEF of another library's cell is passed over
+    set libraries {}
+    foreach library [::char::libraries $folder] {
+        set path [own_liberty $options $library]
+        if {![file exists $path]} {
+            error "library $library has no typical Liberty [shown $path]"
+        }
+        foreach name [::char::library_cells $folder $library] {
+            dict set libraries $name $library
+        }
+    }
+    set names [lsort [dict keys $libraries]]
+
+    # every LEF described
     foreach path [lsort [glob -nocomplain -directory [dict get $options -lef] *.lef]] {
         set name [file rootname [file tail $path]]
         set description [file join $folder $name.char.tcl]
@@ -289,31 +311,34 @@ proc tables::gather {options} {
             error "$kit: $kit_name has no numeric area"
         }
 
-        dict set cells $name [dict create description $description sites $sites width [dict get $macro width] \
-            height [dict get $macro height] area [::lef::area $lef $name $path] \
-            kit_area [expr {$kit_area * [dict get $description nearest_count]}] \
-            keepers [keepers $description [file join [dict get $options -schematics] $name.cdl]]]
+        set cell_keepers {}
+        if {![::char::is_static $description]} {
+            set cell_keepers [keepers $description [file join [dict get $options -schematics] $name.cdl]]
+        }
+
+        dict set cells $name [dict create description $description library [dict get $libraries $name] \
+            sites $sites width [dict get $macro width] height [dict get $macro height] \
+            area [::lef::area $lef $name $path] \
+            kit_area [expr {$kit_area * [dict get $description nearest_count]}] keepers $cell_keepers]
     }
 
-    set descriptions [lmap name $names {dict get $cells $name description}]
-    set rows [::compare::rows $descriptions [dict get $options -own] $kit \
-        [dict get $options -slew] [dict get $options -load]]
+    set rows {}
+    foreach name $names {
+        lappend rows {*}[::compare::rows [list [dict get $cells $name description]] \
+            [own_liberty $options [dict get $libraries $name]] $kit [dict get $options -slew] [dict get $options -load]]
+    }
     dict create cells $cells pending $pending rows $rows
 }
 
 # the timing sense of an arc in a Liberty cell
 proc tables::sense {cell pin related path} {
     set senses {}
-    foreach pin_group [::liberty::groups $cell pin] {
-        if {[lindex $pin_group 1] ne $pin} continue
-        foreach timing [::liberty::groups $pin_group timing] {
-            if {[::liberty::attribute $timing related_pin] ne $related} continue
-            set sense [::liberty::attribute $timing timing_sense]
-            if {$sense ni {positive_unate negative_unate non_unate}} {
-                error "$path: [lindex $cell 1] has timing from $related to $pin with timing_sense \"$sense\""
-            }
-            lappend senses $sense
+    foreach timing [::compare::timings $cell $pin $related] {
+        set sense [::liberty::attribute $timing timing_sense]
+        if {$sense ni {positive_unate negative_unate non_unate}} {
+            error "$path: [lindex $cell 1] has timing from $related to $pin with timing_sense \"$sense\""
         }
+        lappend senses $sense
     }
     set senses [lsort -unique $senses]
     if {[llength $senses] == 0} {
@@ -386,8 +411,9 @@ proc tables::ports_rst {data options} {
     }
     string cat [header] \n \
         "Ports and functions are those of the cell descriptions\
-        (``[shown [dict get $options -cells]]/NAME.char.tcl``).\n\n" \
-        [list_table {Cell Inputs Outputs "Function during evaluation"} $rows] \n
+        (``[shown [dict get $options -cells]]/NAME.char.tcl``). A domino cell's function is the one while\
+        its clock is high.\n\n" \
+        [list_table {Cell Inputs Outputs Function} $rows] \n
 }
 
 proc tables::area_rst {data options} {
@@ -407,13 +433,29 @@ proc tables::area_rst {data options} {
         [list_table {Cell Sites "Size (um)" "Area (um2)" "Nearest hd cell" "hd area (um2)"} $rows] \n
 }
 
+# a sentence for each cell whose rows are picked by code, naming the codes
+proc tables::code_notes {rows} {
+    set codes {}
+    set inputs {}
+    foreach row $rows {
+        set state [dict get $row state]
+        if {$state eq ""} continue
+        dict lappend codes [dict get $row cell] [::char::state_code $state]
+        dict set inputs [dict get $row cell] [lreverse [dict keys $state]]
+    }
+    lmap name [lsort [dict keys $codes]] {
+        string cat "``$name`` is shown at code [join [lsort -integer -unique [dict get $codes $name]] " and code "]\
+            of [join [dict get $inputs $name]], the ends of its range, rather than at its slowest side state."
+    }
+}
+
 proc tables::delay_rst {data options} {
-    set own_path [dict get $options -own]
     set kit_path [dict get $options -kit]
     set rows {}
     foreach row [dict get $data rows] {
         set name [dict get $row cell]
         set kit_name [dict get $row kit_cell]
+        set own_path [own_liberty $options [dict get $data cells $name library]]
         set own_cell [::compare::cell_group $own_path $name]
         set kit_cell [::compare::cell_group $kit_path $kit_name]
         set arc [dict get $row arc]
@@ -425,15 +467,23 @@ proc tables::delay_rst {data options} {
                 append own_text [expr {$edge eq "rise" ? " (evaluation)" : " (precharge)"}]
             }
         }
+        if {[dict get $row state] ne ""} {
+            append own_text " (code [::char::state_code [dict get $row state]])"
+        }
         lappend rows [list "``$name``" $own_text [format %.1f [expr {[dict get $row own_delay] * 1000}]] \
             "``[short_kit_name $kit_name]`` $kit_text" [format %.1f [expr {[dict get $row kit_delay] * 1000}]]]
     }
+    set notes [code_notes [dict get $data rows]]
+    set note ""
+    if {[llength $notes] > 0} {
+        set note "\n[join $notes " "]\n"
+    }
     string cat [header] \n \
-        "Delays are read from the committed ``[shown $own_path]`` and from the kit's\
-        ``[file tail $kit_path]`` at a [format %g [dict get $options -slew]] ns input transition\
-        and a [format %g [expr {[dict get $options -load] * 1000}]] fF load. Each is the slowest\
+        "Delays are read from the committed ``[shown [own_liberty $options LIBRARY]]`` of each cell's library\
+        and from the kit's ``[file tail $kit_path]`` at a [format %g [dict get $options -slew]] ns input\
+        transition and a [format %g [expr {[dict get $options -load] * 1000}]] fF load. Each is the slowest\
         side state of its arc, interpolated in its table.\n\n" \
-        [list_table {Cell Arc "Delay (ps)" "hd cell and arc" "hd delay (ps)"} $rows] \n
+        [list_table {Cell Arc "Delay (ps)" "hd cell and arc" "hd delay (ps)"} $rows] \n $note
 }
 
 # readme

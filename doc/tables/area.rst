@@ -23,6 +23,12 @@ Sizes are read from the committed ``lef/NAME.lef`` and hd areas from the kit's `
      - 41.56
      - ``sky130_fd_sc_hd__maj3_1``
      - 10.01
+   * - ``scarp__delay3_1``
+     - 24
+     - 11.52 x 3.33
+     - 38.36
+     - ``sky130_fd_sc_hd__dlygate4sd3_1``
+     - 10.01
    * - ``scarp__done4_1``
      - 17
      - 8.16 x 3.33

@@ -1,6 +1,6 @@
 .. written by tclsh study/tables.tcl (make doc); do not edit
 
-Delays are read from the committed ``lib/domino_tt_027C_1v80.lib`` and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib`` at a 0.1 ns input transition and a 5 fF load. Each is the slowest side state of its arc, interpolated in its table.
+Delays are read from the committed ``lib/LIBRARY_tt_027C_1v80.lib`` of each cell's library and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib`` at a 0.1 ns input transition and a 5 fF load. Each is the slowest side state of its arc, interpolated in its table.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +50,26 @@ Delays are read from the committed ``lib/domino_tt_027C_1v80.lib`` and from the 
      - 292.8
      - ``maj3_1`` A fall to X fall
      - 377.0
+   * - ``scarp__delay3_1``
+     - A rise to X rise (code 0)
+     - 524.2
+     - ``dlygate4sd3_1`` A rise to X rise
+     - 568.9
+   * - ``scarp__delay3_1``
+     - A rise to X rise (code 7)
+     - 757.9
+     - ``dlygate4sd3_1`` A rise to X rise
+     - 568.9
+   * - ``scarp__delay3_1``
+     - A fall to X fall (code 0)
+     - 557.0
+     - ``dlygate4sd3_1`` A fall to X fall
+     - 588.4
+   * - ``scarp__delay3_1``
+     - A fall to X fall (code 7)
+     - 756.0
+     - ``dlygate4sd3_1`` A fall to X fall
+     - 588.4
    * - ``scarp__done4_1``
      - CLK rise to X rise (evaluation)
      - 342.5
@@ -80,3 +100,5 @@ Delays are read from the committed ``lib/domino_tt_027C_1v80.lib`` and from the 
      - 257.1
      - ``xor2_1`` A to X rise
      - 194.2
+
+``scarp__delay3_1`` is shown at code 0 and code 7 of S2 S1 S0, the ends of its range, rather than at its slowest side state.

@@ -1,6 +1,6 @@
 .. written by tclsh study/tables.tcl (make doc); do not edit
 
-Ports and functions are those of the cell descriptions (``cells/NAME.char.tcl``).
+Ports and functions are those of the cell descriptions (``cells/NAME.char.tcl``). A domino cell's function is the one while its clock is high.
 
 .. list-table::
    :header-rows: 1
@@ -8,7 +8,7 @@ Ports and functions are those of the cell descriptions (``cells/NAME.char.tcl``)
    * - Cell
      - Inputs
      - Outputs
-     - Function during evaluation
+     - Function
    * - ``scarp__bypass4_1``
      - CI0, CI1, CR0, CR1, P, CLK
      - CO1, CO0
@@ -17,6 +17,10 @@ Ports and functions are those of the cell descriptions (``cells/NAME.char.tcl``)
      - A, B, CI0, CI1, CLK
      - CO1, CO0
      - CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B)
+   * - ``scarp__delay3_1``
+     - A, S0, S1, S2
+     - X
+     - X = A after a delay set by S2 S1 S0
    * - ``scarp__done4_1``
      - A, B, C, D, CLK
      - X

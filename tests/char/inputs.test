@@ -115,6 +115,22 @@ test description-nearest-bad-count {a nearest count that is no whole number abov
     ::char::read_description [variant nearest_bad_count {nearest sky130_fd_sc_hd__and2_1} {nearest sky130_fd_sc_hd__and2_1 0}]
 } -returnCodes error -match glob -result {*nearest count "0" is no whole number above 0}
 
+test description-summary {a summary is kept as it is given} -body {
+    dict get [::char::read_description [variant summary {} {summary {X = A while CLK is high}}]] summary
+} -result {X = A while CLK is high}
+
+test description-summary-lines {a summary over two lines fails} -body {
+    ::char::read_description [variant summary_lines {} "summary {X = A\nwhile CLK is high}"]
+} -returnCodes error -match glob -result {*test_buffer: the summary runs over more than one line}
+
+test libraries {the libraries are those that the descriptions name} -body {
+    ::char::libraries [file join $root cells]
+} -result {delayline domino}
+
+test libraries-none {a folder without descriptions fails} -body {
+    ::char::libraries [file join $root lef]
+} -returnCodes error -match glob -result {no description in */lef}
+
 test library-cells {the cells of a library are the descriptions that name it} -body {
     ::char::library_cells [file join $root cells] domino
 } -result {scarp__bypass4_1 scarp__carry_1 scarp__done4_1 scarp__propagate_1}

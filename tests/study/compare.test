@@ -66,11 +66,16 @@ test missing-file {a missing library is refused} {
 
 # a description of own_1 with one nearest_arc, written to the scratch folder
 proc described {nearest_arc} {
-    set path [file join [temporaryDirectory] compare own_1.char.tcl]
+    description_of own_1 [list "ports A B CLK Y" "clock CLK" "inputs A B" "output Y {CLK & A}" "arc A Y" \
+        "nearest_arc $nearest_arc"]
+}
+
+# a description of CELL in library study, compared with itself, from its other lines
+proc description_of {cell lines} {
+    set path [file join [temporaryDirectory] compare $cell.char.tcl]
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel [join [list "cell own_1" "library study" "nearest own_1" "ports A B CLK Y" "clock CLK" \
-        "inputs A B" "output Y {CLK & A}" "arc A Y" "nearest_arc $nearest_arc"] \n]
+    puts $channel [join [linsert $lines 0 "cell $cell" "library study" "nearest $cell"] \n]
     close $channel
     ::char::read_description $path
 }
@@ -90,6 +95,45 @@ test rows-own-edge {an own edge that the library has no table for is refused} {
     fails {compare::rows [list [described "A Y fall A Y rise"]] [file join $cases two_states.lib] \
         [file join $cases two_states.lib] 0.2 0.002} "*no cell_fall table from A to Y*"
 } refused
+
+# codes of a static cell
+
+set coded [file join $cases coded.lib]
+
+# a static description of CELL, A to X under the code S2 S1 S0, compared with itself
+proc static_description {cell} {
+    description_of $cell {"ports A S0 S1 S2 X" "inputs A S0 S1 S2" "output X {A}" "arc A X" "nearest_arc A X rise A X rise"}
+}
+
+proc code_rows {cell} {
+    lmap row [compare::rows [list [static_description $cell]] $::coded $::coded 0.1 0.001] {
+        list [::char::state_code [dict get $row state]] [ps [dict get $row own_delay]] [ps [dict get $row kit_delay]]
+    }
+}
+
+test codes-up {codes 0 and 7 are taken by their when, not by the least and greatest delay (100 ps at code 1, 800 ps at code 6)} {
+    code_rows up_1
+} {{0 300.0 800.0} {7 600.0 800.0}}
+
+test codes-down {codes 0 and 7 are the same with the groups in the reverse order} {
+    code_rows down_1
+} {{0 300.0 800.0} {7 600.0 800.0}}
+
+test codes-missing {a code whose timing group is missing is refused} {
+    fails {code_rows gap_1} "0 cell_rise tables from A to X at code 7 of S2 S1 S0, not one"
+} refused
+
+test codes-garbled {a when over a pin that the cell lacks is refused} {
+    fails {code_rows stray_1} "no value for S3"
+} refused
+
+test codes-domino {a domino cell's arcs are not read by code} {
+    compare::end_codes [described "A Y rise A Y rise"] {from A to Y}
+} {}
+
+test codes-no-side {a static arc without side inputs has no code} {
+    compare::end_codes [description_of own_1 {"ports A Y" "inputs A" "output Y {A}" "arc A Y"}] {from A to Y}
+} {}
 
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
 set failed $::tcltest::numTests(Failed)

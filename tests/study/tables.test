@@ -65,17 +65,75 @@ test changed-function {a description with one function changed gives another por
         [string match "*CO1 = A B + CI1 (A ^ B),*" [dict get $files [file join $root doc tables ports.rst]]]
 } -result {{README.md doc/tables/ports.rst} 1}
 
-test static-function {a static cell's function is written as it is, with no clock taken out} -body {
-    tables::functions [::char::read_description [file join $root cells scarp__delay3_1.char.tcl]]
+test static-function {a static cell without a summary has its function written as it is, with no clock taken out} -body {
+    set description [::char::read_description [file join $root cells scarp__delay3_1.char.tcl]]
+    tables::functions [dict set description summary ""]
 } -result {X = A}
 
-test other-library-lef {a LEF of a cell described in another library is passed over} -body {
-    set lef [copies other_lef lef *.lef]
-    set before [render -lef $lef]
-    write [file join $lef scarp__delay3_1.lef] [string map {scarp__done4_1 scarp__delay3_1} \
-        [read_text [file join $root lef scarp__done4_1.lef]]]
-    expr {[render -lef $lef] eq $before}
-} -result 1
+test summary {a description's summary stands in for its functions} -body {
+    tables::functions [::char::read_description [file join $root cells scarp__delay3_1.char.tcl]]
+} -result {X = A after a delay set by S2 S1 S0}
+
+test second-library-lef {the LEF of the delay-line cell is read like the domino cells'} -body {
+    set lef [copies other_lef lef *.lef scarp__delay3_1.lef {"SIZE 11.520 BY" "SIZE 12.480 BY"}]
+    tables::stale [render -lef $lef]
+} -result {README.md doc/tables/area.rst}
+
+# the second library
+
+proc table_lines {files name} {
+    lsearch -all -inline [split [dict get $files [file join $::root $name]] \n] "*scarp__delay3_1*"
+}
+
+test second-library {the delay-line cell has its row in the README and in every table but the keepers'} -body {
+    set files [render]
+    list [table_lines $files README.md] [llength [table_lines $files doc/tables/ports.rst]] \
+        [llength [table_lines $files doc/tables/area.rst]] [llength [table_lines $files doc/tables/delay.rst]] \
+        [llength [table_lines $files doc/tables/keepers.rst]]
+} -result {{{| `scarp__delay3_1` | X = A after a delay set by S2 S1 S0 | `dlygate4sd3_1` | 24 | 38.36 |}} 1 1 5 0}
+
+# delay of the delay-line cell at one code and edge, read by its exact when text
+proc coded_delay {lib edge when} {
+    set cell [::liberty::read_cell [file join $lib delayline_tt_027C_1v80.lib] scarp__delay3_1]
+    format %.1f [expr {[compare::lookup [compare::table $cell X A cell_$edge $when] 0.1 0.005] * 1000}]
+}
+
+# arc and delay of the delay-line cell's rows
+proc coded_rows {files} {
+    set lines [split [dict get $files [file join $::root doc tables delay.rst]] \n]
+    lmap index [lsearch -all $lines "   * - ``scarp__delay3_1``"] {
+        list [string range [lindex $lines $index+1] 7 end] [string range [lindex $lines $index+2] 7 end]
+    }
+}
+
+set code0 {!S2 & !S1 & !S0}
+set code7 {S2 & S1 & S0}
+
+test codes-committed {codes 0 and 7 are read from the groups that name them} -body {
+    coded_rows [render]
+} -result [list [list {A rise to X rise (code 0)} [coded_delay [file join $root lib] rise $code0]] \
+    [list {A rise to X rise (code 7)} [coded_delay [file join $root lib] rise $code7]] \
+    [list {A fall to X fall (code 0)} [coded_delay [file join $root lib] fall $code0]] \
+    [list {A fall to X fall (code 7)} [coded_delay [file join $root lib] fall $code7]]]
+
+test codes-reordered {with code 7 first and code 0 last, the rows follow the when and not the order} -body {
+    set lib [copies reordered lib *_tt_027C_1v80.lib delayline_tt_027C_1v80.lib \
+        [list "when : \"$code0\"" "when : \"$code7\"" "when : \"$code7\"" "when : \"$code0\""]]
+    coded_rows [render -lib $lib]
+} -result [list [list {A rise to X rise (code 0)} [coded_delay [file join $root lib] rise $code7]] \
+    [list {A rise to X rise (code 7)} [coded_delay [file join $root lib] rise $code0]] \
+    [list {A fall to X fall (code 0)} [coded_delay [file join $root lib] fall $code7]] \
+    [list {A fall to X fall (code 7)} [coded_delay [file join $root lib] fall $code0]]]
+
+test codes-note {a note under the delay table names the codes shown} -body {
+    lindex [split [string trimright [dict get [render] [file join $root doc tables delay.rst]] \n] \n] end
+} -result {``scarp__delay3_1`` is shown at code 0 and code 7 of S2 S1 S0, the ends of its range, rather than at its slowest side state.}
+
+test codes-note-domino {a domino library alone has no note under the delay table} -body {
+    set cells [copies domino_only cells *.char.tcl scarp__delay3_1.char.tcl drop]
+    set lef [copies domino_only_lef lef *.lef scarp__delay3_1.lef drop]
+    string match "*shown at code*" [dict get [render -cells $cells -lef $lef] [file join $root doc tables delay.rst]]
+} -result 0
 
 test generated-header {every generated rst opens with a comment that forbids editing} -body {
     lmap path [lsort [glob -directory [file join $root doc tables] *.rst]] {
@@ -90,8 +148,18 @@ test missing-lef {a described cell without its LEF fails and names the file} -bo
 } -returnCodes error -match glob -result {*/lef/scarp__done4_1.lef: no such file}
 
 test missing-own-cell {a cell that the own Liberty lacks fails and names the file} -body {
-    render -own [file join $cases two_states.lib]
-} -returnCodes error -match glob -result {*/two_states.lib: no cell scarp__bypass4_1}
+    set lib [copies own_cell lib *_tt_027C_1v80.lib]
+    write [file join $lib domino_tt_027C_1v80.lib] [read_text [file join $cases two_states.lib]]
+    render -lib $lib
+} -returnCodes error -match glob -result {*/own_cell/domino_tt_027C_1v80.lib: no cell scarp__bypass4_1}
+
+test missing-typical {a library without its typical Liberty fails and names the file} -body {
+    render -lib [copies typical lib *_tt_027C_1v80.lib delayline_tt_027C_1v80.lib drop]
+} -returnCodes error -match glob -result {library delayline has no typical Liberty */typical/delayline_tt_027C_1v80.lib}
+
+test unknown-library {a description that names a library with no Liberty at all fails and names the file} -body {
+    render -cells [copies unknown_library cells *.char.tcl scarp__delay3_1.char.tcl {"library delayline" "library spare"}]
+} -returnCodes error -match glob -result {library spare has no typical Liberty lib/spare_tt_027C_1v80.lib}
 
 test missing-kit-cell {a nearest cell that the kit Liberty lacks fails and names the file} -body {
     render -kit [file join $cases two_states.lib]

@@ -8,6 +8,7 @@ A cell without a `clock` is static. It has no dynamic nodes, precharge or pulse 
 |---|---|
 | `cell NAME` | subckt name in the netlist |
 | `library NAME` | the library, and so the configuration, that the cell belongs to |
+| `summary TEXT` | the function as the cell tables give it, in place of the outputs' functions (optional, one line) |
 | `nearest NAME ?COUNT?` | nearest sky130_fd_sc_hd cell, for comparison, and how many of them the cell stands for (default 1) |
 | `nearest_arc FROM TO EDGE HD_FROM HD_TO HD_EDGE` | the arc FROM to TO with the output's EDGE (`rise` or `fall`) is compared with the hd cell's HD_FROM to HD_TO with HD_EDGE, and it must be an `arc` of the cell or the clock arc |
 | `ports P...` | ports in the netlist's order |
