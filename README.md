@@ -21,7 +21,7 @@ The following cells are not built yet, as `signoff/pending` lists them.
 
 | Cell | Reason |
 |---|---|
-| `scarp__delaybuf_4` | The delay-line output buffer is not built yet |
+| `scarp__delaybuf_4` | The delay-line output buffer is not built yet; until it is, the last delay cell of scarp_delayline drives the line's X pin |
 | `scarp__done2_1` | The 2-input completion node is not built yet |
 | `scarp__precharge_4` | The x4 precharge driver is not built yet |
 | `scarp__precharge_8` | The x8 precharge driver is not built yet |
@@ -29,7 +29,7 @@ The following cells are not built yet, as `signoff/pending` lists them.
 
 <!-- end of the cell table -->
 
-Of the macro, the eight rows of carries are built so far, as the block `scarp_rows8`: a propagate and a carry cell in every row, and the group propagate and bypass switch of each 4-bit group in rows 3 and 7. It is the routed block of `signoff/domino.toml`. The sum cells, the completion tree, the precharge drivers, the delay line and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/adder.rst` the macro's ports, loads and handshake, `doc/rows.rst` the routed rows and the bypass lead measured on them, and `doc/design_review.rst` the review findings.
+Of the macro, the eight rows of carries are built so far, as the block `scarp_rows8`: a propagate and a carry cell in every row, and the group propagate and bypass switch of each 4-bit group in rows 3 and 7. It is the routed block of `signoff/domino.toml`. The delay line `scarp_delayline`, three delay cells in series, is the routed block of `signoff/delayline.toml`. The sum cells, the completion tree, the precharge drivers, the delay line's output buffer and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/adder.rst` the macro's ports, loads and handshake, `doc/rows.rst` the routed rows and the bypass lead measured on them, `doc/delayline.rst` the delay cell, the delay line and the estimate of the peer's path that sized it, and `doc/design_review.rst` the review findings.
 
 ## Tools
 
@@ -55,7 +55,7 @@ The following must be installed on the machine.
 
 ## Sign-off
 
-`signoff run signoff/NAME.toml` judges one configuration. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`, and CI prints that list at the end of its run.
+`signoff run signoff/NAME.toml` judges one configuration. There are two, `signoff/domino.toml` for the domino cells and the routed rows and `signoff/delayline.toml` for the delay cell and the delay line, and `make check` runs them whole in that order. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`, and CI prints that list at the end of its run.
 
 ## Building
 
@@ -83,11 +83,11 @@ On a fresh machine, two commands are needed.
 | `delayline/` | netlist generator, floorplan and OpenROAD script of the delay line block (`make delayline`) |
 | `blocks/` | what the routed blocks share: the row and tap floorplan, the OpenROAD steps and the GDS merge |
 | `signoff/` | configurations, locked limits and the pending list |
-| `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, the comparison with the hd cells, and the generator of the cell tables in this README and `doc/tables/` (`make doc`) |
-| `benches/` | benches on the extracted routed rows, run by `make check` |
-| `doc/` | cell reference, sizing, the macro's ports, routed rows and design review, with the run that made each figure |
+| `study/` | sizing study and keeper topology study, the carry rail load of the routed rows, the second simulations that `make check` runs, the estimate of the peer's path (`make estimate`), the comparison with the hd cells, and the generator of the cell tables in this README and `doc/tables/` (`make doc`) |
+| `benches/` | the bypass-lead bench on the extracted routed rows, run by `make check`, and the `line` bench of the delay line, run by signoff |
+| `doc/` | cell reference, sizing, the macro's ports, routed rows, delay line and design review, with the run that made each figure |
 | `tests/` | the project's own tests, one folder for each source folder, with `tests/cases/` for inputs the project writes |
 
-A cell's description (`cells/NAME.char.tcl`) is the one place for its library, nearest hd cell and the hd arcs it is set beside, ports, functions, legal inputs and dynamic nodes. The characteriser, the sizing study, the Verilog writer, the macro generator, the table generator and make read it, and a cell joins its library when its description names that library. The corners are read from the locked limits file by the characteriser, the sizing study and make. `signoff/domino.toml` must repeat the cells' ports, legal inputs and corners, and `tests/signoff/config.test` compares them with the descriptions, the CDL and the limits.
+A cell's description (`cells/NAME.char.tcl`) is the one place for its library, nearest hd cell and the hd arcs it is set beside, ports, functions, legal inputs and dynamic nodes. The characteriser, the sizing study, the Verilog writer, the macro generator, the table generator and make read it, and a cell joins its library when its description names that library. The corners are read from the locked limits file by the characteriser, the sizing study and make. Each configuration in `signoff/` must repeat its cells' ports, legal inputs and corners, and `tests/signoff/config.test` compares them with the descriptions, the CDL and the limits.
 
 `make tests` (`tclsh tests/run.tcl`) runs every `*.test` file below `tests/`, each in its own tclsh, and ends with the total `N passed, N failed`.
