@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built, and where it has run, which run and what it gave. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study. R17 to R19 came up with the bypass switch, the completion node and the eight routed rows.
+The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built, and where it has run, which run and what it gave. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study. R17 to R19 came up with the bypass switch, the completion node and the eight routed rows, and R20 with the delay line.
 
-The figures of R1 to R11 are hand estimates made in the plan's review. No deck or script for them is in the tree, and the benches that will measure them are named in the Covered by column. The figures of R12 to R19 name the run that made them, or say that they come from a trial whose script is not in the tree.
+The figures of R1 to R11 are hand estimates made in the plan's review. No deck or script for them is in the tree, and the benches that will measure them are named in the Covered by column. The figures of R12 to R20 name the run that made them, or say that they come from a trial whose script is not in the tree.
 
 Where a status gives signoff's verdict, the run is ``.ci/run`` on a clean clone of commit 5cc8ab4, whose ``make check`` ends with ``signoff run signoff/domino.toml``: SIGNOFF OPEN, with 12 checks passed and spec open, whose 19 rows all stand in ``signoff/pending``.
 
@@ -148,6 +148,12 @@ Findings while building
      - None to the rule. The cost is written into the cell's area and delay, and the completion tree's timing will be judged by the add bench.
      - keeper topology study (Sizing of the domino cells, Keeper), the committed Liberty
      - measured in the keeper study and characterised
+   * - R20
+     - medium
+     - The plan has ss_125C_1v60 set the peer's code. The first estimate of the peer's worst path, a ripple of ``maj3_1`` between ``dfxtp_1`` registers (``make estimate`` at b3196e8), is 13% slower at ss_n40C_1v60 than at ss_125C_1v60 and as slow at ff_n40C_1v95 as at ff_125C_1v95. The delay line at code 4 is 7.9% slower at ss_n40C_1v60 and 10% faster at ff_n40C_1v95 than at the hot corners (line bench in ``signoff run signoff/delayline.toml`` at cd26d24). With the estimate scaled by 1.23 for the cells' parasitics, code 4 covers the path at ss_125C_1v60, but ss_n40C_1v60 needs code 5 and ff_n40C_1v95 code 6. The code below one chosen at ff_n40C_1v95 still passes at ss_125C_1v60, so the code_down fault, judged by the peer's slack at ss_125C_1v60, would not be caught. On the schematic, in trials whose decks are not in the tree, other switched loads (lvt varactors, nfet and pfet varactor pairs) and a selectable chain of inverters with tri-state multiplexers slowed by 1.01 to 1.05 from 125 C to -40 C at ss and code 4, none near the estimate's 1.13.
+     - The varactor cell is kept, since no form tried tracks the estimated path better. The code is the lowest that holds at every corner, and code_down is to be judged at the corner that sets it, which the routed peer's own timing names. Until the peer is timed, the plan's statement that ss_125C_1v60 sets the code stands withdrawn (Delay line, Corner that sets the code).
+     - line bench at every corner, the peer's timing at its corners, the code_down fault
+     - the line is measured and signed off at cd26d24; waits for the routed peer
 
 Further cases on the plan
 -------------------------
