@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] floorplan.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 
 set name [block::setting DELAYLINE_NAME scarp_delayline]
-set length [delayline::check_length [block::setting DELAYLINE_LENGTH 8]]
+set length [delayline::check_length [block::setting DELAYLINE_LENGTH]]
 set out [block::setting DELAYLINE_OUT build/delayline]
 set netlist [block::setting DELAYLINE_NETLIST [file join $out $name.netlist.v]]
 set cell_lef [block::setting DELAYLINE_CELL_LEF [file join lef $delayline::cell.lef]]
@@ -49,6 +49,10 @@ foreach pin $pins y [delayline::spread $heights $floorplan::met3_offset $floorpl
 
 lassign [block::route $name $out] violations seconds
 write_abstract_lef [file join $out $name.lef]
+
+# wiring between the cells, for OpenSTA
+extract_parasitics -ext_model_file [file join $platform rcx_patterns.rules]
+write_spef [file join $out $name.spef]
 puts [format "delayline %s: length %d, rows %d, %.2f x %.2f um, %d router DRC violations, routed in %.1f s" \
     $name $length $rows $width $height $violations $seconds]
 if {$violations > 0} {

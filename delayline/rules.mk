@@ -22,7 +22,7 @@ $(DELAYLINE_DIR)/length: delayline-length
 $(DELAYLINE_BASE).netlist.v $(DELAYLINE_BASE).cdl &: delayline/netlist.tcl formats/text.tcl blocks/options.tcl $(DELAYLINE_DIR)/length
 	tclsh delayline/netlist.tcl -length $(DELAYLINE_LENGTH) -name $(DELAYLINE_NAME) -out $(DELAYLINE_DIR)
 
-$(DELAYLINE_BASE).odb $(DELAYLINE_BASE).def $(DELAYLINE_BASE).v $(DELAYLINE_BASE).lef &: $(DELAYLINE_BASE).netlist.v \
+$(DELAYLINE_BASE).odb $(DELAYLINE_BASE).def $(DELAYLINE_BASE).v $(DELAYLINE_BASE).lef $(DELAYLINE_BASE).spef &: $(DELAYLINE_BASE).netlist.v \
 		delayline/route.tcl delayline/floorplan.tcl delayline/netlist.tcl $(wildcard blocks/*.tcl) $(wildcard formats/*.tcl) \
 		$(TECH_LEF) $(DELAYLINE_CELL_LEF)
 	DELAYLINE_NAME=$(DELAYLINE_NAME) DELAYLINE_LENGTH=$(DELAYLINE_LENGTH) DELAYLINE_OUT=$(DELAYLINE_DIR) \

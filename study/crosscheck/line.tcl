@@ -11,8 +11,8 @@ namespace eval crosscheck::line {
 
 # timing
 
-proc crosscheck::line::sta_script {library verilog top code} {
-    set lines [list "read_liberty {$library}" "read_verilog {$verilog}" "link_design $top"]
+proc crosscheck::line::sta_script {library verilog spef top code} {
+    set lines [list "read_liberty {$library}" "read_verilog {$verilog}" "link_design $top" "read_spef {$spef}"]
     foreach pin {S0 S1 S2} bit [::line::bits $code] {
         lappend lines "set_case_analysis $bit \[get_ports $pin\]"
     }
@@ -102,11 +102,12 @@ proc crosscheck::line::main {arguments} {
     set corner_name [crosscheck::option $arguments -corner tt_027C_1v80]
     set library [crosscheck::option $arguments -lib [file join $root lib delayline_$corner_name.lib]]
     set verilog [crosscheck::option $arguments -verilog [file join $root build delayline scarp_delayline.v]]
+    set spef [crosscheck::option $arguments -spef [file join $root build delayline scarp_delayline.spef]]
     set netlist [crosscheck::option $arguments -netlist [file join $root build extracted scarp_delayline.spice]]
     set work [file normalize [crosscheck::option $arguments -work [file join $root build crosscheck line]]]
     set code [crosscheck::option $arguments -code $code]
 
-    foreach path [list $library $verilog $netlist] {
+    foreach path [list $library $verilog $spef $netlist] {
         if {![file readable $path]} {
             error "$path: no such file"
         }
@@ -117,7 +118,7 @@ proc crosscheck::line::main {arguments} {
     set corner [::line::corner $corner_name]
     set top [lindex [::line::block $netlist] 0]
 
-    set text [run_sta [sta_script [file normalize $library] [file normalize $verilog] $top $code] [file join $work sta]]
+    set text [run_sta [sta_script [file normalize $library] [file normalize $verilog] [file normalize $spef] $top $code] [file join $work sta]]
     set sta [sta_delay $text]
     set header [::line::header_file $corner $work]
     set delays [::line::measure $header [file normalize $netlist] [dict get $corner vdd] [list $code] [file join $work ngspice]]
@@ -125,8 +126,8 @@ proc crosscheck::line::main {arguments} {
     set ratio [ratio $sta $spice]
 
     puts "rising delay from A to X of $top at code $code, $corner_name, slew $::line::slew_ns ns, load $::line::load_ff fF"
-    puts [format "OpenSTA %.4f ns (%s), ngspice %.4f ns (%s), ratio %.4f" \
-        $sta [file tail $library] $spice [file tail $netlist] $ratio]
+    puts [format "OpenSTA %.4f ns (%s, %s), ngspice %.4f ns (%s), ratio %.4f" \
+        $sta [file tail $library] [file tail $spef] $spice [file tail $netlist] $ratio]
     verdict $ratio $tolerance
 }
 

@@ -15,16 +15,16 @@ proc changed {text old new} {
 }
 
 # script
-test script-code {code 4 holds S2 high and the others low, with the bench's slew and load} -body {
-    lsearch -all -inline -regexp [split [crosscheck::line::sta_script d.lib d.v scarp_delayline 4] \n] {^(set_|link)}
-} -result {{link_design scarp_delayline} {set_case_analysis 0 [get_ports S0]} {set_case_analysis 0 [get_ports S1]} {set_case_analysis 1 [get_ports S2]} {set_input_transition 0.1 [get_ports A]} {set_load 0.005 [get_ports X]}}
+test script-code {code 4 holds S2 high and the others low, with the wiring and the bench's slew and load} -body {
+    lsearch -all -inline -regexp [split [crosscheck::line::sta_script d.lib d.v d.spef scarp_delayline 4] \n] {^(set_|link|read_spef)}
+} -result {{link_design scarp_delayline} {read_spef {d.spef}} {set_case_analysis 0 [get_ports S0]} {set_case_analysis 0 [get_ports S1]} {set_case_analysis 1 [get_ports S2]} {set_input_transition 0.1 [get_ports A]} {set_load 0.005 [get_ports X]}}
 
 test script-code-three {code 3 holds S0 and S1 high} -body {
-    lsearch -all -inline -glob [split [crosscheck::line::sta_script d.lib d.v scarp_delayline 3] \n] set_case*
+    lsearch -all -inline -glob [split [crosscheck::line::sta_script d.lib d.v d.spef scarp_delayline 3] \n] set_case*
 } -result {{set_case_analysis 1 [get_ports S0]} {set_case_analysis 1 [get_ports S1]} {set_case_analysis 0 [get_ports S2]}}
 
 test script-bad-code {code 8 fails} -body {
-    crosscheck::line::sta_script d.lib d.v scarp_delayline 8
+    crosscheck::line::sta_script d.lib d.v d.spef scarp_delayline 8
 } -returnCodes error -result {code "8" is not 0 to 7}
 
 # report
@@ -95,7 +95,7 @@ proc crosscheck_run {args} {
     set work [makeDirectory line_crosscheck]
     catch {exec [info nameofexecutable] [file join $::root study crosscheck line.tcl] {*}$args -work $work \
         -lib [file join $::standins delayline_tt_027C_1v80.lib] -verilog [file join $::standins scarp_delayline.v] \
-        -netlist [file join $::standins scarp_delayline.spice] 2>@1} output
+        -spef [file join $::standins scarp_delayline.spef] -netlist [file join $::standins scarp_delayline.spice] 2>@1} output
     lsearch -inline -glob [split $output \n] {crosscheck line:*}
 }
 
@@ -106,6 +106,10 @@ test run-standin {OpenSTA and ngspice on the stand-ins agree at code 4} -body {
 test run-no-liberty {a missing Liberty fails} -body {
     crosscheck_run -lib [file join $standins none.lib]
 } -match glob -result {crosscheck line: FAIL (*none.lib: no such file)}
+
+test run-no-spef {a missing SPEF fails} -body {
+    crosscheck_run -spef [file join $standins none.spef]
+} -match glob -result {crosscheck line: FAIL (*none.spef: no such file)}
 
 test run-disabled-code {a code whose arc the Liberty lacks leaves no path, and fails} -body {
     crosscheck_run -code 3
