@@ -105,7 +105,7 @@ Floorplan
 
 The rows hold equal numbers of cells, and the count per row is the one that makes the block closest to square, fewer rows winning a tie. The chain snakes: even rows run from left to right in orientation R0, and odd rows from right to left in R180, so that each cell's output stands beside the next cell's input and the chain turns upwards at the row ends. Adjacent rows share a rail.
 
-Each row starts and ends with a ``sky130_fd_sc_hs__tapvpwrvgnd_1`` site and has one between each group of cells, where a group is as many cells as fit in the 28 sites between two taps that are at most 14 um apart (the platform's tap distance). The placement is computed by the script and fixed, so it depends on no seed. The rest of each row is filled with the platform's fill cells. The die reaches 0.37 um past the outer rails, as in the routed rows.
+Each row starts and ends with a ``sky130_fd_sc_hs__tapvpwrvgnd_1`` site and has one between each group of cells, where a group is as many cells as fit in the 28 sites between two taps that are at most 14 um apart (the platform's tap distance). The placement is computed by the script and fixed, so it depends on no seed. The rest of each row is filled with the platform's fill cells. The die reaches 0.37 um past the outer rails, as in the routed rows. At a length of 3 the line is three rows of one cell, 12.48 x 10.73 um, and it routes with no violation in 1.5 s (``.ci/run`` at commit 1c497e1).
 
 The met1 rails are joined by two met4 stripes 1.6 um wide, VGND a third of the way in from the left and VPWR a third in from the right, each on the site grid. They carry the block's supply pins. OpenROAD routes the signals on met1 to met4, and the block must end with no violation in the router's DRC.
 
@@ -127,7 +127,9 @@ The block has no VPB and VNB. The wells are tied inside through the taps, and th
 Second simulation
 -----------------
 
-``make crosscheck-line`` (``study/crosscheck/line.tcl``, run by ``make check``) times the line at code 4 at tt_027C_1v80 twice, with an input slew of 0.1 ns and 5 fF on X. OpenSTA reads the routed netlist and the committed tt Liberty, with case analysis on S2 S1 S0 and no wire parasitics, and ngspice runs the bench's deck on the extracted block. The check fails unless the two agree within 10%. At commit cd26d24 OpenSTA gave 1.9249 ns and ngspice 2.0575 ns, a ratio of 0.936. The difference is mostly the routing between the cells, which the STA run leaves out.
+``make crosscheck-line`` (``study/crosscheck/line.tcl``, run by ``make check``) times the line at code 4 at tt_027C_1v80 twice, with an input slew of 0.1 ns and 5 fF on X. OpenSTA reads the routed netlist, the committed tt Liberty and the SPEF that OpenROAD extracts from the routed block, with case analysis on S2 S1 S0, and ngspice runs the bench's deck on the block as signoff extracts it. The check fails unless the two agree within 10%. At commit f4b458e (``make crosscheck-line``), OpenSTA gave 1.9551 ns and ngspice 2.0575 ns, a ratio of 0.950.
+
+The Liberty itself is closer than that. Three of the cell's own extracted netlists in series, with no block wiring, took 1.9375 ns in ngspice in a trial whose deck is not in the tree, against 1.9249 ns from OpenSTA without the SPEF. The rest of the difference is the coupling of the cells' inner nodes to the routing and the supply stripes over them, which the block's extraction holds and neither the Liberty nor the SPEF does. A line in a block is therefore about 5% slower than its Liberty says.
 
 Peer path estimate
 ------------------
