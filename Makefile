@@ -80,7 +80,7 @@ crosscheck: build/extracted/scarp__carry_1.spice build/char/$(CHAR_TYPICAL)/scar
 	tclsh study/crosscheck/pulse.tcl
 
 # delay-line delay at one code, OpenSTA on the tt Liberty against ngspice on the extracted block
-crosscheck-line: build/delayline/scarp_delayline.v build/delayline/scarp_delayline.spef build/extracted/scarp_delayline.spice lib/delayline_$(CHAR_TYPICAL).lib
+crosscheck-line: $(DELAYLINE_BASE).v $(DELAYLINE_BASE).spef build/extracted/$(DELAYLINE_NAME).spice lib/delayline_$(CHAR_TYPICAL).lib
 	tclsh study/crosscheck/line.tcl
 
 # wiring load of the carry rails between the routed rows

@@ -10,11 +10,7 @@ module scarp__delay3_1 (
   input A;
   // verilator lint_off UNUSEDSIGNAL
   input S0;
-  // verilator lint_on UNUSEDSIGNAL
-  // verilator lint_off UNUSEDSIGNAL
   input S1;
-  // verilator lint_on UNUSEDSIGNAL
-  // verilator lint_off UNUSEDSIGNAL
   input S2;
   // verilator lint_on UNUSEDSIGNAL
   output X;

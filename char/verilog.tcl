@@ -68,14 +68,20 @@ proc ::char::verilog_text {cell library source} {
     set read [concat {*}[lmap output [dict get $cell outputs] {
         expression_names [dict get $cell functions $output]
     }]]
+    # inputs that only the specify block reads, one lint group for each run of them
+    set unused 0
     foreach port $signals {
-        if {$port in [dict get $cell outputs]} {
-            lappend lines "  output $port;"
-        } elseif {$port in $read} {
-            lappend lines "  input $port;"
-        } else {
-            lappend lines "  // verilator lint_off UNUSEDSIGNAL" "  input $port;" "  // verilator lint_on UNUSEDSIGNAL"
+        set read_here [expr {$port in [dict get $cell outputs] || $port in $read}]
+        if {$read_here && $unused} {
+            lappend lines "  // verilator lint_on UNUSEDSIGNAL"
+        } elseif {!$read_here && !$unused} {
+            lappend lines "  // verilator lint_off UNUSEDSIGNAL"
         }
+        set unused [expr {!$read_here}]
+        lappend lines "  [expr {$port in [dict get $cell outputs] ? "output" : "input"}] $port;"
+    }
+    if {$unused} {
+        lappend lines "  // verilator lint_on UNUSEDSIGNAL"
     }
     lappend lines "`ifdef USE_POWER_PINS"
     foreach port $supplies {
