@@ -1,19 +1,30 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] blocks floorplan.tcl]
 
 namespace eval floorplan {
-    # columns from left to right, a tap site before each and at the end; the
-    # group columns stand only in the last row of each bypass group
-    variable columns {
-        propagate scarp__propagate_1
-        group     scarp__done4_1
-        carry     scarp__carry_1
-        bypass    scarp__bypass4_1
+    # columns from left to right, a tap site before each and at the end
+    variable columns {propagate group carry side sum done}
+
+    # role, master, column and rows of every cell; the completion tree stands only in a whole block
+    variable cells {
+        propagate scarp__propagate_1      propagate every
+        group     scarp__done4_1          group     group
+        tree      scarp__done4_1          group     tree
+        tie       sky130_fd_sc_hs__conb_1 group     first
+        carry     scarp__carry_1          carry     every
+        bypass    scarp__bypass4_1        side      group
+        false     scarp__sum_1            side      first
+        sum       scarp__sum_1            sum       every
+        pair      scarp__done2_1          done      pair
+        last      scarp__done2_1          done      first
     }
     variable group_roles {group bypass}
+    variable tree_roles {tree tie false pair last}
     variable group_size 4
+    variable tree_bits 8
+    variable tree_row 4
 
-    # met4 supply stripes over the middles of these columns, clear of the carry columns
-    variable stripes {VGND propagate VPWR carry VPWR group VGND bypass}
+    # met4 supply stripes over the middles of these columns
+    variable stripes {VGND propagate VPWR carry VPWR group VGND side VPWR sum VGND done}
 }
 
 proc floorplan::group_row {row} {
@@ -21,47 +32,70 @@ proc floorplan::group_row {row} {
     expr {($row + 1) % $group_size == 0}
 }
 
-# role and master of each cell of a row
-proc floorplan::row_columns {row} {
+proc floorplan::whole {bits} {
+    variable tree_bits
+    expr {$bits == $tree_bits}
+}
+
+proc floorplan::holds {rows row bits} {
+    variable tree_row
+    switch -- $rows {
+        every { return 1 }
+        group { return [group_row $row] }
+        tree { return [expr {[whole $bits] && $row == $tree_row}] }
+        first { return [expr {[whole $bits] && $row == 0}] }
+        pair { return [expr {[whole $bits] && $row % 2 == 1}] }
+    }
+    error "unknown row set '$rows'"
+}
+
+# role, master and column of each cell of a row, from left to right
+proc floorplan::row_cells {row bits} {
     variable columns
-    variable group_roles
+    variable cells
     set result {}
-    foreach {role master} $columns {
-        if {$role ni $group_roles || [group_row $row]} {
-            lappend result $role $master
+    foreach column $columns {
+        foreach {role master place rows} $cells {
+            if {$place eq $column && [holds $rows $row $bits]} {
+                lappend result $role $master $column
+            }
         }
     }
     return $result
 }
 
-# the columns that some row of a block of this many bits uses
-proc floorplan::block_columns {bits} {
-    variable columns
-    set used {}
+# role and master of every cell that some row of a block of this many bits holds
+proc floorplan::block_roles {bits} {
+    set roles {}
     for {set row 0} {$row < $bits} {incr row} {
-        foreach {role master} [row_columns $row] {
-            dict set used $role $master
+        foreach {role master column} [row_cells $row $bits] {
+            dict set roles $role $master
         }
     }
-    set result {}
-    foreach {role master} $columns {
-        if {[dict exists $used $role]} {
-            lappend result $role $master
-        }
-    }
-    return $result
+    return $roles
 }
 
-# site of each column and the row's width in sites
+# site of each column and the row's width in sites; a column is as wide as its widest cell
 proc floorplan::columns {bits widths {row_width ""}} {
+    variable columns
+    set spans {}
+    for {set row 0} {$row < $bits} {incr row} {
+        foreach {role master column} [row_cells $row $bits] {
+            if {![dict exists $widths $master]} {
+                error "no width known for $master"
+            }
+            set width [dict get $widths $master]
+            if {![dict exists $spans $column] || [dict get $spans $column] < $width} {
+                dict set spans $column $width
+            }
+        }
+    }
     set sites {}
     set next 1
-    foreach {role master} [block_columns $bits] {
-        if {![dict exists $widths $master]} {
-            error "no width known for $master"
-        }
-        dict set sites $role $next
-        incr next [expr {[dict get $widths $master] + 1}]
+    foreach column $columns {
+        if {![dict exists $spans $column]} continue
+        dict set sites $column $next
+        incr next [expr {[dict get $spans $column] + 1}]
     }
     if {$row_width ne ""} {
         set count [sites $row_width]
@@ -85,8 +119,8 @@ proc floorplan::plan {bits widths {row_width ""}} {
     for {set row 0} {$row < $bits} {incr row} {
         set occupied {}
         set y [expr {$margin + $row * $row_height}]
-        foreach {role master} [row_columns $row] {
-            set site [dict get $sites $role]
+        foreach {role master column} [row_cells $row $bits] {
+            set site [dict get $sites $column]
             lappend occupied $site [dict get $widths $master]
             lappend placements [list $role$row $master \
                 [expr {$site * $site_width}] $y [orient $row]]
@@ -109,22 +143,31 @@ proc floorplan::size {bits widths {row_width ""}} {
     list [expr {$count * $site_width}] [expr {$bits * $row_height + 2 * $margin}]
 }
 
-# net and centre x of each met4 stripe
+# net and centre x of each met4 stripe, over the middle of its column's widest cell
 proc floorplan::stripe_centres {bits widths} {
     variable site_width
     variable stripes
-    set masters [block_columns $bits]
     lassign [floorplan::columns $bits $widths] sites
+    set spans {}
+    for {set row 0} {$row < $bits} {incr row} {
+        foreach {role master column} [row_cells $row $bits] {
+            set width [dict get $widths $master]
+            if {![dict exists $spans $column] || [dict get $spans $column] < $width} {
+                dict set spans $column $width
+            }
+        }
+    }
     set centres {}
-    foreach {net role} $stripes {
-        if {![dict exists $masters $role]} continue
-        set middle [expr {[dict get $sites $role] + [dict get $widths [dict get $masters $role]] / 2.0}]
+    foreach {net column} $stripes {
+        if {![dict exists $sites $column]} continue
+        set middle [expr {[dict get $sites $column] + [dict get $spans $column] / 2.0}]
         lappend centres $net [expr {floor($middle) * $site_width}]
     }
     return $centres
 }
 
-# operand pins at their bit's row, CLK on a free track near mid height
+# operand pins at their bit's row on the left, sums on the right, DONE beside
+# the first sum, and CLK on a free left track near mid height
 proc floorplan::edge_pins {bits} {
     variable row_height
     variable met3_pitch
@@ -134,8 +177,11 @@ proc floorplan::edge_pins {bits} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         set a [met3_track [expr {$margin + $bit * $row_height + 1.2}]]
         set b [expr {$a + $met3_pitch}]
-        lappend pins "A\[$bit\]" left $a "B\[$bit\]" left $b
+        lappend pins "A\[$bit\]" left $a "B\[$bit\]" left $b "S\[$bit\]" right $a
         lappend used [format %.3f $a] [format %.3f $b]
+    }
+    if {[whole $bits]} {
+        lappend pins DONE right [expr {[met3_track [expr {$margin + 1.2}]] + $met3_pitch}]
     }
     set middle [met3_track [expr {$margin + $bits * $row_height / 2.0}]]
     for {set step 0} {$step < 2 * $bits} {incr step} {

@@ -4,6 +4,12 @@ namespace eval netlist {
 
     # block supply net of each description pin role
     variable rails {power VPWR ground VGND}
+
+    # The kit has no schematics of its hs cells, so the tie cell's ports are
+    # given in the order of the kit's other libraries.
+    variable kit_cells {
+        sky130_fd_sc_hs__conb_1 {ports {VGND VNB VPB VPWR HI LO} supplies {VGND VGND VNB VGND VPB VPWR VPWR VPWR}}
+    }
 }
 
 source [file join $netlist::root formats lef.tcl]
@@ -22,22 +28,33 @@ proc netlist::check_bits {bits} {
 
 # master of each role that a block of this many bits uses
 proc netlist::masters {bits} {
-    set masters [dict create {*}[floorplan::block_columns $bits]]
-    set needed {propagate carry}
+    set masters [floorplan::block_roles $bits]
+    set needed {propagate carry sum}
     if {$bits >= $floorplan::group_size} {
         lappend needed {*}$floorplan::group_roles
     }
+    if {[floorplan::whole $bits]} {
+        lappend needed {*}$floorplan::tree_roles
+    }
     foreach role $needed {
         if {![dict exists $masters $role]} {
-            error "floorplan has no $role column"
+            error "floorplan has no $role cell"
         }
     }
     return $masters
 }
 
 # port order and supply nets of a master from its description, pins from its LEF
-proc netlist::view {master descriptions lefs} {
+proc netlist::view {master descriptions lefs {kit_lef ""}} {
     variable rails
+    variable kit_cells
+    if {[dict exists $kit_cells $master]} {
+        if {$kit_lef eq ""} {
+            error "$master is a kit cell, and no kit LEF is given"
+        }
+        set macro [::lef::macro [::lef::read $kit_lef] $master $kit_lef]
+        return [dict replace [dict get $kit_cells $master] pins [dict keys [dict get $macro pins]]]
+    }
     set path [file join $descriptions $master.char.tcl]
     set cell [::char::read_description $path]
     if {[dict get $cell name] ne $master} {
@@ -95,6 +112,9 @@ proc netlist::connections {bits masters} {
             }
         }
         lappend instances [list carry$bit [dict get $masters carry] $pins]
+
+        set pins [list A $a B $b CLK CLK CI1 [carry_net $bit 1 $bits] CI0 [carry_net $bit 0 $bits] S "S\[$bit\]"]
+        lappend instances [list sum$bit [dict get $masters sum] $pins]
         if {![bypassed $bit $bits]} continue
 
         # group propagate, the nearest row's P first
@@ -116,6 +136,42 @@ proc netlist::connections {bits masters} {
         }
         lappend instances [list bypass$bit [dict get $masters bypass] $pins]
     }
+    if {[floorplan::whole $bits]} {
+        lappend instances {*}[completion $bits $masters]
+    }
+    return $instances
+}
+
+# Completion tree: a pair node on the carries into bits k and k + 1 in each
+# odd row k, the tree's node in its own row, and the last node on the two
+# rails of S0, the second sum cell's output being the false rail. The last
+# node's other rail is held low by the kit's tie cell.
+proc netlist::completion {bits masters} {
+    set instances {}
+    set pairs {}
+    for {set row 1} {$row < $bits} {incr row 2} {
+        set next [expr {$row + 1}]
+        set net DONE$row$next
+        lappend pairs $net
+        set pins [list CLK CLK X $net]
+        foreach rail {1 0} {
+            lappend pins A$rail [carry_net $row $rail $bits] B$rail [carry_net $next $rail $bits]
+        }
+        lappend instances [list pair$row [dict get $masters pair] $pins]
+    }
+
+    set pins {}
+    foreach pin {A B C D} net $pairs {
+        lappend pins $pin $net
+    }
+    lappend pins CLK CLK X CARRIES
+    lappend instances [list tree$floorplan::tree_row [dict get $masters tree] $pins]
+
+    lappend instances [list false0 [dict get $masters false] \
+        [list A {A[0]} B {B[0]} CLK CLK CI1 [carry_net 0 0 $bits] CI0 [carry_net 0 1 $bits] S S0F]]
+    lappend instances [list tie0 [dict get $masters tie] [list LO LOW HI HIGH]]
+    lappend instances [list last0 [dict get $masters last] \
+        [list A1 {S[0]} A0 S0F B1 CARRIES B0 LOW CLK CLK X DONE]]
     return $instances
 }
 
@@ -124,8 +180,12 @@ proc netlist::connections {bits masters} {
 # not finish the eight rows.
 proc netlist::ports {bits} {
     set high [expr {$bits - 1}]
-    list input "\[$high:0\]" A input "\[$high:0\]" B input "" CI0 input "" CI1 \
-        input "" CLK output "" CO0 output "" CO1
+    set ports [list input "\[$high:0\]" A input "\[$high:0\]" B input "" CI0 input "" CI1 \
+        input "" CLK output "" CO0 output "" CO1]
+    if {[floorplan::whole $bits]} {
+        lappend ports output "" DONE
+    }
+    lappend ports output "\[$high:0\]" S
 }
 
 # every pin of every instance must be a LEF pin, and every LEF signal pin connected
@@ -215,7 +275,7 @@ proc netlist::cdl {name bits instances views} {
 }
 
 proc netlist::main {arguments} {
-    set options [block::options {-bits 8 -name "" -lef lef -cells cells -out build/macro} $arguments]
+    set options [block::options {-bits 8 -name "" -lef lef -cells cells -kit_lef "" -out build/macro} $arguments]
     set bits [check_bits [dict get $options -bits]]
     set name [dict get $options -name]
     if {$name eq ""} {
@@ -226,7 +286,7 @@ proc netlist::main {arguments} {
     set instances [connections $bits $masters]
     set views {}
     foreach master [lsort -unique [dict values $masters]] {
-        dict set views $master [view $master [dict get $options -cells] [dict get $options -lef]]
+        dict set views $master [view $master [dict get $options -cells] [dict get $options -lef] [dict get $options -kit_lef]]
     }
     check $instances $views
 

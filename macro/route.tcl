@@ -16,10 +16,7 @@ block::read_design $platform $cell_lefs $netlist $name
 set block [ord::get_db_block]
 
 # rows and tracks
-set masters [list $floorplan::tap_master]
-foreach {role master} [floorplan::block_columns $bits] {
-    lappend masters $master
-}
+set masters [lsort -unique [concat $floorplan::tap_master [dict values [floorplan::block_roles $bits]]]]
 set widths [block::widths $masters]
 lassign [floorplan::size $bits $widths] width height
 block::rows $platform $width $height $bits

@@ -641,6 +641,41 @@ proc sizing::prepare {work} {
     close $channel
 }
 
+# sizes of the output stage sweep, one width for every listed device at a
+# time, and the other inputs' levels from a state such as {A=0 B=1}
+proc sizing::output_setup {cell devices widths state input} {
+    variable cells
+    set sizes {}
+    foreach width $widths {
+        if {![string is double -strict $width] || $width <= 0} {
+            error "width '$width' is not a positive number"
+        }
+        set size {}
+        foreach device $devices {
+            if {![dict exists $cells $cell netlist devices $device]} {
+                error "$cell has no device $device"
+            }
+            dict set size $device w $width
+        }
+        lappend sizes $size
+    }
+    set pins [dict get $cells $cell description inputs]
+    if {$input ni $pins} {
+        error "$input is no input of $cell"
+    }
+    set drives {}
+    foreach setting $state {
+        if {![regexp {^(\w+)=([01])$} $setting -> pin value] || $pin ni $pins || $pin eq $input} {
+            error "state '$setting' does not set another input of $cell to 0 or 1"
+        }
+        dict set drives $pin $value
+    }
+    if {[dict size $drives] != [llength $pins] - 1} {
+        error "state '$state' does not set every input of $cell but $input"
+    }
+    list $sizes $drives
+}
+
 # jobs: name, deck text, keys. Runs at most $jobs ngspice processes at once
 # and returns name, results.
 proc sizing::run_all {work jobs_list} {

@@ -90,6 +90,57 @@ proc shrink {cell} {
     return $size
 }
 
+# Output stage: the input rises 1 ns into evaluation in the given state, and
+# the delay to the output, the output's climb from half VDD to 90% and the
+# precharge fall to 10% are measured for each width of the output pfets.
+proc output_sweep {cell devices widths state input output load corners work} {
+    lassign [sizing::output_setup $cell $devices $widths $state $input] sizes drives
+
+    set jobs {}
+    foreach corner $corners {
+        set vdd [dict get $sizing::corners $corner vdd]
+        set half [expr {$vdd / 2.0}]
+        lassign [sizing::variants $cell $sizes] names texts
+        set lines [sizing::header "output stage $cell" $corner]
+        lappend lines {*}$texts
+        lappend lines "vclk clk 0 [sizing::pwl [list 0 0 1 0 1.05 $vdd 6 $vdd 6.05 0 8 0]]"
+        set measures {}
+        set keys {}
+        set copy 0
+        foreach name $names {
+            set pin_drives {}
+            dict for {pin value} $drives {
+                dict set pin_drives $pin "dc [expr {$value * $vdd}]"
+            }
+            dict set pin_drives $input [sizing::pwl [list 0 0 2 0 2.05 $vdd 6 $vdd 6.05 0]]
+            lappend lines {*}[sizing::instance $cell $copy $name $pin_drives $load]
+            set in v([string tolower $input]_$copy)
+            set out v([string tolower $output]_$copy)
+            lappend measures "meas tran delay_$copy trig $in val=$half rise=1 targ $out val=$half rise=1" \
+                "meas tran climb_$copy trig $out val=$half rise=1 targ $out val=[expr {0.9 * $vdd}] rise=1" \
+                "meas tran reset_$copy trig v(clk) val=$half fall=1 targ $out val=[expr {0.1 * $vdd}] fall=1"
+            lappend keys delay_$copy {} climb_$copy {} reset_$copy {}
+            incr copy
+        }
+        lassign [sizing::deck_text $lines "tran 1p 8n" $measures $keys] text
+        lappend jobs output_$corner $text $keys
+    }
+    set results [sizing::run_all $work $jobs]
+
+    puts "\n$cell, $input to $output at $load fF, [join $state {, }]"
+    puts "corner         width   delay   climb   reset (ps)"
+    foreach corner $corners {
+        set values [dict get $results output_$corner]
+        set copy 0
+        foreach width $widths {
+            puts [format "%-13s  %5.2f  %6.1f  %6.1f  %6.1f" $corner $width \
+                [expr {[dict get $values delay_$copy] * 1e12}] [expr {[dict get $values climb_$copy] * 1e12}] \
+                [expr {[dict get $values reset_$copy] * 1e12}]]
+            incr copy
+        }
+    }
+}
+
 sizing::load $root
 set arguments $argv
 set command [lindex $arguments 0]
@@ -117,10 +168,28 @@ switch -- $command {
             [option $arguments -load {}] [option $arguments -input {}] [option $arguments -output {}] \
             [file normalize [option $arguments -work [file join $root build sizing topology]]]
     }
+    output {
+        set cell [lindex $arguments 1]
+        if {![dict exists $sizing::cells $cell]} {
+            puts stderr "unknown cell: $cell"
+            exit 1
+        }
+        foreach name {-devices -widths -state -input -output -load} {
+            if {[option $arguments $name ""] eq ""} {
+                puts stderr "study.tcl output needs $name"
+                exit 1
+            }
+        }
+        output_sweep $cell [option $arguments -devices {}] [option $arguments -widths {}] \
+            [option $arguments -state {}] [option $arguments -input {}] [option $arguments -output {}] \
+            [option $arguments -load {}] $corners [file normalize [option $arguments -work [file join $root build sizing output]]]
+    }
     default {
         puts stderr "usage: study.tcl check ?-cells LIST? ?-corners LIST? ?-work DIR? ?-diffusion UM?"
         puts stderr "       study.tcl topology CELL -lengths LIST -input PINS -output PIN -load FF\
             ?-topologies LIST? ?-work DIR?"
+        puts stderr "       study.tcl output CELL -devices LIST -widths LIST -state LIST -input PIN -output PIN -load FF\
+            ?-corners LIST? ?-work DIR?"
         exit 1
     }
 }

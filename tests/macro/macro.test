@@ -47,10 +47,17 @@ proc make_views {dir {carry_pins {A B CI0 CI1 CLK CO0 CO1}}} {
         {A B C D CLK VGND VNB VPB VPWR X} {A B C D} X]
     write_file $dir/cells/scarp__bypass4_1.char.tcl [description_text scarp__bypass4_1 \
         {CI0 CI1 CLK CR0 CR1 P VGND VNB VPB VPWR CO0 CO1} {CI0 CI1 CR0 CR1 P} {CO1 CO0}]
+    write_file $dir/lef/scarp__sum_1.lef [lef_text scarp__sum_1 {A B CI0 CI1 CLK S}]
+    write_file $dir/cells/scarp__sum_1.char.tcl [description_text scarp__sum_1 \
+        {A B CI0 CI1 CLK VGND VNB VPB VPWR S} {A B CI0 CI1} S]
+    write_file $dir/lef/scarp__done2_1.lef [lef_text scarp__done2_1 {A0 A1 B0 B1 CLK X}]
+    write_file $dir/cells/scarp__done2_1.char.tcl [description_text scarp__done2_1 \
+        {A0 A1 B0 B1 CLK VGND VNB VPB VPWR X} {A0 A1 B0 B1} X]
+    write_file $dir/kit.lef [lef_text sky130_fd_sc_hs__conb_1 {HI LO}]
 }
 
 proc generate {dir bits} {
-    netlist::main [list -bits $bits -lef $dir/lef -cells $dir/cells -out $dir/out]
+    netlist::main [list -bits $bits -lef $dir/lef -cells $dir/cells -kit_lef $dir/kit.lef -out $dir/out]
 }
 
 proc read_file {path} {
@@ -62,7 +69,7 @@ proc read_file {path} {
 
 # nets of one instance, from the Verilog
 proc carry_pins {text instance} {
-    if {![regexp "scarp__\\w+ $instance \\((\[^;\]*)\\);" $text -> body]} {
+    if {![regexp "\\w+ $instance \\((\[^;\]*)\\);" $text -> body]} {
         error "no $instance"
     }
     set pins {}
@@ -158,38 +165,71 @@ test supply-role {supply pins are tied by their role, not by their name} -setup 
 } -body {
     dict get [netlist::view scarp__test_1 $scratch/role/cells $scratch/role/lef] supplies
 } -result {VDD VPWR VSS VGND}
-test columns-master {the masters are those of the floorplan's columns} -setup {
-    set saved $floorplan::columns
-    set floorplan::columns {propagate scarp__propagate_1 group scarp__done4_1 carry scarp__carry_2 bypass scarp__bypass4_1}
+# the floorplan's cells without one role
+proc cells_without {role} {
+    set result {}
+    foreach {name master column rows} $floorplan::cells {
+        if {$name ne $role} {
+            lappend result $name $master $column $rows
+        }
+    }
+    return $result
+}
+
+test cells-master {the masters are those of the floorplan's cells} -setup {
+    set saved $floorplan::cells
+    set floorplan::cells [string map {scarp__carry_1 scarp__carry_2} $saved]
 } -body {
     generate $scratch/good 4
 } -cleanup {
-    set floorplan::columns $saved
+    set floorplan::cells $saved
 } -returnCodes error -match glob -result {description */good/cells/scarp__carry_2.char.tcl: no such file}
-test columns-role {a floorplan without a carry column is refused} -setup {
-    set saved $floorplan::columns
-    set floorplan::columns {propagate scarp__propagate_1}
+test cells-role {a floorplan without a carry cell is refused} -setup {
+    set saved $floorplan::cells
+    set floorplan::cells [cells_without carry]
 } -body {
     generate $scratch/good 4
 } -cleanup {
-    set floorplan::columns $saved
-} -returnCodes error -result {floorplan has no carry column}
-test columns-bypass {a floorplan without a bypass column is refused for a whole group} -setup {
-    set saved $floorplan::columns
-    set floorplan::columns {propagate scarp__propagate_1 group scarp__done4_1 carry scarp__carry_1}
-} -body {
-    generate $scratch/good 4
-} -cleanup {
-    set floorplan::columns $saved
-} -returnCodes error -result {floorplan has no bypass column}
-test columns-bypass-short {three bits need no bypass column} -setup {
-    set saved $floorplan::columns
-    set floorplan::columns {propagate scarp__propagate_1 carry scarp__carry_1}
+    set floorplan::cells $saved
+} -returnCodes error -result {floorplan has no carry cell}
+test cells-sum {a floorplan without a sum cell is refused} -setup {
+    set saved $floorplan::cells
+    set floorplan::cells [cells_without sum]
 } -body {
     generate $scratch/good 3
 } -cleanup {
-    set floorplan::columns $saved
+    set floorplan::cells $saved
+} -returnCodes error -result {floorplan has no sum cell}
+test cells-bypass {a floorplan without a bypass cell is refused for a whole group} -setup {
+    set saved $floorplan::cells
+    set floorplan::cells [cells_without bypass]
+} -body {
+    generate $scratch/good 4
+} -cleanup {
+    set floorplan::cells $saved
+} -returnCodes error -result {floorplan has no bypass cell}
+test cells-bypass-short {three bits need no bypass cell} -setup {
+    set saved $floorplan::cells
+    set floorplan::cells [cells_without bypass]
+} -body {
+    generate $scratch/good 3
+} -cleanup {
+    set floorplan::cells $saved
 } -result scarp_rows3
+test cells-last {a whole block without the last completion node is refused} -setup {
+    set saved $floorplan::cells
+    set floorplan::cells [cells_without last]
+} -body {
+    generate $scratch/good 8
+} -cleanup {
+    set floorplan::cells $saved
+} -returnCodes error -result {floorplan has no last cell}
+test cells-rows {a row set that the floorplan does not know is refused} -body {
+    floorplan::holds odd 1 8
+} -returnCodes error -result {unknown row set 'odd'}
+test kit-lef-missing {a kit cell without a kit LEF is refused} -body {
+    netlist::main [list -bits 8 -lef $scratch/good/lef -cells $scratch/good/cells -out $scratch/good/out]
+} -returnCodes error -result {sky130_fd_sc_hs__conb_1 is a kit cell, and no kit LEF is given}
 
 # connectivity
 # the carry-in of each bit: the block's own, a bypass output after a group, else the carry below
@@ -259,10 +299,61 @@ test cdl-order {the CDL follows the description's port order} -body {
     regexp -line {^Xcarry1 .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
     set line
 } -result {Xcarry1 C2_1 C2_0 A[1] B[1] C1_1 C1_0 CLK VPWR VGND VPWR VGND scarp__carry_1}
-test cdl-ports {the block's ports are its bits, carries, clock and supplies} -body {
+test cdl-ports {the block's ports are its bits, carries, clock, sums and supplies} -body {
     regexp -line {^\.SUBCKT .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
     set line
-} -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 VGND VPWR}
+} -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 S[0] S[1] S[2] S[3] VGND VPWR}
+test cdl-kit {the tie cell takes the kit's port order and the block's supplies} -body {
+    generate $scratch/good 8
+    regexp -line {^Xtie0 .*$} [read_file $scratch/good/out/scarp_rows8.cdl] line
+    set line
+} -result {Xtie0 VGND VGND VPWR VPWR HIGH LOW sky130_fd_sc_hs__conb_1}
+
+# sums and completion
+test sum-pins {each sum takes its bit's operands and the carry into it} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
+    set faults {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set sum [carry_pins $text sum$bit]
+        set carry [carry_pins $text carry$bit]
+        foreach pin {A B CI1 CI0} {
+            if {[dict get $sum $pin] ne [dict get $carry $pin]} {
+                lappend faults sum$bit.$pin
+            }
+        }
+        if {[dict get $sum S] ne "S\[$bit\]"} {
+            lappend faults sum$bit.S
+        }
+    }
+    set faults
+} -result {}
+test sum-false {the second sum of bit 0 takes the carry-in rails swapped} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
+    dict remove [carry_pins $text false0] CLK
+} -result {A {A[0]} B {B[0]} CI1 CI0 CI0 CI1 S S0F}
+test pairs {each pair node takes the carries into an odd bit and the bit above, the lower nearest the foot} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
+    lmap row {1 3 5 7} {
+        set pins [carry_pins $text pair$row]
+        list [dict get $pins A1] [dict get $pins A0] [dict get $pins B1] [dict get $pins B0] [dict get $pins X]
+    }
+} -result {{C1_1 C1_0 C2_1 C2_0 DONE12} {C3_1 C3_0 C4_1 C4_0 DONE34} {C5_1 C5_0 C6_1 C6_0 DONE56} {C7_1 C7_0 CO1 CO0 DONE78}}
+test tree {the tree takes the pairs in order, the lowest nearest the foot} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
+    carry_pins $text tree4
+} -result {A DONE12 B DONE34 C DONE56 D DONE78 CLK CLK X CARRIES}
+test last {the last node takes both rails of S0 nearest the foot, the tree and the tie above} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
+    list [carry_pins $text last0] [dict get [carry_pins $text tie0] LO]
+} -result {{A1 {S[0]} A0 S0F B1 CARRIES B0 LOW CLK CLK X DONE} LOW}
+test tree-short {a block of four bits has no completion tree and no DONE} -body {
+    set text [read_file $scratch/good/out/[generate $scratch/good 4].netlist.v]
+    list [regexp {scarp__done2_1|conb|DONE} $text] [regexp -all {scarp__sum_1} $text]
+} -result {0 4}
+
+# cell widths in sites
+set widths {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 scarp__sum_1 22
+    scarp__done2_1 8 sky130_fd_sc_hs__conb_1 3 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
 
 # site
 set tech_lef [file join $env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
@@ -301,7 +392,7 @@ test sites-garbled {a width that is no number is refused} -body {
     floorplan::sites wide
 } -returnCodes error -match glob -result {*not a positive number}
 test sites-plan {the plan refuses a row width off the site grid} -body {
-    floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 34.085
+    floorplan::plan 4 $widths 34.085
 } -returnCodes error -match glob -result {*not a whole number of*}
 
 # taps
@@ -333,7 +424,7 @@ test taps-overlap {overlapping cells are refused} -body {
     floorplan::taps 39 {1 12 12 24}
 } -returnCodes error -result {cells overlap at site 12}
 test taps-plan {every row of the plan has taps at most 14 um apart} -body {
-    set placements [floorplan::plan 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    set placements [floorplan::plan 8 $widths]
     set worst 0
     for {set row 0} {$row < 8} {incr row} {
         set taps {}
@@ -343,7 +434,7 @@ test taps-plan {every row of the plan has taps at most 14 um apart} -body {
                 lappend taps [expr {round($x / $floorplan::site_width)}]
             }
         }
-        set gaps [tap_gaps 71 [lsort -integer $taps]]
+        set gaps [tap_gaps [lindex [floorplan::columns 8 $widths] 1] [lsort -integer $taps]]
         set worst [tcl::mathfunc::max $worst {*}[lrange $gaps 2 end] {*}[lmap gap [lrange $gaps 0 1] {expr {2 * $gap}}]]
     }
     expr {$worst <= 14.0}
@@ -351,40 +442,40 @@ test taps-plan {every row of the plan has taps at most 14 um apart} -body {
 
 # placement
 test plan-columns {carry cells stand at one x and rows alternate} -body {
-    set placements [floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    set placements [floorplan::plan 4 $widths]
     lmap placement [lsearch -all -inline -index 0 $placements carry*] {lreplace $placement 0 1}
 } -result {{12.0 0.37 R0} {12.0 3.7 R180} {12.0 7.03 R0} {12.0 10.36 R180}}
 test plan-groups {a group's last row alone holds its group propagate and bypass} -body {
-    set placements [floorplan::plan 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1}]
+    set placements [floorplan::plan 8 $widths]
     lmap placement [lsearch -all -inline -regexp -index 0 $placements {^(group|bypass)}] {
         lassign $placement name master x y orient
         list $name [format %.2f $x] [format %.2f $y] $orient
     }
 } -result {{group3 6.72 10.36 R180} {bypass3 24.00 10.36 R180} {group7 6.72 23.68 R180} {bypass7 24.00 23.68 R180}}
-test plan-short {a block shorter than a group is as wide as its propagate and carry cells} -body {
-    floorplan::size 3 {scarp__propagate_1 12 scarp__carry_1 24}
-} -result {18.72 10.73}
+test plan-short {a block shorter than a group is as wide as its propagate, carry and sum cells} -body {
+    lmap value [floorplan::size 3 {scarp__propagate_1 12 scarp__carry_1 24 scarp__sum_1 22}] {format %.2f $value}
+} -result {29.76 10.73}
 test plan-narrow {a row narrower than its cells and taps is refused} -body {
-    floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 33.6
-} -returnCodes error -result {row of 70 sites is narrower than its 71 sites of cells and taps}
+    floorplan::plan 4 $widths 44.64
+} -returnCodes error -result {row of 93 sites is narrower than its 94 sites of cells and taps}
 test plan-wide {a wider row keeps the cells in place} -body {
-    floorplan::size 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 sky130_fd_sc_hs__tapvpwrvgnd_1 1} 34.56
-} -result {34.56 27.38}
+    lmap value [floorplan::size 8 $widths 51.84] {format %.2f $value}
+} -result {51.84 27.38}
 test stripes {supply stripes stand over the cell middles} -body {
-    lmap {net x} [floorplan::stripe_centres 8 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20}] {
+    lmap {net x} [floorplan::stripe_centres 8 $widths] {
         list $net [format %.2f $x]
     }
-} -result {{VGND 3.36} {VPWR 17.76} {VPWR 9.12} {VGND 28.80}}
+} -result {{VGND 3.36} {VPWR 17.76} {VPWR 9.12} {VGND 29.28} {VPWR 40.32} {VGND 48.00}}
 test stripes-short {a block without group rows keeps one stripe of each supply} -body {
-    floorplan::stripe_centres 3 {scarp__propagate_1 12 scarp__carry_1 24}
-} -result {VGND 3.36 VPWR 12.48}
+    floorplan::stripe_centres 3 {scarp__propagate_1 12 scarp__carry_1 24 scarp__sum_1 22}
+} -result {VGND 3.36 VPWR 12.48 VPWR 24.0}
 test plan-width-unknown {a master with no width is refused} -body {
-    floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
+    floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__sum_1 22 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
 } -returnCodes error -result {no width known for scarp__bypass4_1}
-test pins-rows {operand pins lie inside their own rows} -body {
+test pins-rows {operand and sum pins lie inside their own rows} -body {
     set faults {}
     foreach {pin edge y} [floorplan::edge_pins 8] {
-        if {[regexp {^[AB]\[(\d)\]$} $pin -> bit]} {
+        if {[regexp {^[ABS]\[(\d)\]$} $pin -> bit]} {
             set bottom [expr {0.37 + $bit * 3.33}]
             if {$y - 0.15 < $bottom || $y + 0.15 > $bottom + 3.33} {
                 lappend faults $pin
@@ -393,6 +484,20 @@ test pins-rows {operand pins lie inside their own rows} -body {
     }
     set faults
 } -result {}
+test pins-done {DONE leaves on the right edge in row 0, on a track of its own} -body {
+    set pins [floorplan::edge_pins 8]
+    set right {}
+    foreach {pin edge y} $pins {
+        if {$edge eq "right"} {
+            lappend right [format %.3f $y]
+        }
+    }
+    set done [lsearch -inline -index 0 [lmap {pin edge y} $pins {list $pin $edge $y}] DONE]
+    list [lindex $done 1] [expr {[lindex $done 2] < 0.37 + 3.33}] [llength $right] [llength [lsort -unique $right]]
+} -result {right 1 9 9}
+test pins-short {a block of four bits has no DONE pin} -body {
+    lsearch [floorplan::edge_pins 4] DONE
+} -result -1
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -22,6 +22,30 @@ proc stack {schematic {description scarp__stack_1.char.tcl}} {
     sizing::describe [case $description] [case $schematic]
 }
 
+# output stage sweep
+
+test output-setup {one size for each width, the other inputs at their levels} -body {
+    sizing::output_setup sum {XOUT_PA XOUT_PB} {0.42 0.82} {A=0 B=1 CI0=0} CI1
+} -result {{{XOUT_PA {w 0.42} XOUT_PB {w 0.42}} {XOUT_PA {w 0.82} XOUT_PB {w 0.82}}} {A 0 B 1 CI0 0}}
+test output-device {a device that the cell does not have fails} -body {
+    sizing::output_setup sum {XOUT_P} {0.82} {A=0 B=0 CI0=0} CI1
+} -returnCodes error -result {sum has no device XOUT_P}
+test output-width {a width that is no number fails} -body {
+    sizing::output_setup sum {XOUT_PA} {wide} {A=0 B=0 CI0=0} CI1
+} -returnCodes error -result {width 'wide' is not a positive number}
+test output-input {an input that the cell does not have fails} -body {
+    sizing::output_setup sum {XOUT_PA} {0.82} {A=0 B=0 CI0=0} CI2
+} -returnCodes error -result {CI2 is no input of sum}
+test output-state-short {a state that leaves an input unset fails} -body {
+    sizing::output_setup sum {XOUT_PA} {0.82} {A=0 B=0} CI1
+} -returnCodes error -result {state 'A=0 B=0' does not set every input of sum but CI1}
+test output-state-garbled {a state that sets a pin to another level fails} -body {
+    sizing::output_setup sum {XOUT_PA} {0.82} {A=0 B=0.5 CI0=0} CI1
+} -returnCodes error -result {state 'B=0.5' does not set another input of sum to 0 or 1}
+test output-state-input {a state that sets the swept input fails} -body {
+    sizing::output_setup sum {XOUT_PA} {0.82} {A=0 B=0 CI1=0} CI1
+} -returnCodes error -result {state 'CI1=0' does not set another input of sum to 0 or 1}
+
 # parsing ngspice output
 
 test parse-good {every expected result is read} -body {
@@ -132,7 +156,7 @@ test hold-xor {both pins of the xor move} -body {
 
 test cells-domino {the described cells of library domino, by short name} -body {
     dict keys $sizing::cells
-} -result {bypass4 carry done4 propagate}
+} -result {bypass4 carry done2 done4 propagate sum}
 
 test short-name {the short name drops the library and the drive} -body {
     sizing::short_name scarp__carry_1
