@@ -133,7 +133,7 @@ test libraries-none {a folder without descriptions fails} -body {
 
 test library-cells {the cells of a library are the descriptions that name it} -body {
     ::char::library_cells [file join $root cells] domino
-} -result {scarp__bypass4_1 scarp__carry_1 scarp__done4_1 scarp__propagate_1}
+} -result {scarp__bypass4_1 scarp__carry_1 scarp__done2_1 scarp__done4_1 scarp__propagate_1 scarp__sum_1}
 
 test library-none {a library that no description names fails} -body {
     ::char::library_cells [file join $root cells] nokit
