@@ -236,3 +236,29 @@ proc scarp::read_sizes {cdl_path subckt} {
     }
     return $sizes
 }
+
+# One diffusion contact over the gap between the generated contacts at x1 and x2 of a row, for
+# gates set further apart than a shared contact allows and closer than two contacts' spacing.
+proc scarp::contact_bridge {row x1 x2 width} {
+    variable n_top
+    variable p_bottom
+    variable cut_half
+    variable contact_end
+    variable contact_overhang
+    check_grid $x1 $x2 $width
+    if {$row eq "n"} {
+        set layer ndiffc
+        set bottom [snap [expr {$n_top - $width}]]
+        set top $n_top
+    } elseif {$row eq "p"} {
+        set layer pdiffc
+        set bottom $p_bottom
+        set top [snap [expr {$p_bottom + $width}]]
+    } else {
+        fail "contact row must be n or p, not '$row'"
+    }
+    set left [snap [expr {min($x1, $x2) - $cut_half}]]
+    set right [snap [expr {max($x1, $x2) + $cut_half}]]
+    paint_rect $layer $left [snap [expr {$bottom + $contact_end}]] $right [snap [expr {$top - $contact_end}]]
+    li $left [snap [expr {$bottom - $contact_overhang}]] $right [snap [expr {$top + $contact_overhang}]]
+}

@@ -41,6 +41,8 @@ namespace eval scarp {
     variable contact_reach 0.3
     # the li1 over a generated device's contacts reaches this far past its diffusion
     variable contact_overhang 0.02
+    # a generated device's contacts stop this far inside the ends of its diffusion
+    variable contact_end 0.06
 
     # rails and wells
     variable rail_width 0.49

@@ -314,6 +314,15 @@ test pad-row {a gate pad on an unknown row is refused} {
     fails {scarp::gate_pad 0.72 m} "*must be n or p*"
 } refused
 
+# contact bridge
+test bridge-row {a bridging contact on an unknown row is refused} {
+    fails {scarp::contact_bridge m 3.34 3.58 0.64} "*must be n or p*"
+} refused
+
+test bridge-off-grid {a bridging contact off the 5 nm grid is refused} {
+    fails {scarp::contact_bridge n 3.34 3.5825 0.64} "*off the 5 nm grid*"
+} refused
+
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -109,13 +109,13 @@ set corners [corner_names [file join $root signoff domino.limits.toml]]
 
 test port-extra {a port in the configuration only fails} -body {
     set entries [dict get $config cell]
-    lset entries 3 [dict replace [lindex $entries 3] ports {A B CLK VGND VNB VPB VPWR P Q}]
+    lset entries 4 [dict replace [lindex $entries 4] ports {A B CLK VGND VNB VPB VPWR P Q}]
     differences [dict replace $config cell $entries] $cells $corners
 } -result {{scarp__propagate_1: port Q is not in the description} {scarp__propagate_1: port Q is not in the schematic}}
 
 test port-missing {a port missing from the configuration fails} -body {
     set entries [dict get $config cell]
-    lset entries 3 [dict replace [lindex $entries 3] ports {A B CLK VGND VNB VPB VPWR}]
+    lset entries 4 [dict replace [lindex $entries 4] ports {A B CLK VGND VNB VPB VPWR}]
     differences [dict replace $config cell $entries] $cells $corners
 } -result {{scarp__propagate_1: description port P is not in the configuration} {scarp__propagate_1: schematic port P is not in the configuration}}
 
@@ -125,7 +125,7 @@ test port-schematic {a port that only the schematic lacks fails} -body {
 
 test port-order {ports in another order fail} -body {
     set entries [dict get $config cell]
-    lset entries 3 [dict replace [lindex $entries 3] ports {B A CLK VGND VNB VPB VPWR P}]
+    lset entries 4 [dict replace [lindex $entries 4] ports {B A CLK VGND VNB VPB VPWR P}]
     differences [dict replace $config cell $entries] $cells $corners
 } -result {{scarp__propagate_1: ports are in another order than the description's} {scarp__propagate_1: ports are in another order than the schematic's}}
 
@@ -142,7 +142,7 @@ test legal-dropped {a legal rule missing from the configuration fails} -body {
 } -result {{scarp__carry_1: legal "1" differs from the description's "!(CI1 & CI0)"}}
 
 test cell-unlisted {a described cell that the library leaves out fails} -body {
-    differences [changed $config library cells {scarp__bypass4_1 scarp__carry_1 scarp__done4_1}] $cells $corners
+    differences [changed $config library cells {scarp__bypass4_1 scarp__carry_1 scarp__done2_1 scarp__done4_1}] $cells $corners
 } -result {{scarp__propagate_1 is described but not in the library}}
 
 test cell-undescribed {a listed cell without a description fails} -body {
@@ -151,7 +151,7 @@ test cell-undescribed {a listed cell without a description fails} -body {
 } -result {{library lists nokit__inv_1, which no description has}}
 
 test cell-no-entry {a described cell without a [[cell]] fails} -body {
-    differences [dict replace $config cell [lrange [dict get $config cell] 0 2]] $cells $corners
+    differences [dict replace $config cell [lrange [dict get $config cell] 0 3]] $cells $corners
 } -result {{scarp__propagate_1 has no [[cell]] with its ports}}
 
 test corner-extra {a corner that the limits lack fails} -body {
@@ -171,7 +171,7 @@ test block-entry {a [[cell]] with row = false needs no description, and one with
 
 test precharge-differs {a precharge condition that differs fails} -body {
     differences [changed $config library precharge CLK] $cells $corners
-} -result {{scarp__bypass4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__carry_1: precharge "CLK" differs from the description's "!CLK"} {scarp__done4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__propagate_1: precharge "CLK" differs from the description's "!CLK"}}
+} -result {{scarp__bypass4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__carry_1: precharge "CLK" differs from the description's "!CLK"} {scarp__done2_1: precharge "CLK" differs from the description's "!CLK"} {scarp__done4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__propagate_1: precharge "CLK" differs from the description's "!CLK"}}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
