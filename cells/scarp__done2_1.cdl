@@ -12,7 +12,7 @@ XB0 DN B0 N VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 XPRE DN CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
 XPREN N CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * keeper: a long always-on device from VPWR, then a short device on X to the node
-XKEEPLN KN VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.00
+XKEEPLN KN VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.10
 XKEEPSN DN X KN VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
 * output inverter, skewed for a fast rise
 XOUT_N X DN VGND VNB sky130_fd_pr__nfet_01v8 W=0.70 L=0.15

@@ -180,3 +180,31 @@ A second pass over the changed plan raised three more cases. None of their fixes
      - DONE is held behind the sums, but no output load is stated, so the order of S and DONE at the macro's pins depends on loads that nothing fixes.
      - State a maximum load for S and CO and a minimum load for DONE in the macro's port table (scarp-adder architecture, section Ports and handshake), and run the add bench with exactly those loads.
      - not built yet, waits for the full macro's port table and the add bench
+
+Completion of S0
+----------------
+
+A review of the macro's plan with the measured cells recomputed the late carry-in case (S1) and changed the completion tree. Its figures are hand estimates and schematic decks of that review, which are not in the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - high
+     - A0 = B0 with a carry-in of 1 that arrives 5 ns after REQ, at ss_125C_1v60. The tree's ``scarp__done4_1`` output is high by about 1.7 ns. With R1's fix, a last ``scarp__done2_1`` on the carry-in pair, DONE follows CI1 through one done2 stage (three devices in series, 2 fF) in about 310 to 340 ps. S0 follows CI1 through the sum cell's four-device stack into 10 fF and reaches 90% only at about 530 ps, so add_sum_margin is about -190 ps at ss_125C_1v60 and -160 ps at tt_027C_1v80. With the carry-in at 1 ns it fails at tt_027C_1v80 as well.
+     - Bit 0 gets a second ``scarp__sum_1`` with its carry-in pins swapped, whose output S0F = CI1 (A ^ B) + CI0 !(A ^ B) is the false rail of S0. The last done2 takes (S0, S0F) on its A pair, nearest ground, and the done4 output on B1, with B0 held low by the platform's tie cell ``sky130_fd_sc_hs__conb_1``. DONE then trails S0 by one done2 stage.
+     - the first run of the extracted macro with late carry-in pairs, then the add bench (add_sum_margin, add_wrong)
+     - SUMSTATUS
+   * - M4
+     - high
+     - M1's fix at the fast corner: A = B = 0 with CI1 at 5 ns, ff_n40C_1v95. S0 carries the 10 fF port, the done2 pin (about 0.9 fF) and a route to the tree, about 13 to 17 fF in all (a route of similar span, C4_1, has 6.45 fF). The done2 device on S0 turns on near its threshold, and one done2 stage at 2 fF (105 to 135 ps) lasts about as long as S0's climb from half VDD to 90%. From Liberty stand-ins add_sum_margin is +10 ps at 13 fF and -14 ps at 17 fF, and a schematic deck gives -11 ps at ff_n40C_1v95 and -27 ps at sf_n40C_1v95 with 13 fF.
+     - The last done2 stands in row 0 beside the two sum cells, so that S0's route stays short, and the sum's output stage takes two 0.82 um pfets for a fast climb. Where the extracted macro leaves less than 30 ps of add_sum_margin at any corner, DONE leaves through one of the platform's buffers.
+     - the first run of the extracted macro at tt_027C_1v80, ss_125C_1v60 and ff_n40C_1v95, then the add bench at every corner
+     - PLACESTATUS

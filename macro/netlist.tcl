@@ -6,9 +6,10 @@ namespace eval netlist {
     variable rails {power VPWR ground VGND}
 
     # The kit has no schematics of its hs cells, so the tie cell's ports are
-    # given in the order of the kit's other libraries.
+    # given in the order of the kit's other libraries. Its HI output is unused.
     variable kit_cells {
-        sky130_fd_sc_hs__conb_1 {ports {VGND VNB VPB VPWR HI LO} supplies {VGND VGND VNB VGND VPB VPWR VPWR VPWR}}
+        sky130_fd_sc_hs__conb_1 {ports {VGND VNB VPB VPWR HI LO} supplies {VGND VGND VNB VGND VPB VPWR VPWR VPWR}
+            open HI}
     }
 }
 
@@ -69,7 +70,7 @@ proc netlist::view {master descriptions lefs {kit_lef ""}} {
 
     set path [file join $lefs $master.lef]
     set macro [::lef::macro [::lef::read $path] $master $path]
-    dict create ports [dict get $cell ports] supplies $supplies pins [dict keys [dict get $macro pins]]
+    dict create ports [dict get $cell ports] supplies $supplies pins [dict keys [dict get $macro pins]] open {}
 }
 
 # Carry nets: C<k> enters bit k, and R<k> is the ripple carry of a group's
@@ -169,7 +170,7 @@ proc netlist::completion {bits masters} {
 
     lappend instances [list false0 [dict get $masters false] \
         [list A {A[0]} B {B[0]} CLK CLK CI1 [carry_net 0 0 $bits] CI0 [carry_net 0 1 $bits] S S0F]]
-    lappend instances [list tie0 [dict get $masters tie] [list LO LOW HI HIGH]]
+    lappend instances [list tie0 [dict get $masters tie] [list LO LOW]]
     lappend instances [list last0 [dict get $masters last] \
         [list A1 {S[0]} A0 S0F B1 CARRIES B0 LOW CLK CLK X DONE]]
     return $instances
@@ -202,7 +203,8 @@ proc netlist::check {instances views} {
             }
         }
         foreach pin $known {
-            if {![dict exists $pins $pin] && ![dict exists $views $master supplies $pin]} {
+            if {![dict exists $pins $pin] && ![dict exists $views $master supplies $pin]
+                    && $pin ni [dict get $views $master open]} {
                 error "pin $pin of $name ($master) is not connected"
             }
         }
@@ -265,6 +267,8 @@ proc netlist::cdl {name bits instances views} {
                 lappend nets [dict get $pins $port]
             } elseif {[dict exists $supplies $port]} {
                 lappend nets [dict get $supplies $port]
+            } elseif {$port in [dict get $views $master open]} {
+                lappend nets ${instance_name}_$port
             } else {
                 error "port $port of $master has no net"
             }

@@ -101,7 +101,8 @@ proc rails::Wire {piece units path net} {
 }
 
 # Nets that join a carry-chain output (CO) to carry-chain inputs (CI, CR) of
-# the same rail. Every chain output must drive such a net or a block pin.
+# the same rail. Every chain output must drive such a net or a block pin. The
+# pins of other cells on such a net (sums, completion nodes) are its loads.
 proc rails::rail_nets {design chain} {
     set masters [dict get $design masters]
     set members [lmap {instance master} $masters {
@@ -116,13 +117,17 @@ proc rails::rail_nets {design chain} {
     dict for {net info} [dict get $design nets] {
         set drivers {}
         set receivers {}
+        set loads {}
         set pinned 0
         foreach {instance pin} [dict get $info connections] {
             if {$instance eq "PIN"} {
                 set pinned 1
                 continue
             }
-            if {$instance ni $members} continue
+            if {$instance ni $members} {
+                lappend loads $instance $pin
+                continue
+            }
             if {[regexp {^CO(\d)$} $pin -> rail]} {lappend drivers $instance $rail}
             if {[regexp {^C[IR](\d)$} $pin -> rail]} {lappend receivers $instance $pin $rail}
         }
@@ -145,7 +150,7 @@ proc rails::rail_nets {design chain} {
             }
             lappend inputs $instance $pin
         }
-        lappend rails $net [dict create rail $rail driver $driver receivers $inputs]
+        lappend rails $net [dict create rail $rail driver $driver receivers $inputs loads $loads]
     }
     foreach instance $members {
         foreach pin {CO1 CO0} {
@@ -347,15 +352,15 @@ proc rails::main {arguments} {
     set totals [totals $extraction [lsort [dict keys $rails]]]
 
     puts "load of the carry rails of $top, from [file tail $gds] and [file tail $library]"
-    puts [format "%-8s %-10s %-22s %8s %8s %8s" net from to routing pins fF]
+    puts [format "%-8s %-10s %-40s %8s %8s %8s" net from to routing pins fF]
     set loads {}
     foreach {net routing} $totals {
         set info [dict get $rails $net]
-        lassign [pin_load $library $masters [dict get $info receivers]] pins names
+        lassign [pin_load $library $masters [concat [dict get $info receivers] [dict get $info loads]]] pins names
         set total [expr {$routing + $pins}]
         lappend loads $net $total
         dict set parts $net [list $routing $pins]
-        puts [format "%-8s %-10s %-22s %8.3f %8.3f %8.3f" $net [dict get $info driver] [join $names ,] $routing $pins $total]
+        puts [format "%-8s %-10s %-40s %8.3f %8.3f %8.3f" $net [dict get $info driver] [join $names ,] $routing $pins $total]
     }
     lassign [largest $loads] worst load
     lassign [dict get $parts $worst] routing pins

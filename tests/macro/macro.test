@@ -227,6 +227,11 @@ test cells-last {a whole block without the last completion node is refused} -set
 test cells-rows {a row set that the floorplan does not know is refused} -body {
     floorplan::holds odd 1 8
 } -returnCodes error -result {unknown row set 'odd'}
+test kit-open {the tie cell's LO must be connected, only its HI may stay open} -body {
+    set view [netlist::view sky130_fd_sc_hs__conb_1 $scratch/good/cells $scratch/good/lef $scratch/good/kit.lef]
+    list [catch {netlist::check {{tie0 sky130_fd_sc_hs__conb_1 {LO LOW}}} [list sky130_fd_sc_hs__conb_1 $view]}] \
+        [catch {netlist::check {{tie0 sky130_fd_sc_hs__conb_1 {HI HIGH}}} [list sky130_fd_sc_hs__conb_1 $view]} message] $message
+} -result {0 1 {pin LO of tie0 (sky130_fd_sc_hs__conb_1) is not connected}}
 test kit-lef-missing {a kit cell without a kit LEF is refused} -body {
     netlist::main [list -bits 8 -lef $scratch/good/lef -cells $scratch/good/cells -out $scratch/good/out]
 } -returnCodes error -result {sky130_fd_sc_hs__conb_1 is a kit cell, and no kit LEF is given}
@@ -303,11 +308,11 @@ test cdl-ports {the block's ports are its bits, carries, clock, sums and supplie
     regexp -line {^\.SUBCKT .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
     set line
 } -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 S[0] S[1] S[2] S[3] VGND VPWR}
-test cdl-kit {the tie cell takes the kit's port order and the block's supplies} -body {
+test cdl-kit {the tie cell takes the kit's port order and the block's supplies, its unused output a net of its own} -body {
     generate $scratch/good 8
     regexp -line {^Xtie0 .*$} [read_file $scratch/good/out/scarp_rows8.cdl] line
     set line
-} -result {Xtie0 VGND VGND VPWR VPWR HIGH LOW sky130_fd_sc_hs__conb_1}
+} -result {Xtie0 VGND VGND VPWR VPWR tie0_HI LOW sky130_fd_sc_hs__conb_1}
 
 # sums and completion
 test sum-pins {each sum takes its bit's operands and the carry into it} -body {

@@ -157,11 +157,16 @@ test def-wires {routed pieces with repeated coordinates, a via and a patch} -bod
 
 test def-rails {rail nets join a carry output to the next carry's input} -body {
     rails::rail_nets [rails::read_def [case block.def]] scarp__carry_1
-} -result {C1_1 {rail 1 driver carry0 receivers {carry1 CI1}} C1_0 {rail 0 driver carry0 receivers {carry1 CI0}}}
+} -result {C1_1 {rail 1 driver carry0 receivers {carry1 CI1} loads {}} C1_0 {rail 0 driver carry0 receivers {carry1 CI0} loads {}}}
 
 test def-rails-bypass {a ripple carry into a bypass and the bypass output are rails, the block's carry-in is not} -body {
     rails::rail_nets [rails::read_def [case bypass.def]] {scarp__carry_1 scarp__bypass4_1}
-} -result {R1_1 {rail 1 driver carry0 receivers {bypass0 CR1}} R1_0 {rail 0 driver carry0 receivers {bypass0 CR0}} C1_1 {rail 1 driver bypass0 receivers {carry1 CI1}} C1_0 {rail 0 driver bypass0 receivers {carry1 CI0}}}
+} -result {R1_1 {rail 1 driver carry0 receivers {bypass0 CR1} loads {}} R1_0 {rail 0 driver carry0 receivers {bypass0 CR0} loads {}} C1_1 {rail 1 driver bypass0 receivers {carry1 CI1} loads {}} C1_0 {rail 0 driver bypass0 receivers {carry1 CI0} loads {}}}
+
+test def-rails-loads {a sum and a completion node on a rail are its loads, not its receivers} -body {
+    set path [write loads.def [changed block.def "    - C1_1 ( carry1 CI1 ) ( carry0 CO1 )" "    - C1_1 ( carry1 CI1 ) ( sum1 CI1 ) ( carry0 CO1 ) ( pair1 A1 )"]]
+    dict get [rails::rail_nets [rails::read_def $path] scarp__carry_1] C1_1
+} -result {rail 1 driver carry0 receivers {carry1 CI1} loads {sum1 CI1 pair1 A1}}
 
 test def-rails-bypass-unlisted {a bypass left out of the chain leaves its ripple carry without a rail} -body {
     rails::rail_nets [rails::read_def [case bypass.def]] scarp__carry_1
