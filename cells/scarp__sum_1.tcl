@@ -9,11 +9,10 @@ if {[dict get $keeper form] ne "split" || [dict get $keeper supply] ne "right"} 
 }
 set short_length [dict get $keeper short_length]
 set long_length [dict get $keeper length]
-set keeper_width [dict get $keeper width]
 
 # Devices of different widths share a contact only when the narrower gate sits one
-# poly-to-diffusion space further out, so every shared contact assumes the wider device.
-foreach {narrow wide} {XKEEPS XPRE XKEEPL XOUT_PB XPRE0 XPRE} {
+# poly-to-diffusion space further out, so each shared contact needs the pair in this order.
+foreach {narrow wide} {XKEEPS XPRE XKEEPL XOUT_PB XPRE0 XPRE XNB_N XFOOT} {
     if {[lindex [scarp::size_of $narrow] 0] >= [lindex [scarp::size_of $wide] 0]} {
         scarp::fail "$narrow must be narrower than $wide, with which it shares a contact"
     }
@@ -24,9 +23,9 @@ set contact_offset [expr {$pitch / 2.0}]
 set width_step $scarp::poly_diff_space
 set clearance [expr {$scarp::li_space + 2 * $scarp::li_half}]
 
-# n row, as distances from the left end of the xor strips:
-# X1 CI1 D ~ D CI0 X0 | YN A0 X0 NA0 YB ~ YB A1 X1 NA1 YN | NA A | B NB | YN NB F B YB | F CLK VGND
-# where ~ is a gap bridged in li1 between contacts of one net
+# n row as distances from the first xor strip, with ~ for a gap that li1 bridges between two
+# contacts of one net:
+# X1 CI1 D ~ D CI0 X0 | YN A0 X0 NA0 YB ~ YB A1 X1 NA1 YN | NA A VGND | YN NB F B YB | F CLK VGND B NB
 set ci1_x1 -3.00
 set ci1_gate -2.78
 set ci1_d -2.56
@@ -47,19 +46,23 @@ set xr_yn 1.32
 set na_contact 1.88
 set ainv_gate 2.10
 set a_ground 2.32
-set b_ground 2.88
-set binv_gate 3.10
-set nb_contact 3.32
-set f_yn 3.88
-set nb_gate 4.10
-set f_f 4.32
-set b_gate 4.54
-set f_yb 4.76
-set foot_f 5.32
-set foot_gate 5.54
-set foot_ground 5.76
+set f_yn 2.88
+set nb_gate 3.10
+set f_f 3.32
+set b_gate 3.54
+set f_yb 3.76
+set foot_f 4.32
+set foot_gate 4.54
+set foot_ground 4.76
 
-# p row over the carry-in strips: keeper, precharge and the X0 precharge share their contacts
+# The B inverter shares the foot's VGND contact. Its gate sits 0.06 beyond the usual step for a
+# narrower device, which leaves room for its pad beside the NB column and, unlike smaller steps,
+# still lets Magic cut a contact in the merged contact area.
+set binv_gate [expr {$foot_gate + $pitch + $width_step + 0.06}]
+set nb_contact [expr {$binv_gate + $contact_offset}]
+set b_supply [expr {$binv_gate - $contact_offset}]
+
+# p row over the carry-in strips: the keeper, precharge and X0 precharge share their contacts
 set pre_gate -2.06
 set pre_drain [expr {$pre_gate - $contact_offset}]
 set pre_supply -1.84
@@ -68,7 +71,7 @@ set pre0_x0 [expr {$pre0_gate + $contact_offset}]
 set pre1_supply 0.44
 set pre1_gate 0.66
 
-# mirrored keeper: its short gate beside D, its long gate reaching left
+# keeper mirrored, short gate beside D and long gate to the left
 set keeper_mirror [expr {$pre_drain - $scarp::contact_inset - $width_step + $scarp::diff_extension}]
 set long_right [expr {$keeper_mirror - 2 * $scarp::diff_extension - $short_length}]
 set long_left [expr {$long_right - $long_length}]
@@ -80,23 +83,25 @@ set output_gate [expr {$output_drain - $contact_offset}]
 set output_supply [expr {$output_gate - $contact_offset}]
 set output_pad [expr {$output_gate - 0.21}]
 
-# the long gate takes VGND from a pad over the gap left of the carry-in strips
+# long gate to VGND through the gap left of the carry-in strips
 set ground_drop [expr {$ci1_x1 - $clearance}]
 if {$ground_drop + $scarp::pad_half_width > $long_right + 1e-9 || $ground_drop - $scarp::pad_half_width < $long_left - 1e-9} {
-    scarp::fail "long keeper of length $long_length does not reach the VGND pad at $ground_drop"
+    scarp::fail "long keeper of length $long_length is too short to reach its VGND pad left of the carry-in strips"
 }
 if {$ground_drop - $output_drain < $clearance - 1e-9} {
     scarp::fail "the VGND drop is too close to the output drain"
 }
 
-# width from the output supply contact to the foot's VGND contact
+# The network keeps one place against the met2 tracks whatever the keeper's length, with a track
+# over each carry-in pad, and any spare width goes to the left.
+set track_phase 0.105
 set left_edge [expr {$output_supply - $scarp::contact_inset - $scarp::diff_edge}]
-set right_edge [expr {$foot_ground + $scarp::contact_inset + $scarp::diff_edge}]
-set tight_width [expr {$right_edge - $left_edge}]
-set sites [expr {int(ceil($tight_width / $scarp::site_width - 1e-9))}]
-set spare [expr {$sites * $scarp::site_width - $tight_width}]
-set origin [scarp::snap [expr {-$left_edge + floor($spare / 2.0 / $scarp::grid + 1e-6) * $scarp::grid}]]
-set width [scarp::begin_cell scarp__sum_1 $sites]
+set right_edge [expr {$nb_contact + $scarp::contact_inset + $scarp::diff_edge}]
+set track_offset [expr {$scarp::site_width / 2.0}]
+set origin [expr {$track_offset - $track_phase + $scarp::site_width * ceil((-$left_edge + $track_phase - $track_offset) / $scarp::site_width - 1e-9)}]
+set origin [scarp::snap $origin]
+set sites [expr {int(ceil(($origin + $right_edge) / $scarp::site_width - 1e-9))}]
+scarp::begin_cell scarp__sum_1 $sites
 
 proc at {distance} {
     global origin
@@ -115,9 +120,10 @@ proc high_pad {x lane {from ""}} {
     scarp::mcon $x $centre
 }
 
-# li1 between the facing end contacts of two strips
+# li1 over the facing end contacts of two stack strips and the gap between them
 proc bridge {x1 x2} {
-    scarp::li [scarp::snap [expr {$x1 - $scarp::li_half}]] [scarp::snap [expr {$scarp::n_top - 0.66}]] \
+    set width [lindex [scarp::size_of XCI1] 0]
+    scarp::li [scarp::snap [expr {$x1 - $scarp::li_half}]] [scarp::snap [expr {$scarp::n_top - $width - $scarp::contact_overhang}]] \
         [scarp::snap [expr {$x2 + $scarp::li_half}]] [scarp::snap [expr {$scarp::n_top + $scarp::contact_overhang}]]
 }
 
@@ -153,28 +159,28 @@ scarp::place XOUT_PB pfet [at $pb_gate]
 scarp::gate_join [at $output_gate]
 
 # rails
-foreach x [list $output_supply $a_ground $b_ground $foot_ground] {
+foreach x [list $output_supply $a_ground $foot_ground] {
     scarp::rail_tie [at $x] n
 }
-foreach x [list $output_supply $pre_supply $pre1_supply $a_ground $b_ground] {
+foreach x [list $output_supply $pre_supply $pre1_supply $a_ground $b_supply] {
     scarp::rail_tie [at $x] p
 }
 scarp::rail_tie [dict get $placed supply_contact] p
 
-# D: both carry-in strips end on D, joined under a column to the keeper and precharge
+# D: the bridge between the carry-in strips rises to the keeper and precharge
 bridge [at $ci1_d] [at $ci0_d]
 scarp::drain_column [at $d_column]
 scarp::tie [at $d_column] p p2
 scarp::run p2 [at $output_pad] [at $d_column]
 scarp::jump [at $output_pad] ngate p2
 
-# output gate: pad left of the nfet, the second pfet joined under the drain column
+# output gate: pad left of the nfet, second pfet joined under the drain column
 scarp::gate_jog [at $output_gate] [at $output_pad] n n
 scarp::pad [at $output_pad] n
 scarp::mcon [at $output_pad] [scarp::lane ngate]
 scarp::gate_jog [at $pb_gate] [at $output_gate] p p
 
-# S to the short keeper gate, whose pad clears the D column
+# S to the short keeper gate
 set keeps_pad [expr {$d_column - $clearance}]
 scarp::drain_column [at $output_drain]
 scarp::mcon [at $output_drain] [scarp::lane pgate]
@@ -188,8 +194,8 @@ scarp::keeper_pad [at $ground_drop]
 scarp::li [scarp::snap [expr {[at $ground_drop] - $scarp::li_half}]] 0 [scarp::snap [expr {[at $ground_drop] + $scarp::li_half}]] \
     [scarp::snap [expr {[scarp::lane pgate] - $scarp::li_contact_half_length}]]
 
-# X1: carry-in strip to the X1 column under its precharge
-set x1_jump $d_column
+# X1 climbs between the carry-in pins' tracks
+set x1_jump -2.32
 scarp::tie [at $ci1_x1] n n1
 scarp::run n1 [at $ci1_x1] [at $x1_jump]
 scarp::jump [at $x1_jump] n1 p1
@@ -197,7 +203,7 @@ scarp::drain_column [at $xr_x1]
 scarp::tie [at $xr_x1] p p1
 scarp::run p1 [at $x1_jump] [at $xr_x1]
 
-# X0: along n2, then up to the X0 precharge
+# X0
 set x0_jump -0.79
 scarp::tie [at $ci0_x0] n n2
 scarp::tie [at $xl_x0] n n2
@@ -235,17 +241,19 @@ foreach x [list $pre_pad $pre1_pad $foot_gate] {
 }
 scarp::run pgate [at $pre_pad] [at $foot_gate]
 
-# carry-in pins
+# carry-in pins, each over two or more met2 tracks
 scarp::gate_pad [at $ci1_gate] n
 scarp::mcon [at $ci1_gate] [scarp::lane ngate]
-set ci1_end -3.50
-scarp::run ngate [at $ci1_end] [at $ci1_gate]
+set ci1_end -3.75
+set ci1_inner -2.76
+scarp::run ngate [at $ci1_end] [at $ci1_inner]
 scarp::gate_pad [at $ci0_gate] n
 scarp::mcon [at $ci0_gate] [scarp::lane ngate]
-set ci0_end -1.21
-scarp::run ngate [at $ci0_gate] [at $ci0_end]
+set ci0_end -1.32
+set ci0_inner -2.31
+scarp::run ngate [at $ci0_inner] [at $ci0_end]
 
-# A on ngate; the pads beside the X1 column and the NA column move away from them
+# A; the pads beside the X1 and NA columns step away from them
 set a1_pad [expr {$xr_x1 - $clearance}]
 set ainv_pad [expr {$na_contact + $clearance}]
 scarp::gate_pad [at $a0_gate] n
@@ -258,12 +266,12 @@ foreach x [list $a0_gate $a1_pad $ainv_pad] {
 }
 scarp::run ngate [at $a0_gate] [at $ainv_pad]
 
-# NA on p2, from pads above the free stretches of the p row
+# NA on p2, from pads over the open stretches of the p row
 scarp::drain_column [at $na_contact]
 scarp::tie [at $na_contact] p p2
 high_pad [at $na0_gate] p2
 
-# NA1 steps right at the ngate level before it rises, since the X1 precharge diffusion ends above its gate
+# NA1 steps right before it rises, clear of the X1 precharge diffusion
 set na1_pad 1.35
 set step_bottom [scarp::snap [expr {[scarp::lane ngate] - $scarp::pad_half_height}]]
 set step_top [scarp::snap [expr {$step_bottom + $scarp::poly_width}]]
@@ -272,7 +280,7 @@ scarp::poly [scarp::snap [expr {[at $na1_gate] - $scarp::gate_half}]] $step_bott
 high_pad [at $na1_pad] p2 $step_bottom
 scarp::run p2 [at $na0_gate] [at $na_contact]
 
-# B on ngate
+# B
 set binv_pad [expr {$nb_contact - $clearance}]
 scarp::gate_jog [at $binv_gate] [at $binv_pad] n n
 scarp::pad [at $binv_pad] n
@@ -282,7 +290,7 @@ foreach x [list $binv_pad $b_gate] {
 }
 scarp::run ngate [at $binv_pad] [at $b_gate]
 
-# NB on p1
+# NB
 scarp::drain_column [at $nb_contact]
 scarp::tie [at $nb_contact] p p1
 high_pad [at $nb_gate] p1
@@ -291,8 +299,8 @@ scarp::run p1 [at $nb_contact] [at $nb_gate]
 # pins
 scarp::lane_pin A ngate [at $a0_gate] [at $ainv_pad]
 scarp::lane_pin B ngate [at $binv_pad] [at $b_gate]
-scarp::lane_pin CI0 ngate [at $ci0_gate] [at $ci0_end]
-scarp::lane_pin CI1 ngate [at $ci1_end] [at $ci1_gate]
+scarp::lane_pin CI0 ngate [at $ci0_inner] [at $ci0_end]
+scarp::lane_pin CI1 ngate [at $ci1_end] [at $ci1_inner]
 scarp::lane_pin CLK pgate [at $pre_pad] [at $foot_gate]
 scarp::lane_pin S pgate [at $output_drain] [at $keeps_pad] output
 scarp::power_pins
