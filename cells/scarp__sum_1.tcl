@@ -167,14 +167,14 @@ foreach x [list $output_supply $pre_supply $pre1_supply $a_ground $b_supply] {
 }
 scarp::rail_tie [dict get $placed supply_contact] p
 
-# D: the bridge between the carry-in strips rises to the keeper and precharge
+# D
 bridge [at $ci1_d] [at $ci0_d]
 scarp::drain_column [at $d_column]
 scarp::tie [at $d_column] p p2
 scarp::run p2 [at $output_pad] [at $d_column]
 scarp::jump [at $output_pad] ngate p2
 
-# output gate: pad left of the nfet, second pfet joined under the drain column
+# output gate, the second pfet joined under the S column
 scarp::gate_jog [at $output_gate] [at $output_pad] n n
 scarp::pad [at $output_pad] n
 scarp::mcon [at $output_pad] [scarp::lane ngate]
@@ -241,7 +241,7 @@ foreach x [list $pre_pad $pre1_pad $foot_gate] {
 }
 scarp::run pgate [at $pre_pad] [at $foot_gate]
 
-# carry-in pins, each over two or more met2 tracks
+# carry-in pins over two or more tracks
 scarp::gate_pad [at $ci1_gate] n
 scarp::mcon [at $ci1_gate] [scarp::lane ngate]
 set ci1_end -3.75
@@ -253,7 +253,7 @@ set ci0_end -1.32
 set ci0_inner -2.31
 scarp::run ngate [at $ci0_inner] [at $ci0_end]
 
-# A; the pads beside the X1 and NA columns step away from them
+# A, stepping away from the X1 and NA columns
 set a1_pad [expr {$xr_x1 - $clearance}]
 set ainv_pad [expr {$na_contact + $clearance}]
 scarp::gate_pad [at $a0_gate] n
@@ -266,7 +266,7 @@ foreach x [list $a0_gate $a1_pad $ainv_pad] {
 }
 scarp::run ngate [at $a0_gate] [at $ainv_pad]
 
-# NA on p2, from pads over the open stretches of the p row
+# NA from pads where the p row is open
 scarp::drain_column [at $na_contact]
 scarp::tie [at $na_contact] p p2
 high_pad [at $na0_gate] p2
