@@ -22,7 +22,7 @@ XPRE D CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.82 L=0.15
 XPRE0 X0 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XPRE1 X1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * keeper: a long always-on device from VPWR, then a short device on S to the node
-XKEEPL K VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=2.00
+XKEEPL K VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=1.30
 XKEEPS D S K VPB sky130_fd_pr__pfet_01v8_hvt W=0.47 L=0.15
 * output inverter in two p fingers for the port load, skewed for a fast rise
 XOUT_N S D VGND VNB sky130_fd_pr__nfet_01v8 W=0.70 L=0.15
