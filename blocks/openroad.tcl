@@ -171,10 +171,11 @@ proc block::grid {width stripes} {
     }
 }
 
-# route on met1 to met4, write the database, DEF and netlist; returns the router's DRC count and seconds
-proc block::route {name out} {
+# route on met1 to the top layer given, write the database, DEF and netlist;
+# returns the router's DRC count and seconds
+proc block::route {name out {top met4}} {
     set started [clock milliseconds]
-    set_routing_layers -signal met1-met4
+    set_routing_layers -signal met1-$top
     global_route -verbose
     set drc_report [file join $out $name.drc.rpt]
     file delete -force $drc_report

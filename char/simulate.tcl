@@ -343,10 +343,30 @@ proc ::char::internal_nodes {netlist name {path netlist}} {
     lsort $nodes
 }
 
+# nodes whose side of half VDD says which branch a state is on: the dynamic
+# nodes, named as the extracted netlist spells them, and the outputs
+proc ::char::branch_nodes {cell} {
+    set internal [expr {[dict exists $cell internal] ? [dict get $cell internal] : {}}]
+    set nodes {}
+    foreach node [dict keys [dict get $cell dynamic]] {
+        set index [lsearch -exact -nocase $internal $node]
+        if {$index < 0} {
+            error "dynamic node $node of [dict get $cell name] is no node of its netlist"
+        }
+        lappend nodes [lindex $internal $index]
+    }
+    foreach output [dict get $cell outputs] {
+        if {$output ni $nodes} {
+            lappend nodes $output
+        }
+    }
+    return $nodes
+}
+
 # Leakage is the supply power of an operating point in each state, with every
 # node set to where the transient left it, because a precharged stack node that
 # no keeper holds takes microseconds to settle after CLK's kick. The transient
-# picks the branch of each dynamic node, which the operating point keeps.
+# picks the branch of each dynamic node, which the operating point must keep.
 proc ::char::leakage_deck {cell corner netlist ports points title} {
     set vdd [dict get $corner vdd]
     set lines [deck_start $corner $netlist $title]
@@ -372,7 +392,13 @@ proc ::char::leakage_deck {cell corner netlist ports points title} {
             }
             lappend lines ".nodeset [node_probe $cell $node $suffix]=[dict get $point values node_$node]"
         }
-        lappend control [supply_power $cell leakage$suffix $suffix] "echo \"R $index \$&leakage$suffix\""
+        set names [list "\$&leakage$suffix"]
+        lappend control [supply_power $cell leakage$suffix $suffix]
+        foreach node [branch_nodes $cell] {
+            lappend control "let level_$node$suffix = [node_probe $cell $node $suffix]"
+            lappend names "\$&level_$node$suffix"
+        }
+        lappend control "echo \"R $index [join $names]\""
         incr index
     }
     lappend lines .control op {*}$control "echo \"END $index\"" quit .endc .end
@@ -393,14 +419,52 @@ proc ::char::settled_leakage {cell corner netlist ports results folder} {
     if {[llength $points] == 0} {
         return $results
     }
-    set deck [leakage_deck $cell $corner $netlist $ports $points "[dict get $cell name] leakage at [dict get $corner name]"]
-    set probes [lmap point $points {dict create measures {leakage {}}}]
-    set levels [read_log [run_ngspice $deck $folder] $probes]
+    set title "[dict get $cell name] leakage at [dict get $corner name]"
+    set levels [operating_points $cell $corner $netlist $ports $points $title $folder]
+
+    # Many copies in one deck can send ngspice into gmin stepping, which may
+    # carry a copy onto the other branch of its keeper loop. Such a state is
+    # solved again on its own.
     set settled {}
+    set index 0
     foreach point $points level $levels {
+        if {[off_branch $cell $corner $point $level] ne ""} {
+            set level [lindex [operating_points $cell $corner $netlist $ports [list $point] $title \
+                [file join $folder state$index]] 0]
+            set node [off_branch $cell $corner $point $level]
+            if {$node ne ""} {
+                error "leakage of [dict get $cell name] at [dict get $corner name] in state\
+                    [dict get $point state]: the operating point leaves the transient's branch on $node"
+            }
+        }
         lappend settled [dict replace $point values [dict create leakage [dict get $level values leakage]]]
+        incr index
     }
     concat $settled $others
+}
+
+proc ::char::operating_points {cell corner netlist ports points title folder} {
+    set deck [leakage_deck $cell $corner $netlist $ports $points $title]
+    set measures {leakage {}}
+    foreach node [branch_nodes $cell] {
+        lappend measures level_$node {}
+    }
+    set probes [lmap point $points {dict create measures $measures}]
+    read_log [run_ngspice $deck $folder] $probes
+}
+
+# the first branch node that the operating point puts on the other side of
+# half VDD from the transient, or nothing
+proc ::char::off_branch {cell corner point level} {
+    set half [expr {[dict get $corner vdd] / 2.0}]
+    foreach node [branch_nodes $cell] {
+        set transient [dict get $point values node_$node]
+        set settled [dict get $level values level_$node]
+        if {($transient > $half) != ($settled > $half)} {
+            return $node
+        }
+    }
+    return ""
 }
 
 # group pulse: CLK pulses of each candidate width, in the side state that was

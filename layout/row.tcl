@@ -3,6 +3,7 @@ namespace eval scarp {
     variable site_height
     variable cell ""
     variable width 0
+    variable cuts {}
     variable workdir ""
 }
 
@@ -41,6 +42,7 @@ proc scarp::begin_cell {name sites} {
     set cell $name
     set width [snap [expr {$sites * $site_width}]]
     set devices {}
+    variable cuts {}
     set workdir [file join [pwd] build magic $name]
     file mkdir $workdir
 
@@ -202,5 +204,35 @@ proc scarp::finish_cell {gds_dir lef_dir} {
         fail "$cell: subcells left after flattening"
     }
     gds write [file join $gds_dir $cell.gds]
-    lef write [file join $lef_dir $cell.lef]
+    set path [file join $lef_dir $cell.lef]
+    lef write $path
+    obstruct_cuts $path
+}
+
+# Magic's LEF leaves out the via1 cuts, and the router then drops its own via1
+# on a pin's met2 within cut spacing of them, so every cut is written as an
+# obstruction on the via layer.
+proc scarp::obstruct_cuts {path} {
+    variable cuts
+    variable via1_cut_half
+    if {[llength $cuts] == 0} return
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines "      LAYER via ;\n"
+    foreach cut [lsort -unique $cuts] {
+        lassign $cut x y
+        append lines [format "        RECT %.3f %.3f %.3f %.3f ;\n" [expr {$x - $via1_cut_half}] [expr {$y - $via1_cut_half}] \
+            [expr {$x + $via1_cut_half}] [expr {$y + $via1_cut_half}]]
+    }
+    if {[regexp -indices {\n  OBS\n.*?(\n  END\n)} $text -> end]} {
+        set text [string replace $text [lindex $end 0] [lindex $end 0] "\n$lines"]
+    } elseif {[regexp -indices "\nEND [file rootname [file tail $path]]\n" $text end]} {
+        set text [string replace $text [lindex $end 0] [lindex $end 0] "\n  OBS\n$lines  END\n"]
+    } else {
+        fail "$path: no OBS section and no end of the macro"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }

@@ -18,6 +18,7 @@ namespace eval scarp {
     # magic's via1 area is the 0.15 cut with its 0.055 border. The met1 and met2 landings are as wide
     # as that area and reach 0.085 past the cut at their ends.
     variable via1_half 0.13
+    variable via1_cut_half 0.075
     variable via1_metal_half_length 0.16
     variable met1_space 0.14
 

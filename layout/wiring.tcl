@@ -45,7 +45,9 @@ proc scarp::mcon {x y} {
 proc scarp::via1 {x y} {
     variable via1_half
     variable via1_metal_half_length
+    variable cuts
     check_grid $x $y
+    lappend cuts [list $x $y]
     centred via1 $x $y $via1_half $via1_half
     centred metal1 $x $y $via1_metal_half_length $via1_half
     centred metal2 $x $y $via1_half $via1_metal_half_length

@@ -1,24 +1,24 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] blocks floorplan.tcl]
 
 namespace eval floorplan {
-    # columns from left to right, a tap site before each and at the end
-    variable columns {propagate group carry side sum done}
+    # columns from left to right, a tap site before each and at the end; the
+    # sums stand left of the carries, where their pins leave on the left edge
+    variable columns {propagate sum group carry side done}
 
     # role, master, column and rows of every cell; the completion tree stands only in a whole block
     variable cells {
         propagate scarp__propagate_1      propagate every
+        sum       scarp__sum_1            sum       every
         group     scarp__done4_1          group     group
         tree      scarp__done4_1          group     tree
-        tie       sky130_fd_sc_hs__conb_1 group     first
+        last      scarp__done2_1          group     first
         carry     scarp__carry_1          carry     every
         bypass    scarp__bypass4_1        side      group
         false     scarp__sum_1            side      first
-        sum       scarp__sum_1            sum       every
         pair      scarp__done2_1          done      pair
-        last      scarp__done2_1          done      first
     }
     variable group_roles {group bypass}
-    variable tree_roles {tree tie false pair last}
+    variable tree_roles {tree false pair last}
     variable group_size 4
     variable tree_bits 8
     variable tree_row 4
@@ -166,8 +166,10 @@ proc floorplan::stripe_centres {bits widths} {
     return $centres
 }
 
-# operand pins at their bit's row on the left, sums on the right, DONE beside
-# the first sum, and CLK on a free left track near mid height
+# Operand and sum pins at their bit's row, DONE above bit 0's, and CLK on a
+# free track near mid height, all on the left edge. With the sum pins on the
+# right edge the router had not finished the rows after ten iterations
+# (Routed rows, section Ports).
 proc floorplan::edge_pins {bits} {
     variable row_height
     variable met3_pitch
@@ -177,11 +179,14 @@ proc floorplan::edge_pins {bits} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         set a [met3_track [expr {$margin + $bit * $row_height + 1.2}]]
         set b [expr {$a + $met3_pitch}]
-        lappend pins "A\[$bit\]" left $a "B\[$bit\]" left $b "S\[$bit\]" right $a
-        lappend used [format %.3f $a] [format %.3f $b]
+        set sum [expr {$b + $met3_pitch}]
+        lappend pins "A\[$bit\]" left $a "B\[$bit\]" left $b "S\[$bit\]" left $sum
+        lappend used [format %.3f $a] [format %.3f $b] [format %.3f $sum]
     }
     if {[whole $bits]} {
-        lappend pins DONE right [expr {[met3_track [expr {$margin + 1.2}]] + $met3_pitch}]
+        set done [expr {[met3_track [expr {$margin + 1.2}]] + 3 * $met3_pitch}]
+        lappend pins DONE left $done
+        lappend used [format %.3f $done]
     }
     set middle [met3_track [expr {$margin + $bits * $row_height / 2.0}]]
     for {set step 0} {$step < 2 * $bits} {incr step} {

@@ -4,13 +4,6 @@ namespace eval netlist {
 
     # block supply net of each description pin role
     variable rails {power VPWR ground VGND}
-
-    # The kit has no schematics of its hs cells, so the tie cell's ports are
-    # given in the order of the kit's other libraries. Its HI output is unused.
-    variable kit_cells {
-        sky130_fd_sc_hs__conb_1 {ports {VGND VNB VPB VPWR HI LO} supplies {VGND VGND VNB VGND VPB VPWR VPWR VPWR}
-            open HI}
-    }
 }
 
 source [file join $netlist::root formats lef.tcl]
@@ -46,16 +39,8 @@ proc netlist::masters {bits} {
 }
 
 # port order and supply nets of a master from its description, pins from its LEF
-proc netlist::view {master descriptions lefs {kit_lef ""}} {
+proc netlist::view {master descriptions lefs} {
     variable rails
-    variable kit_cells
-    if {[dict exists $kit_cells $master]} {
-        if {$kit_lef eq ""} {
-            error "$master is a kit cell, and no kit LEF is given"
-        }
-        set macro [::lef::macro [::lef::read $kit_lef] $master $kit_lef]
-        return [dict replace [dict get $kit_cells $master] pins [dict keys [dict get $macro pins]]]
-    }
     set path [file join $descriptions $master.char.tcl]
     set cell [::char::read_description $path]
     if {[dict get $cell name] ne $master} {
@@ -70,7 +55,7 @@ proc netlist::view {master descriptions lefs {kit_lef ""}} {
 
     set path [file join $lefs $master.lef]
     set macro [::lef::macro [::lef::read $path] $master $path]
-    dict create ports [dict get $cell ports] supplies $supplies pins [dict keys [dict get $macro pins]] open {}
+    dict create ports [dict get $cell ports] supplies $supplies pins [dict keys [dict get $macro pins]]
 }
 
 # Carry nets: C<k> enters bit k, and R<k> is the ripple carry of a group's
@@ -146,7 +131,9 @@ proc netlist::connections {bits masters} {
 # Completion tree: a pair node on the carries into bits k and k + 1 in each
 # odd row k, the tree's node in its own row, and the last node on the two
 # rails of S0, the second sum cell's output being the false rail. The last
-# node's other rail is held low by the kit's tie cell.
+# node's B0 takes DONE itself, which is low until the node fires and only
+# holds it after, since signoff's routed LVS has no netlist of the kit's tie
+# cell and a supply net cannot be routed to a signal pin.
 proc netlist::completion {bits masters} {
     set instances {}
     set pairs {}
@@ -170,9 +157,8 @@ proc netlist::completion {bits masters} {
 
     lappend instances [list false0 [dict get $masters false] \
         [list A {A[0]} B {B[0]} CLK CLK CI1 [carry_net 0 0 $bits] CI0 [carry_net 0 1 $bits] S S0F]]
-    lappend instances [list tie0 [dict get $masters tie] [list LO LOW]]
     lappend instances [list last0 [dict get $masters last] \
-        [list A1 {S[0]} A0 S0F B1 CARRIES B0 LOW CLK CLK X DONE]]
+        [list A1 {S[0]} A0 S0F B1 CARRIES B0 DONE CLK CLK X DONE]]
     return $instances
 }
 
@@ -203,8 +189,7 @@ proc netlist::check {instances views} {
             }
         }
         foreach pin $known {
-            if {![dict exists $pins $pin] && ![dict exists $views $master supplies $pin]
-                    && $pin ni [dict get $views $master open]} {
+            if {![dict exists $pins $pin] && ![dict exists $views $master supplies $pin]} {
                 error "pin $pin of $name ($master) is not connected"
             }
         }
@@ -267,8 +252,6 @@ proc netlist::cdl {name bits instances views} {
                 lappend nets [dict get $pins $port]
             } elseif {[dict exists $supplies $port]} {
                 lappend nets [dict get $supplies $port]
-            } elseif {$port in [dict get $views $master open]} {
-                lappend nets ${instance_name}_$port
             } else {
                 error "port $port of $master has no net"
             }
@@ -279,7 +262,7 @@ proc netlist::cdl {name bits instances views} {
 }
 
 proc netlist::main {arguments} {
-    set options [block::options {-bits 8 -name "" -lef lef -cells cells -kit_lef "" -out build/macro} $arguments]
+    set options [block::options {-bits 8 -name "" -lef lef -cells cells -out build/macro} $arguments]
     set bits [check_bits [dict get $options -bits]]
     set name [dict get $options -name]
     if {$name eq ""} {
@@ -290,7 +273,7 @@ proc netlist::main {arguments} {
     set instances [connections $bits $masters]
     set views {}
     foreach master [lsort -unique [dict values $masters]] {
-        dict set views $master [view $master [dict get $options -cells] [dict get $options -lef] [dict get $options -kit_lef]]
+        dict set views $master [view $master [dict get $options -cells] [dict get $options -lef]]
     }
     check $instances $views
 

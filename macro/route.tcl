@@ -37,7 +37,8 @@ foreach rail {1 0} {
     place_pin -pin_name CO$rail -layer met2 -location [list $x $height] -pin_size {0.14 0.8} -force_to_die_boundary
 }
 
-lassign [block::route $name $out] violations
+# met5 takes the long horizontal runs of the operands, carries and CLK over the carry cells
+lassign [block::route $name $out met5] violations
 puts [format "macro %s: %.2f x %.2f um, %d router DRC violations, %.1f s" \
     $name $width $height $violations [expr {([clock milliseconds] - $started) / 1000.0}]]
 if {$violations > 0} {

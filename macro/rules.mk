@@ -21,10 +21,8 @@ macro: $(MACRO_BASE).gds
 macro-netlist: $(MACRO_BASE).netlist.v
 
 $(MACRO_BASE).netlist.v $(MACRO_BASE).cdl &: macro/netlist.tcl macro/floorplan.tcl blocks/floorplan.tcl blocks/options.tcl $(wildcard formats/*.tcl) \
-		char/description.tcl char/logic.tcl $(MACRO_LEFS) $(MACRO_CELLS:%=cells/%.char.tcl) \
-		$(MACRO_PLATFORM)/lef/sky130_fd_sc_hs_merged.lef
-	tclsh macro/netlist.tcl -bits $(MACRO_BITS) -name $(MACRO_NAME) -lef $(MACRO_LEF_DIR) -cells cells \
-		-kit_lef $(MACRO_PLATFORM)/lef/sky130_fd_sc_hs_merged.lef -out $(MACRO_DIR)
+		char/description.tcl char/logic.tcl $(MACRO_LEFS) $(MACRO_CELLS:%=cells/%.char.tcl)
+	tclsh macro/netlist.tcl -bits $(MACRO_BITS) -name $(MACRO_NAME) -lef $(MACRO_LEF_DIR) -cells cells -out $(MACRO_DIR)
 
 $(MACRO_BASE).odb $(MACRO_BASE).def $(MACRO_BASE).v &: $(MACRO_BASE).netlist.v macro/route.tcl macro/floorplan.tcl $(wildcard blocks/*.tcl) \
 		$(wildcard formats/*.tcl) $(MACRO_TECH_LEF) $(MACRO_LEFS)

@@ -29,6 +29,12 @@ Sizes are read from the committed ``lef/NAME.lef`` and hd areas from the kit's `
      - 38.36
      - ``sky130_fd_sc_hd__dlygate4sd3_1``
      - 10.01
+   * - ``scarp__done2_1``
+     - 11
+     - 5.28 x 3.33
+     - 17.58
+     - ``sky130_fd_sc_hd__o22a_1``
+     - 8.76
    * - ``scarp__done4_1``
      - 17
      - 8.16 x 3.33
@@ -41,3 +47,9 @@ Sizes are read from the committed ``lef/NAME.lef`` and hd areas from the kit's `
      - 31.97
      - ``sky130_fd_sc_hd__xor2_1``
      - 8.76
+   * - ``scarp__sum_1``
+     - 24
+     - 11.52 x 3.33
+     - 38.36
+     - ``sky130_fd_sc_hd__xor3_1``
+     - 23.77

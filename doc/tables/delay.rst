@@ -70,6 +70,21 @@ Delays are read from the committed ``lib/LIBRARY_tt_027C_1v80.lib`` of each cell
      - 756.0
      - ``dlygate4sd3_1`` A fall to X fall
      - 588.4
+   * - ``scarp__done2_1``
+     - CLK rise to X rise (evaluation)
+     - 232.2
+     - ``o22a_1`` A1 rise to X rise
+     - 162.9
+   * - ``scarp__done2_1``
+     - CLK fall to X fall (precharge)
+     - 146.3
+     - ``o22a_1`` A1 fall to X fall
+     - 236.5
+   * - ``scarp__done2_1``
+     - B1 rise to X rise
+     - 189.6
+     - ``o22a_1`` B1 rise to X rise
+     - 156.1
    * - ``scarp__done4_1``
      - CLK rise to X rise (evaluation)
      - 342.5
@@ -100,5 +115,20 @@ Delays are read from the committed ``lib/LIBRARY_tt_027C_1v80.lib`` of each cell
      - 257.1
      - ``xor2_1`` A to X rise
      - 194.2
+   * - ``scarp__sum_1``
+     - CLK rise to S rise (evaluation)
+     - 272.3
+     - ``xor3_1`` A to X rise
+     - 405.4
+   * - ``scarp__sum_1``
+     - CLK fall to S fall (precharge)
+     - 163.1
+     - ``xor3_1`` A to X fall
+     - 424.2
+   * - ``scarp__sum_1``
+     - CI1 rise to S rise
+     - 177.2
+     - ``xor3_1`` C to X rise
+     - 225.5
 
 ``scarp__delay3_1`` is shown at code 0 and code 7 of S2 S1 S0, the ends of its range, rather than at its slowest side state.

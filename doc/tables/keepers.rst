@@ -17,6 +17,10 @@ The keeper devices are the ``sky130_fd_pr__pfet_01v8_hvt`` devices of each cell'
      - 2
      - 0.47 / 0.15
      - 0.47 / 2.00
+   * - ``scarp__done2_1``
+     - 1
+     - 0.47 / 0.15
+     - 0.47 / 2.10
    * - ``scarp__done4_1``
      - 1
      - 0.47 / 0.15
@@ -25,3 +29,7 @@ The keeper devices are the ``sky130_fd_pr__pfet_01v8_hvt`` devices of each cell'
      - 1
      - 0.47 / 0.15
      - 0.47 / 2.15
+   * - ``scarp__sum_1``
+     - 1
+     - 0.47 / 0.15
+     - 0.47 / 1.30

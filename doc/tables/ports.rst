@@ -21,6 +21,10 @@ Ports and functions are those of the cell descriptions (``cells/NAME.char.tcl``)
      - A, S0, S1, S2
      - X
      - X = A after a delay set by S2 S1 S0
+   * - ``scarp__done2_1``
+     - A0, A1, B0, B1, CLK
+     - X
+     - X = (A1 + A0) (B1 + B0)
    * - ``scarp__done4_1``
      - A, B, C, D, CLK
      - X
@@ -29,3 +33,7 @@ Ports and functions are those of the cell descriptions (``cells/NAME.char.tcl``)
      - A, B, CLK
      - P
      - P = A ^ B
+   * - ``scarp__sum_1``
+     - A, B, CI0, CI1, CLK
+     - S
+     - S = CI0 (A ^ B) + CI1 !(A ^ B)

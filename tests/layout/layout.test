@@ -323,6 +323,67 @@ test bridge-off-grid {a bridging contact off the 5 nm grid is refused} {
     fails {scarp::contact_bridge n 3.34 3.5825 0.64} "*off the 5 nm grid*"
 } refused
 
+
+# via cuts as obstructions in the lef
+proc lef_case {name text} {
+    set path [file join [temporaryDirectory] $name.lef]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set macro_head "MACRO scarp__test_1\n  CLASS CORE ;\n  PIN A\n    PORT\n      LAYER met1 ;\n        RECT 0.000 0.000 1.000 1.000 ;\n    END\n  END A\n"
+
+test cuts-into-obs {cuts join the obstructions that magic wrote, each once} {
+    set scarp::cuts {{1.140 2.700} {0.300 1.200} {1.140 2.700}}
+    set path [lef_case scarp__test_1 "$macro_head  OBS\n      LAYER met2 ;\n        RECT 0.100 0.100 0.360 2.800 ;\n  END\nEND scarp__test_1\nEND LIBRARY\n"]
+    scarp::obstruct_cuts $path
+    regexp -inline {OBS\n.*END scarp__test_1} [read_text $path]
+} {{OBS
+      LAYER met2 ;
+        RECT 0.100 0.100 0.360 2.800 ;
+      LAYER via ;
+        RECT 0.225 1.125 0.375 1.275 ;
+        RECT 1.065 2.625 1.215 2.775 ;
+  END
+END scarp__test_1}}
+
+test cuts-new-obs {a lef without obstructions gets a section for the cuts} {
+    set scarp::cuts {{0.300 1.200}}
+    set path [lef_case scarp__test_1 "${macro_head}END scarp__test_1\nEND LIBRARY\n"]
+    scarp::obstruct_cuts $path
+    regexp -inline {  END A\n.*END LIBRARY} [read_text $path]
+} {{  END A
+  OBS
+      LAYER via ;
+        RECT 0.225 1.125 0.375 1.275 ;
+  END
+END scarp__test_1
+END LIBRARY}}
+
+test cuts-none {a cell without via1 keeps its lef as written} {
+    set scarp::cuts {}
+    set text "${macro_head}END scarp__test_1\nEND LIBRARY\n"
+    set path [lef_case scarp__test_1 $text]
+    scarp::obstruct_cuts $path
+    expr {[read_text $path] eq $text}
+} 1
+
+test cuts-garbled {a lef without the end of its macro is refused} {
+    set scarp::cuts {{0.300 1.200}}
+    fails {scarp::obstruct_cuts [lef_case scarp__test_1 "MACRO scarp__test_1\n  CLASS CORE ;\n"]} "*no OBS section and no end of the macro"
+} refused
+
+file delete -force [file join [temporaryDirectory] scarp__test_1.lef]
+
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -53,11 +53,10 @@ proc make_views {dir {carry_pins {A B CI0 CI1 CLK CO0 CO1}}} {
     write_file $dir/lef/scarp__done2_1.lef [lef_text scarp__done2_1 {A0 A1 B0 B1 CLK X}]
     write_file $dir/cells/scarp__done2_1.char.tcl [description_text scarp__done2_1 \
         {A0 A1 B0 B1 CLK VGND VNB VPB VPWR X} {A0 A1 B0 B1} X]
-    write_file $dir/kit.lef [lef_text sky130_fd_sc_hs__conb_1 {HI LO}]
 }
 
 proc generate {dir bits} {
-    netlist::main [list -bits $bits -lef $dir/lef -cells $dir/cells -kit_lef $dir/kit.lef -out $dir/out]
+    netlist::main [list -bits $bits -lef $dir/lef -cells $dir/cells -out $dir/out]
 }
 
 proc read_file {path} {
@@ -227,15 +226,6 @@ test cells-last {a whole block without the last completion node is refused} -set
 test cells-rows {a row set that the floorplan does not know is refused} -body {
     floorplan::holds odd 1 8
 } -returnCodes error -result {unknown row set 'odd'}
-test kit-open {the tie cell's LO must be connected, only its HI may stay open} -body {
-    set view [netlist::view sky130_fd_sc_hs__conb_1 $scratch/good/cells $scratch/good/lef $scratch/good/kit.lef]
-    list [catch {netlist::check {{tie0 sky130_fd_sc_hs__conb_1 {LO LOW}}} [list sky130_fd_sc_hs__conb_1 $view]}] \
-        [catch {netlist::check {{tie0 sky130_fd_sc_hs__conb_1 {HI HIGH}}} [list sky130_fd_sc_hs__conb_1 $view]} message] $message
-} -result {0 1 {pin LO of tie0 (sky130_fd_sc_hs__conb_1) is not connected}}
-test kit-lef-missing {a kit cell without a kit LEF is refused} -body {
-    netlist::main [list -bits 8 -lef $scratch/good/lef -cells $scratch/good/cells -out $scratch/good/out]
-} -returnCodes error -result {sky130_fd_sc_hs__conb_1 is a kit cell, and no kit LEF is given}
-
 # connectivity
 # the carry-in of each bit: the block's own, a bypass output after a group, else the carry below
 proc chain_faults {text bits} {
@@ -308,12 +298,6 @@ test cdl-ports {the block's ports are its bits, carries, clock, sums and supplie
     regexp -line {^\.SUBCKT .*$} [read_file $scratch/good/out/scarp_rows4.cdl] line
     set line
 } -result {.SUBCKT scarp_rows4 A[0] A[1] A[2] A[3] B[0] B[1] B[2] B[3] CI0 CI1 CLK CO0 CO1 S[0] S[1] S[2] S[3] VGND VPWR}
-test cdl-kit {the tie cell takes the kit's port order and the block's supplies, its unused output a net of its own} -body {
-    generate $scratch/good 8
-    regexp -line {^Xtie0 .*$} [read_file $scratch/good/out/scarp_rows8.cdl] line
-    set line
-} -result {Xtie0 VGND VGND VPWR VPWR tie0_HI LOW sky130_fd_sc_hs__conb_1}
-
 # sums and completion
 test sum-pins {each sum takes its bit's operands and the carry into it} -body {
     set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
@@ -347,18 +331,18 @@ test tree {the tree takes the pairs in order, the lowest nearest the foot} -body
     set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
     carry_pins $text tree4
 } -result {A DONE12 B DONE34 C DONE56 D DONE78 CLK CLK X CARRIES}
-test last {the last node takes both rails of S0 nearest the foot, the tree and the tie above} -body {
+test last {the last node takes both rails of S0 nearest the foot, the tree and DONE itself above} -body {
     set text [read_file $scratch/good/out/[generate $scratch/good 8].netlist.v]
-    list [carry_pins $text last0] [dict get [carry_pins $text tie0] LO]
-} -result {{A1 {S[0]} A0 S0F B1 CARRIES B0 LOW CLK CLK X DONE} LOW}
+    carry_pins $text last0
+} -result {A1 {S[0]} A0 S0F B1 CARRIES B0 DONE CLK CLK X DONE}
 test tree-short {a block of four bits has no completion tree and no DONE} -body {
     set text [read_file $scratch/good/out/[generate $scratch/good 4].netlist.v]
-    list [regexp {scarp__done2_1|conb|DONE} $text] [regexp -all {scarp__sum_1} $text]
+    list [regexp {scarp__done2_1|DONE} $text] [regexp -all {scarp__sum_1} $text]
 } -result {0 4}
 
 # cell widths in sites
 set widths {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__bypass4_1 20 scarp__sum_1 22
-    scarp__done2_1 8 sky130_fd_sc_hs__conb_1 3 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
+    scarp__done2_1 8 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
 
 # site
 set tech_lef [file join $env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
@@ -449,14 +433,14 @@ test taps-plan {every row of the plan has taps at most 14 um apart} -body {
 test plan-columns {carry cells stand at one x and rows alternate} -body {
     set placements [floorplan::plan 4 $widths]
     lmap placement [lsearch -all -inline -index 0 $placements carry*] {lreplace $placement 0 1}
-} -result {{12.0 0.37 R0} {12.0 3.7 R180} {12.0 7.03 R0} {12.0 10.36 R180}}
+} -result {{23.04 0.37 R0} {23.04 3.7 R180} {23.04 7.03 R0} {23.04 10.36 R180}}
 test plan-groups {a group's last row alone holds its group propagate and bypass} -body {
     set placements [floorplan::plan 8 $widths]
     lmap placement [lsearch -all -inline -regexp -index 0 $placements {^(group|bypass)}] {
         lassign $placement name master x y orient
         list $name [format %.2f $x] [format %.2f $y] $orient
     }
-} -result {{group3 6.72 10.36 R180} {bypass3 24.00 10.36 R180} {group7 6.72 23.68 R180} {bypass7 24.00 23.68 R180}}
+} -result {{group3 17.76 10.36 R180} {bypass3 35.04 10.36 R180} {group7 17.76 23.68 R180} {bypass7 35.04 23.68 R180}}
 test plan-short {a block shorter than a group is as wide as its propagate, carry and sum cells} -body {
     lmap value [floorplan::size 3 {scarp__propagate_1 12 scarp__carry_1 24 scarp__sum_1 22}] {format %.2f $value}
 } -result {29.76 10.73}
@@ -470,10 +454,10 @@ test stripes {supply stripes stand over the cell middles} -body {
     lmap {net x} [floorplan::stripe_centres 8 $widths] {
         list $net [format %.2f $x]
     }
-} -result {{VGND 3.36} {VPWR 17.76} {VPWR 9.12} {VGND 29.28} {VPWR 40.32} {VGND 48.00}}
+} -result {{VGND 3.36} {VPWR 28.80} {VPWR 20.16} {VGND 40.32} {VPWR 12.00} {VGND 48.00}}
 test stripes-short {a block without group rows keeps one stripe of each supply} -body {
     floorplan::stripe_centres 3 {scarp__propagate_1 12 scarp__carry_1 24 scarp__sum_1 22}
-} -result {VGND 3.36 VPWR 12.48 VPWR 24.0}
+} -result {VGND 3.36 VPWR 23.52 VPWR 12.0}
 test plan-width-unknown {a master with no width is refused} -body {
     floorplan::plan 4 {scarp__propagate_1 12 scarp__done4_1 10 scarp__carry_1 24 scarp__sum_1 22 sky130_fd_sc_hs__tapvpwrvgnd_1 1}
 } -returnCodes error -result {no width known for scarp__bypass4_1}
@@ -489,17 +473,19 @@ test pins-rows {operand and sum pins lie inside their own rows} -body {
     }
     set faults
 } -result {}
-test pins-done {DONE leaves on the right edge in row 0, on a track of its own} -body {
+test pins-done {DONE leaves on the left edge above bit 0's pins, on a track of its own} -body {
     set pins [floorplan::edge_pins 8]
-    set right {}
+    set left {}
     foreach {pin edge y} $pins {
-        if {$edge eq "right"} {
-            lappend right [format %.3f $y]
+        if {$edge eq "left"} {
+            lappend left [format %.3f $y]
         }
     }
     set done [lsearch -inline -index 0 [lmap {pin edge y} $pins {list $pin $edge $y}] DONE]
-    list [lindex $done 1] [expr {[lindex $done 2] < 0.37 + 3.33}] [llength $right] [llength [lsort -unique $right]]
-} -result {right 1 9 9}
+    set s0 [lsearch -inline -index 0 [lmap {pin edge y} $pins {list $pin $edge $y}] {S[0]}]
+    list [lindex $done 1] [expr {[lindex $done 2] > [lindex $s0 2]}] [expr {[lindex $done 2] < 0.37 + 2 * 3.33}] \
+        [llength $left] [llength [lsort -unique $left]]
+} -result {left 1 1 26 26}
 test pins-short {a block of four bits has no DONE pin} -body {
     lsearch [floorplan::edge_pins 4] DONE
 } -result -1

@@ -142,7 +142,7 @@ test legal-dropped {a legal rule missing from the configuration fails} -body {
 } -result {{scarp__carry_1: legal "1" differs from the description's "!(CI1 & CI0)"}}
 
 test cell-unlisted {a described cell that the library leaves out fails} -body {
-    differences [changed $config library cells {scarp__bypass4_1 scarp__carry_1 scarp__done2_1 scarp__done4_1}] $cells $corners
+    differences [changed $config library cells {scarp__bypass4_1 scarp__carry_1 scarp__done2_1 scarp__done4_1 scarp__sum_1}] $cells $corners
 } -result {{scarp__propagate_1 is described but not in the library}}
 
 test cell-undescribed {a listed cell without a description fails} -body {
@@ -151,7 +151,7 @@ test cell-undescribed {a listed cell without a description fails} -body {
 } -result {{library lists nokit__inv_1, which no description has}}
 
 test cell-no-entry {a described cell without a [[cell]] fails} -body {
-    differences [dict replace $config cell [lrange [dict get $config cell] 0 3]] $cells $corners
+    differences [dict replace $config cell [concat [lrange [dict get $config cell] 0 3] [lrange [dict get $config cell] 5 end]]] $cells $corners
 } -result {{scarp__propagate_1 has no [[cell]] with its ports}}
 
 test corner-extra {a corner that the limits lack fails} -body {
@@ -171,7 +171,7 @@ test block-entry {a [[cell]] with row = false needs no description, and one with
 
 test precharge-differs {a precharge condition that differs fails} -body {
     differences [changed $config library precharge CLK] $cells $corners
-} -result {{scarp__bypass4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__carry_1: precharge "CLK" differs from the description's "!CLK"} {scarp__done2_1: precharge "CLK" differs from the description's "!CLK"} {scarp__done4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__propagate_1: precharge "CLK" differs from the description's "!CLK"}}
+} -result {{scarp__bypass4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__carry_1: precharge "CLK" differs from the description's "!CLK"} {scarp__done2_1: precharge "CLK" differs from the description's "!CLK"} {scarp__done4_1: precharge "CLK" differs from the description's "!CLK"} {scarp__propagate_1: precharge "CLK" differs from the description's "!CLK"} {scarp__sum_1: precharge "CLK" differs from the description's "!CLK"}}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

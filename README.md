@@ -13,8 +13,10 @@ Every domino cell is footed, precharges while CLK is low and evaluates while CLK
 | `scarp__bypass4_1` | CO1 = CR1 + P CI1, CO0 = CR0 + P CI0 | `a21o_1` (twice) | 17 | 27.17 |
 | `scarp__carry_1` | CO1 = A B + CI1 (A + B), CO0 = !A !B + CI0 (!A + !B) | `maj3_1` | 26 | 41.56 |
 | `scarp__delay3_1` | X = A after a delay set by S2 S1 S0 | `dlygate4sd3_1` | 24 | 38.36 |
+| `scarp__done2_1` | X = (A1 + A0) (B1 + B0) | `o22a_1` | 11 | 17.58 |
 | `scarp__done4_1` | X = A B C D | `and4_1` | 17 | 27.17 |
 | `scarp__propagate_1` | P = A ^ B | `xor2_1` | 20 | 31.97 |
+| `scarp__sum_1` | S = CI0 (A ^ B) + CI1 !(A ^ B) | `xor3_1` | 24 | 38.36 |
 
 Sites and areas are read from the committed `lef/NAME.lef`.
 The following cells are not built yet, as `signoff/pending` lists them.
@@ -22,10 +24,8 @@ The following cells are not built yet, as `signoff/pending` lists them.
 | Cell | Reason |
 |---|---|
 | `scarp__delaybuf_4` | The delay-line output buffer is not built yet; until it is, the last delay cell of scarp_delayline drives the line's X pin |
-| `scarp__done2_1` | The 2-input completion node is not built yet |
 | `scarp__precharge_4` | The x4 precharge driver is not built yet |
 | `scarp__precharge_8` | The x8 precharge driver is not built yet |
-| `scarp__sum_1` | The domino sum cell is not built yet |
 
 <!-- end of the cell table -->
 
