@@ -1,7 +1,7 @@
 The 8-bit adder
 ===============
 
-``scarp_adder8`` is the self-timed 8-bit adder of the library: eight rows of the sky130hs ``unit`` site, one bit each, bit 0 at the bottom, with a propagate, a carry and a sum cell in every row, a bypass switch at the top of each 4-bit group, and a completion tree that raises DONE once every carry and the sum of bit 0 are valid. REQ drives the rows' CLK through ``scarp__precharge_8`` drivers and the tree's CLK through a ``scarp__precharge_4``. Of it, the eight carry rows are built and routed as ``scarp_rows8`` (Routed rows). The sum cells, the completion tree and the drivers are not built yet and stand in ``signoff/pending``, so the ports below are those that the macro is built to.
+``scarp_adder8`` is the self-timed 8-bit adder of the library: eight rows of the sky130hs ``unit`` site, one bit each, bit 0 at the bottom, with a propagate, a carry and a sum cell in every row, a bypass switch at the top of each 4-bit group, and a completion tree that raises DONE once every carry and the sum of bit 0 are valid. REQ drives the rows' CLK through ``scarp__precharge_8`` drivers and the tree's CLK through a ``scarp__precharge_4``. Its domino logic, with the sum cells and the completion tree, is built and routed as ``scarp_rows8`` (Routed rows), whose CLK still enters on a pin. The drivers are not built yet and stand in ``signoff/pending``, so REQ below is the port that the macro is built to.
 
 Ports
 -----
@@ -33,7 +33,7 @@ The loads are the specification's. DONE can be trusted only within them: a heavi
      - dual-rail carry-in, both low during precharge
    * - S[7:0]
      - output
-     - met3, right, at each bit's row
+     - met3, left, at each bit's row
      - at most 10 fF each
      - sum, low during precharge
    * - CO1, CO0
@@ -43,7 +43,7 @@ The loads are the specification's. DONE can be trusted only within them: a heavi
      - dual-rail carry-out C8
    * - DONE
      - output
-     - met3
+     - met3, left, above bit 0's pins
      - at least 2 fF
      - high once the addition is complete
    * - VPWR, VGND
@@ -52,7 +52,7 @@ The loads are the specification's. DONE can be trusted only within them: a heavi
      -
      - supplies
 
-The sum pins are planned on the right edge. With the propagate outputs there, the rows did not route (design review, finding R17), so their place is tried on the routed block when the sum cell is built.
+The sum and DONE pins are on the left edge, beside the operands, where the sum cells stand. The plan had the sums on the right edge. With the sum cells right of the carry cells and their pins there, the router had not finished the rows after ten iterations (Routed rows, section Ports).
 
 Handshake
 ---------

@@ -16,23 +16,25 @@ Every dynamic node has a keeper of two ``pfet_01v8_hvt`` devices of one width in
 
 The width is the narrowest on the grid of 0.42 um plus steps of 0.05 um that meets the keeper row at every corner on the netlist that ``signoff extract`` writes, and the long device's length is chosen so that this width is 0.47 um. One step narrower means both devices of every keeper of the cell 0.05 um narrower at their own lengths (0.42 / 0.15 and 0.42 / 2.00 um in the carry cell, in both rails), in the schematic and in the layout alike. A keeper one step narrower must fail the keeper row. The study behind these sizes is given in Sizing of the domino cells, section Keeper.
 
-The completion node's keeper is more than twice as long as the others. Its worst hold state (A = B = C = 1, D held 0.3 VDD towards on) leaks through one partly open device at the top of a stack whose other devices are fully on, and in the keeper study a 0.42 um keeper of 2.00 um still held 0.895 VDD there, so the rule's narrower keeper does not fail until the length reaches 4.30 um (Sizing of the domino cells, section Keeper).
+The sum cell's keeper is the shortest, 1.30 um, because its worst hold state leaks through three paths at once: with A = B = 0 and CI0 = 1, CI1 and both operands are held 0.3 VDD towards on, each under a fully on device. The completion node's keeper is more than twice as long as the others. Its worst hold state (A = B = C = 1, D held 0.3 VDD towards on) leaks through one partly open device at the top of a stack whose other devices are fully on, and in the keeper study a 0.42 um keeper of 2.00 um still held 0.895 VDD there, so the rule's narrower keeper does not fail until the length reaches 4.30 um (Sizing of the domino cells, section Keeper).
 
 Ports
 -----
 
 .. include:: tables/ports.rst
 
-A and B of the carry and propagate cells are static and must be stable 0.2 ns before CLK rises. CI1 and CI0 are never high together, nor are CR1 and CR0, and each input of the bypass switch and the completion node rises at most once while CLK is high, as the output of an earlier domino stage does. Every cell also has VPWR, VGND, VPB and VNB. Signal pins are met1 segments on the cell's internal lanes, reached by via1 from met2.
+A and B of the carry, sum and propagate cells are static and must be stable 0.2 ns before CLK rises. CI1 and CI0 are never high together, nor are CR1 and CR0, and each input of the bypass switch and the completion node rises at most once while CLK is high, as the output of an earlier domino stage does. Every cell also has VPWR, VGND, VPB and VNB. Signal pins are met1 segments on the cell's internal lanes, reached by via1 from met2.
 
 In each rail of the bypass switch the group propagate P is nearest the foot and the group's carry-in CI nearest the dynamic node, since P settles first. The ripple carry CR pulls the node down on its own. In the completion node the inputs are stacked in the order they are expected, A nearest the foot and D nearest the dynamic node. As the group propagate of a bypass group, the cell takes its own row's P on A and the farthest row's on D. The two stack nodes under C and D have 0.42 um precharge pfets of their own, so that the dynamic node shares charge with at most the node under B.
+
+In the sum cell the carry-in rails are last to arrive and sit nearest the dynamic node, over an xor branch (CI0) and an xnor branch (CI1) that share the B and NB devices over the foot. The sources of both carry-in devices are precharged. With its carry-in pins swapped, the same cell gives the false rail of a sum. In the 2-input completion node the A pair sits nearest the foot and the B pair over it, and the node between them is precharged, so the pair that is expected first goes on A.
 
 Area
 ----
 
 .. include:: tables/area.rst
 
-The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each rail's keeper takes about 3.0 um of the p row, and the cell's site count is kept even so that its middle pins stay on the router's met2 tracks (design review, finding R16). The bypass switch holds two rails of an a21o each, with their keepers, in 17 sites. Most of the completion node's p row is its 4.40 um keeper (design review, finding R19).
+The carry cell holds both rails, their keepers and its own operand inverters, so it stands for roughly two majority gates and two inverters of a static design. Each rail's keeper takes about 3.0 um of the p row, and the cell's site count is kept even so that its middle pins stay on the router's met2 tracks (design review, finding R16). The bypass switch holds two rails of an a21o each, with their keepers, in 17 sites. Most of the completion node's p row is its 4.40 um keeper (design review, finding R19). The sum cell holds its operand inverters, a nine-device network and two output pfets in 24 sites, and the 2-input completion node takes 11.
 
 Delay
 -----
@@ -41,7 +43,7 @@ Delay
 
 Signoff's arcs check re-simulates every table of the library and holds it within 5% or 2 ps.
 
-The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output, the Liberty committed at 5c8880a gives 245.5 ps, read the same way. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter. The bypass switch's carry-in arc is what the bypass saves against three ripple stages of the carry cell. The completion node's evaluation from CLK is slow because five devices in series discharge its node, but in the macro its last input arrives well after CLK, and its D to X arc is the one that counts.
+The carry-in to carry-out arc, the one that ripples, is still slower than the static majority gate at this load, though the split keeper took 43 ps off it: with a single 0.47 x 2.10 um keeper gated by the output, the Liberty committed at 5c8880a gives 245.5 ps, read the same way. The output inverter is limited to 0.70 um n and 0.82 um p by the row. The falling edges are faster because precharge only resets the output inverter. The bypass switch's carry-in arc is what the bypass saves against three ripple stages of the carry cell. The completion node's evaluation from CLK is slow because five devices in series discharge its node, but in the macro its last input arrives well after CLK, and its D to X arc is the one that counts. The sum cell is faster than ``xor3_1`` on both arcs, since its operands are settled before CLK and only the carry-in passes through the stack. Its two output pfets are sized for the port's 10 fF and the last completion node (Sizing of the domino cells, section Output stage of the sum cell).
 
 LEF
 ---

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built, and where it has run, which run and what it gave. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study. R17 to R19 came up with the bypass switch, the completion node and the eight routed rows, and R20 with the delay line.
+The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built, and where it has run, which run and what it gave. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study. R17 to R19 came up with the bypass switch, the completion node and the eight routed rows, R20 with the delay line, and R21 to R24 with the sum cell, the 2-input completion node and the rows that hold them. M1 and M4 come from a review of the macro's plan.
 
-The figures of R1 to R11 are hand estimates made in the plan's review. No deck or script for them is in the tree, and the benches that will measure them are named in the Covered by column. The figures of R12 to R20 name the run that made them, or say that they come from a trial whose script is not in the tree.
+The figures of R1 to R11, M1 and M4 are hand estimates and decks of the plans' reviews. No deck or script for them is in the tree, and the benches that will measure them are named in the Covered by column. The figures of R12 to R24 name the run that made them, or say that they come from a trial whose script is not in the tree.
 
 Where a status gives signoff's verdict, the run is ``.ci/run`` on a clean clone of commit 5cc8ab4, whose ``make check`` ends with ``signoff run signoff/domino.toml``: SIGNOFF OPEN, with 12 checks passed and spec open, whose 19 rows all stand in ``signoff/pending``.
 
@@ -25,7 +25,7 @@ Findings on the plan
      - With C1 to C8 as the only inputs of the completion tree, A = B = 0 and a carry-in of 1 arriving 1 ns after REQ, every bit kills its carry and DONE rises near 0.5 ns at tt. S0 follows CI1 and rises only near 1.1 ns, so S is read as 0x00.
      - A last ``scarp__done2_1`` takes the carry-in pair nearest ground and the ``scarp__done4_1`` output on top, so DONE also waits for the carry-in.
      - late carry-in pairs of the add bench (add_wrong, add_sum_margin), completion_cut fault
-     - waits for the sum cell, the completion tree and the add bench
+     - replaced by M1, whose last node checks S0's two rails instead of the carry-in pair
    * - R2
      - high
      - Operands were free to change at REQ's fall, but CLK follows REQ by 0.1 to 0.3 ns. A5 rising while bit 5 still evaluates pulls CO1 down through the footed A B path within about 50 ps, and both rails of C6 end up high (add.overlap near 1.0).
@@ -135,7 +135,7 @@ Findings while building
      - With the propagate outputs P[7:0] as met3 pins on each row's right edge, as ``scarp_rows4`` had them, the eight rows did not route. In that trial, whose floorplan is not in the tree, the detailed router stood at 32 violations after five iterations and had not finished after 10 minutes, all of them around the operand and CLK pins in the middle of the carry cells. The carry cell's A pin can take a via on two met2 tracks only, because the cell's own met2 jumps fill the tracks beside it. In a second trial, also not in the tree, with A extended back along its lane to six tracks, the router still ended at 5 violations after 20 iterations.
      - The propagate outputs stay inside the block and feed only the group propagate. Without them the rows route clean in about 20 s (``make macro`` at 9e3eeac). The sum outputs S[7:0] of the full macro are planned on the same edge and layer, so their placement is to be tried on this block before the sum cell is drawn.
      - signoff's routed check on ``scarp_rows8``
-     - routed passes on ``scarp_rows8`` at 5cc8ab4; the S pins wait for the sum cell
+     - routed passes on ``scarp_rows8`` at 5cc8ab4. With the sum cells, the S pins went to the left edge (Routed rows, section Ports)
    * - R18
      - medium
      - The completion node precharges the two stack nodes under its last inputs through pfets that no keeper follows. The CLK edge lifts them about 0.3 V above VDD, and they return over microseconds. In trials of the characteriser on the drawn completion node before commit 9e3eeac, whose scripts are not in the tree, the leakage read 20 ns after CLK came out at -5.6 nW at tt_027C_1v80 with all inputs low, and still at -0.027 nW at ss_n40C_1v60 after 2 us, so the build stopped on a leakage that was not positive.
@@ -154,6 +154,30 @@ Findings while building
      - The varactor cell is kept, since no form tried tracks the estimated path better. The code is the lowest that holds at every corner, and code_down is to be judged at the corner that sets it, which the routed peer's own timing names. Until the peer is timed, the plan's statement that ss_125C_1v60 sets the code stands withdrawn (Delay line, Corner that sets the code).
      - line bench at every corner, the peer's timing at its corners, the code_down fault
      - the line is measured and signed off at cd26d24; waits for the routed peer
+   * - R21
+     - medium
+     - The last ``scarp__done2_1`` of the tree was to hold its B0 at VGND through the platform's tie cell ``sky130_fd_sc_hs__conb_1``. Signoff's routed check on that block (``signoff run signoff/domino.toml`` on a working tree between commits 8f4e5cf and 83bc1a6, which was not committed) stopped its LVS with "the kit has no netlist of sky130_fd_sc_hs__conb_1", and a supply net cannot be routed to a signal pin.
+     - B0 takes DONE, the node's own output. DONE is low until the node fires on (S0 + S0F) CARRIES and only holds it after, so the function is unchanged while the inputs rise once. DONE carries the B0 gate as well as its port load.
+     - signoff's routed check on ``scarp_rows8``, the macro's first run and the add bench
+     - routed passes at 83bc1a6 with 636 devices matched
+   * - R22
+     - medium
+     - The carry rails were sized at about 5 fF. With a sum cell and a pair node on each and the longer routes to them, they carry 12.3 to 17.0 fF and C4 about 19.8 fF (``make rail-load`` at 83bc1a6). At tt_027C_1v80 a carry stage from CI1 to CO1 then takes 262 to 302 ps in the committed Liberty instead of about 195 ps, and C3 follows the carry-in after 893 to 947 ps instead of 607 to 640 ps (``make bypass-lead`` at 83bc1a6 and 9e3eeac).
+     - None yet. The carry's output stage has the row's single 0.82 um pfet. Two fingers, as the sum cell has, would be the first change to try, sized on the rail loads of the finished macro.
+     - the macro's first run (REQ to DONE for runs 0, 4 and 8), add_delay_run0 to run8
+     - measured on the routed rows; the macro is not built
+   * - R23
+     - medium
+     - Magic's ``lef write`` leaves the via1 cuts out of the cell LEFs. Routing the rows with the sum cells, the router dropped its own via1 onto the met2 of a pin between two of the cell's via1, 0.07 um from each, in the propagate cell of row 2 and the bypass switch of row 7. signoff's routed check failed Magic's via.1a and KLayout's via.2 there (``signoff run signoff/domino.toml --only routed`` on a working tree before commit 83bc1a6, which was not committed).
+     - ``scarp::finish_cell`` adds every via1 cut that ``scarp::via1`` drew to the LEF's obstructions on the ``via`` layer. The cuts in the LEF equal the 68/44 shapes of each cell's GDS.
+     - signoff's lef and routed checks, the layout tests
+     - routed passes at 83bc1a6
+   * - R24
+     - low
+     - The characteriser's leakage deck solves one operating point over every state of a cell. For ``scarp__sum_1`` at ff_n40C_1v95 ngspice fell back to gmin stepping and put the dynamic node of four states (an on carry-in over an off operand path) at 0.76 V with S high, a branch where the keeper is off and the output inverter conducts, and the Liberty read 23.7 uW. Signoff's arcs check measured 234 pW and failed the item. Solved alone, the same state settles on the transient's branch at 197 pW.
+     - After the shared operating point, each state whose dynamic nodes or outputs lie on the other side of half VDD from the transient is solved again alone, and the build stops if it still leaves its branch.
+     - signoff's arcs check (leakage), the characteriser's tests
+     - arcs passes on every leakage item at 83bc1a6
 
 Further cases on the plan
 -------------------------
@@ -171,7 +195,7 @@ A second pass over the changed plan raised three more cases. None of their fixes
    * - S1
      - A carry-in can arrive long after the ``scarp__done4_1`` output of the tree is high (for example 5 ns after REQ at ss_125C_1v60 with A = B = 0). DONE then follows CI1 through one ``scarp__done2_1`` while S0 follows it through a sum cell, so DONE can rise before S0.
      - Add such late carry-in pairs to the add bench at every corner, judged by add_sum_margin and add_wrong.
-     - not built yet, waits for the sum cell, the full macro and the add bench
+     - worked through with the measured cells as M1, which changed the tree; the pairs wait for the add bench
    * - S2
      - The keeper rows test an easy hold state. With ``scarp__done4_1`` waiting on its last input and the other three at VDD, or with CO0 in the propagate state (A = 1, B = 0, CI1 = 1) and CI0 at 0.3 VDD, the narrowest keeper that passes the present row is too weak.
      - Measure the lowest level over every legal hold state, with on inputs at full rail and off inputs 0.3 VDD towards on.
@@ -201,10 +225,10 @@ A review of the macro's plan with the measured cells recomputed the late carry-i
      - A0 = B0 with a carry-in of 1 that arrives 5 ns after REQ, at ss_125C_1v60. The tree's ``scarp__done4_1`` output is high by about 1.7 ns. With R1's fix, a last ``scarp__done2_1`` on the carry-in pair, DONE follows CI1 through one done2 stage (three devices in series, 2 fF) in about 310 to 340 ps. S0 follows CI1 through the sum cell's four-device stack into 10 fF and reaches 90% only at about 530 ps, so add_sum_margin is about -190 ps at ss_125C_1v60 and -160 ps at tt_027C_1v80. With the carry-in at 1 ns it fails at tt_027C_1v80 as well.
      - Bit 0 gets a second ``scarp__sum_1`` with its carry-in pins swapped, whose output S0F = CI1 (A ^ B) + CI0 !(A ^ B) is the false rail of S0. The last done2 takes (S0, S0F) on its A pair, nearest ground, and the done4 output on B1, with B0 held low by the platform's tie cell ``sky130_fd_sc_hs__conb_1``. DONE then trails S0 by one done2 stage.
      - the first run of the extracted macro with late carry-in pairs, then the add bench (add_sum_margin, add_wrong)
-     - SUMSTATUS
+     - built: the second sum cell and the last node are routed in ``scarp_rows8`` at 83bc1a6; waits for the macro's first run and the add bench
    * - M4
      - high
      - M1's fix at the fast corner: A = B = 0 with CI1 at 5 ns, ff_n40C_1v95. S0 carries the 10 fF port, the done2 pin (about 0.9 fF) and a route to the tree, about 13 to 17 fF in all (a route of similar span, C4_1, has 6.45 fF). The done2 device on S0 turns on near its threshold, and one done2 stage at 2 fF (105 to 135 ps) lasts about as long as S0's climb from half VDD to 90%. From Liberty stand-ins add_sum_margin is +10 ps at 13 fF and -14 ps at 17 fF, and a schematic deck gives -11 ps at ff_n40C_1v95 and -27 ps at sf_n40C_1v95 with 13 fF.
      - The last done2 stands in row 0 beside the two sum cells, so that S0's route stays short, and the sum's output stage takes two 0.82 um pfets for a fast climb. Where the extracted macro leaves less than 30 ps of add_sum_margin at any corner, DONE leaves through one of the platform's buffers.
      - the first run of the extracted macro at tt_027C_1v80, ss_125C_1v60 and ff_n40C_1v95, then the add bench at every corner
-     - PLACESTATUS
+     - built: the last node stands beside bit 0's sum cell in ``scarp_rows8`` at 83bc1a6. The sum's two output pfets take S from half VDD to 90% in 69.0 ps at 15 fF and ff_n40C_1v95, against 118.7 ps with 0.84 um of pfet (Sizing of the domino cells, section Output stage of the sum cell). Waits for the macro's first run

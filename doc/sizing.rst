@@ -8,18 +8,18 @@ Sizes
 
 Every length is 0.15 um except the long keeper devices. Both rails of the carry cell use the same sizes. The schematic study first chose a 0.74 um foot, a 1.00 um precharge pfet and a 0.74/1.00 um output inverter, the sizes recorded with its first run at commit 6303ee8. The cell rows hold at most 0.70 um n and 0.82 um p in one finger, and a foot wider than the stack cannot share its diffusion, so the foot was set to the stack width and the other three to the row limits.
 
-=============================  ============  ============  ============  ============
-Device                         carry (um)    propagate     bypass4       done4
-=============================  ============  ============  ============  ============
-operand inverter n, p          0.42, 0.55    0.42, 0.55
-foot                           0.64          0.64          0.64          0.70
-evaluate stack                 0.64          0.64          0.64          0.70
-precharge                      0.82          0.82          0.82          0.82
-stack node precharge                                                     0.42
-keeper, long (hvt) W / L       0.47 / 2.00   0.47 / 2.15   0.47 / 1.95   0.47 / 4.40
-keeper, short (hvt) W / L      0.47 / 0.15   0.47 / 0.15   0.47 / 0.15   0.47 / 0.15
-output inverter n, p           0.70, 0.82    0.70, 0.82    0.70, 0.82    0.70, 0.82
-=============================  ============  ============  ============  ============
+=============================  ============  ============  ============  ============  ============  ============
+Device                         carry (um)    propagate     bypass4       done4         sum           done2
+=============================  ============  ============  ============  ============  ============  ============
+operand inverter n, p          0.42, 0.55    0.42, 0.55                                0.42, 0.55
+foot                           0.64          0.64          0.64          0.70          0.64          0.64
+evaluate stack                 0.64          0.64          0.64          0.70          0.64          0.64
+precharge                      0.82          0.82          0.82          0.82          0.82          0.82
+stack node precharge                                                     0.42          0.42          0.42
+keeper, long (hvt) W / L       0.47 / 2.00   0.47 / 2.15   0.47 / 1.95   0.47 / 4.40   0.47 / 1.30   0.47 / 2.10
+keeper, short (hvt) W / L      0.47 / 0.15   0.47 / 0.15   0.47 / 0.15   0.47 / 0.15   0.47 / 0.15   0.47 / 0.15
+output inverter n, p           0.70, 0.82    0.70, 0.82    0.70, 0.82    0.70, 0.82    0.70, 2x0.82  0.70, 0.82
+=============================  ============  ============  ============  ============  ============  ============
 
 The bypass switch and the completion node take the carry cell's sizes for the parts they share with it, and only their keepers were sized by simulation. The completion node discharges through five devices in series, so its stack and foot take the row's 0.70 um. Its stack nodes under C and D (N2 and N3) are precharged by 0.42 um pfets on CLK.
 
@@ -231,6 +231,60 @@ Cell       W / L (um)   tt CLK, data at 5 fF   ss CLK, data at 5 fF
 bypass4    0.47 / 1.95  208.4, 197.0           321.6, 294.0
 done4      0.47 / 4.40  342.6, 224.9           571.2, 340.9
 =========  ===========  =====================  =====================
+
+Sum cell and 2-input completion node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both take the other cells' stack, foot and precharge sizes. In the sum cell, B and NB over the foot are shared by the xor and xnor branches, and the carry-in devices sit nearest the dynamic node, so its stack is four devices deep. The sources of the two carry-in devices (X0 and X1) have 0.42 um precharge pfets. In the 2-input node the A pair is nearest the foot and the node between the pairs (N) has one. With them the schematic study's charge-sharing bench holds every node at 1.000 VDD at all five corners (``tclsh study/sizing/study.tcl check -cells "sum done2"`` on the sources of commit 85e20a4).
+
+The sum cell's worst hold state leaks through three paths at once. With A = B = 0, CI0 = 1 and CI1 off, CI1 and both operands are held 0.3 VDD towards on, and each of them opens a path under a fully on device. Its keeper is therefore shorter than the others. These figures were made on the sources of commits 85e20a4 (sum) and 23f907d (done2) by
+
+run: ``tclsh study/sizing/study.tcl topology sum -topologies short_at_node -lengths "0.80 0.85 ... 1.60" -input CI1 -output S -load 15`` (the lengths in steps of 0.05 um)
+
+run: ``tclsh study/sizing/study.tcl topology done2 -topologies short_at_node -lengths "1.80 1.85 1.90 1.95 2.00 2.05 2.10 2.15 2.20" -input B1 -output X -load 5``
+
+=========  ======  ============================  =====  ===========================
+Cell       L (um)  Levels, W 0.42 / 0.47 / 0.52  Sites  Rule
+=========  ======  ============================  =====  ===========================
+sum        1.20    0.803 / 0.821 / 0.836         24     0.42 passes
+sum        1.25    0.794 / 0.814 / 0.831         24     meets, margin 0.006
+sum        1.30    0.786 / 0.807 / 0.825         24     meets, margin 0.007, chosen
+sum        1.35    0.777 / 0.799 / 0.818         24     0.52 needed
+done2      1.95    0.801 / 0.821 / 0.837         10     0.42 passes
+done2      2.00    0.796 / 0.817 / 0.834         10     meets, margin 0.004
+done2      2.05    0.791 / 0.814 / 0.831         10/11  meets, margin 0.009
+done2      2.10    0.786 / 0.809 / 0.827         10/11  meets, margin 0.009, chosen
+done2      2.15    0.782 / 0.805 / 0.824         11     meets, margin 0.005
+done2      2.20    0.777 / 0.800 / 0.820         11     meets, margin 0.000
+=========  ======  ============================  =====  ===========================
+
+The sum cell's level is lowest on D in the state above. The 2-input node's is lowest on DN with A1 = 1 and B1 held 0.3 VDD towards on. Of the two lengths with equal margin the study takes the longer one. The sum cell is 23 sites up to a long device of 1.05 um and 24 sites from 1.10 to 1.55 um.
+
+The study's own delays at the chosen keepers, in ps, with S at 15 fF (the port's 10 fF, the last node's pin and a route):
+
+=========  ===========  ==============================  ==============================
+Cell       W / L (um)   tt CLK, data                    ss CLK, data
+=========  ===========  ==============================  ==============================
+sum        0.47 / 1.30  319.8, 224.6 (15 fF)            521.2, 336.5 (15 fF)
+done2      0.47 / 2.10  232.2, 189.9 (5 fF)             363.5, 281.4 (5 fF)
+=========  ===========  ==============================  ==============================
+
+Output stage of the sum cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+S drives the 10 fF port and the last completion node, whose DONE must trail S0 (design review, finding M4). Its output pfet was swept over one and two fingers of the row on the schematic with the study's layout estimate, CI1 rising 1 ns into evaluation with A = B = 0 and 15 fF on S. The climb is S from half VDD to 90%, and the reset CLK falling to S at 10% of VDD. Two 0.82 um fingers were chosen: they halve the climb of a single finger's width at every corner, at a cost of 4 to 22 ps on the reset. These figures were made at commit 85e20a4 by
+
+run: ``tclsh study/sizing/study.tcl output sum -devices "XOUT_PA XOUT_PB" -widths "0.42 0.62 0.82" -state "A=0 B=0 CI0=0" -input CI1 -output S -load 15``
+
+=============  ==========================  ==========================  ==========================
+Corner         2 x 0.42: delay, climb      2 x 0.62: delay, climb      2 x 0.82: delay, climb
+=============  ==========================  ==========================  ==========================
+tt_027C_1v80   233.3, 153.7                198.7, 108.2                183.7, 85.8
+ss_125C_1v60   363.5, 211.7                309.4, 146.8                287.6, 117.6
+ss_n40C_1v60   368.3, 237.8                308.4, 170.2                274.3, 126.3
+ff_125C_1v95   175.5, 117.9                153.9, 85.7                 146.2, 71.1
+ff_n40C_1v95   161.7, 118.7                137.1, 84.0                 129.5, 69.0
+=============  ==========================  ==========================  ==========================
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~

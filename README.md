@@ -29,7 +29,7 @@ The following cells are not built yet, as `signoff/pending` lists them.
 
 <!-- end of the cell table -->
 
-Of the macro, the eight rows of carries are built so far, as the block `scarp_rows8`: a propagate and a carry cell in every row, and the group propagate and bypass switch of each 4-bit group in rows 3 and 7. It is the routed block of `signoff/domino.toml`. The delay line `scarp_delayline`, three delay cells in series, is the routed block of `signoff/delayline.toml`. The sum cells, the completion tree, the precharge drivers, the delay line's output buffer and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/adder.rst` the macro's ports, loads and handshake, `doc/rows.rst` the routed rows and the bypass lead measured on them, `doc/delayline.rst` the delay cell, the delay line and the estimate of the peer's path that sized it, and `doc/design_review.rst` the review findings.
+Of the macro, the domino logic is built so far, as the block `scarp_rows8`: a propagate, a sum and a carry cell in every row, the group propagate and bypass switch of each 4-bit group in rows 3 and 7, and the completion tree that drives DONE. Its CLK still enters on a pin. It is the routed block of `signoff/domino.toml`. The delay line `scarp_delayline`, three delay cells in series, is the routed block of `signoff/delayline.toml`. The precharge drivers, the delay line's output buffer and the static peer are not built yet. Everything that is still open stands in `signoff/pending`. `doc/cells.rst` gives the cells' ports, area and delay beside the kit's hd cells, `doc/sizing.rst` their device sizes, `doc/adder.rst` the macro's ports, loads and handshake, `doc/rows.rst` the routed rows and the bypass lead measured on them, `doc/delayline.rst` the delay cell, the delay line and the estimate of the peer's path that sized it, and `doc/design_review.rst` the review findings.
 
 ## Tools
 
