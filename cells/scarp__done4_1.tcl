@@ -97,14 +97,7 @@ scarp::rail_tie $pre_supply p
 scarp::rail_tie $ground_n n
 
 # X
-scarp::tie $x_contact n n1
-scarp::tie $x_contact p p2
-scarp::jump $x_contact n1 p2
-scarp::run p2 $x_contact [expr {max($keeper_jump, $short_x)}]
-scarp::gate_pad $short_x p p
-scarp::mcon $short_x [scarp::lane pgate]
-scarp::run pgate $keeper_jump $short_x
-scarp::jump $keeper_jump p2 pgate
+scarp::output_to_keeper $x_contact $keeper_jump $short_x
 
 # DN to the output gate, the precharge and keeper drains, and the top of the stack
 scarp::gate_pad $output_x p p

@@ -218,3 +218,15 @@ proc scarp::li_strip {y x1 x2} {
     li [snap [expr {min($x1, $x2) - $li_half}]] [snap [expr {$y - $li_half}]] \
         [snap [expr {max($x1, $x2) + $li_half}]] [snap [expr {$y + $li_half}]]
 }
+
+# output drain from the n row up to p2, and along it to the short keeper gate, which takes it on pgate
+proc scarp::output_to_keeper {drain_x jump_x gate_x} {
+    tie $drain_x n n1
+    tie $drain_x p p2
+    jump $drain_x n1 p2
+    run p2 $drain_x [expr {max($jump_x, $gate_x)}]
+    gate_pad $gate_x p p
+    mcon $gate_x [lane pgate]
+    run pgate $jump_x $gate_x
+    jump $jump_x p2 pgate
+}
