@@ -31,6 +31,7 @@ proc scarp::begin_cell {name sites} {
     variable cell
     variable width
     variable devices
+    variable cuts
     variable workdir
     if {![info exists site_width]} {
         fail "no site read; call scarp::read_site first"
@@ -42,7 +43,7 @@ proc scarp::begin_cell {name sites} {
     set cell $name
     set width [snap [expr {$sites * $site_width}]]
     set devices {}
-    variable cuts {}
+    set cuts {}
     set workdir [file join [pwd] build magic $name]
     file mkdir $workdir
 
