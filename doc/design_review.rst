@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built, and where it has run, which run and what it gave. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study. R17 to R19 came up with the bypass switch, the completion node and the eight routed rows, R20 with the delay line, and R21 to R24 with the sum cell, the 2-input completion node and the rows that hold them. M1 and M4 come from a review of the macro's plan.
+The plan (scarp-adder architecture) was examined before any design work by working concrete cases through it at the worst corner. Each finding below comes with its failing case, and the plan was changed to the fix given for it. A finding counts as covered once its test or run exists. The Status column says whether the test or run behind a finding is built, and where it has run, which run and what it gave. Findings R12 to R16 came up while the first two cells were drawn and sized, R15 and R16 in the keeper study. R17 to R19 came up with the bypass switch, the completion node and the eight routed rows, R20 with the delay line, and R21 to R25 with the sum cell, the 2-input completion node and the rows that hold them. M1 and M4 come from a review of the macro's plan.
 
-The figures of R1 to R11, M1 and M4 are hand estimates and decks of the plans' reviews. No deck or script for them is in the tree, and the benches that will measure them are named in the Covered by column. The figures of R12 to R24 name the run that made them, or say that they come from a trial whose script is not in the tree.
+The figures of R1 to R11, M1 and M4 are hand estimates and decks of the plans' reviews. No deck or script for them is in the tree, and the benches that will measure them are named in the Covered by column. The figures of R12 to R25 name the run that made them, or say that they come from a trial whose script is not in the tree.
 
 Where a status gives signoff's verdict, the run is ``.ci/run`` on a clean clone of commit 5cc8ab4, whose ``make check`` ends with ``signoff run signoff/domino.toml``: SIGNOFF OPEN, with 12 checks passed and spec open, whose 19 rows all stand in ``signoff/pending``.
 
@@ -178,6 +178,12 @@ Findings while building
      - After the shared operating point, each state whose dynamic nodes or outputs lie on the other side of half VDD from the transient is solved again alone, and the build stops if it still leaves its branch.
      - signoff's arcs check (leakage), the characteriser's tests
      - arcs passes on every leakage item at 83bc1a6
+   * - R25
+     - medium
+     - The plan holds CI under 120 CPU-minutes. ``.ci/run`` on a clean clone of commit 83bc1a6 took 125 min 29 s of user and 2 min 39 s of system time (20 min 39 s on 8 cores), against 72 min at 057c1e7. Characterisation took 5823 CPU-s of it, summed from the characteriser's own lines: carry 1660, bypass4 1576, delay3 855, sum 802, done2 350, done4 290 and propagate 289 s.
+     - None here. The characteriser's pulse search is to move to bisection, as the plan has it, and the precharge drivers will add more.
+     - CI's CPU time, measured on every landing
+     - 8 CPU-min over at 83bc1a6
 
 Further cases on the plan
 -------------------------
@@ -199,7 +205,7 @@ A second pass over the changed plan raised three more cases. None of their fixes
    * - S2
      - The keeper rows test an easy hold state. With ``scarp__done4_1`` waiting on its last input and the other three at VDD, or with CO0 in the propagate state (A = 1, B = 0, CI1 = 1) and CI0 at 0.3 VDD, the narrowest keeper that passes the present row is too weak.
      - Measure the lowest level over every legal hold state, with on inputs at full rail and off inputs 0.3 VDD towards on.
-     - not built yet, waits for the keeper bench. The keepers of the four cells built so far are sized for this stricter set of states.
+     - not built yet, waits for the keeper bench. The keepers of the six domino cells built so far are sized for this stricter set of states.
    * - S3
      - DONE is held behind the sums, but no output load is stated, so the order of S and DONE at the macro's pins depends on loads that nothing fixes.
      - State a maximum load for S and CO and a minimum load for DONE in the macro's port table (scarp-adder architecture, section Ports and handshake), and run the add bench with exactly those loads.
