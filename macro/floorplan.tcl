@@ -75,9 +75,8 @@ proc floorplan::block_roles {bits} {
     return $roles
 }
 
-# site of each column and the row's width in sites; a column is as wide as its widest cell
-proc floorplan::columns {bits widths {row_width ""}} {
-    variable columns
+# width in sites of each column that the block uses, that of its widest cell
+proc floorplan::spans {bits widths} {
     set spans {}
     for {set row 0} {$row < $bits} {incr row} {
         foreach {role master column} [row_cells $row $bits] {
@@ -90,6 +89,13 @@ proc floorplan::columns {bits widths {row_width ""}} {
             }
         }
     }
+    return $spans
+}
+
+# site of each column and the row's width in sites
+proc floorplan::columns {bits widths {row_width ""}} {
+    variable columns
+    set spans [spans $bits $widths]
     set sites {}
     set next 1
     foreach column $columns {
@@ -148,15 +154,7 @@ proc floorplan::stripe_centres {bits widths} {
     variable site_width
     variable stripes
     lassign [floorplan::columns $bits $widths] sites
-    set spans {}
-    for {set row 0} {$row < $bits} {incr row} {
-        foreach {role master column} [row_cells $row $bits] {
-            set width [dict get $widths $master]
-            if {![dict exists $spans $column] || [dict get $spans $column] < $width} {
-                dict set spans $column $width
-            }
-        }
-    }
+    set spans [spans $bits $widths]
     set centres {}
     foreach {net column} $stripes {
         if {![dict exists $sites $column]} continue
